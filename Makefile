@@ -1,0 +1,43 @@
+PYTHON_EXE ?= python3
+BUILD := build
+TOOLS := $(BUILD)/tools
+JOBS ?= $(shell nproc)
+
+CELLS := em12t_inv_1 em12t_and2_1
+TAP := em12t_tap_1
+SCHEMATICS := $(CELLS:%=cells/%.spice)
+CELLGEN := $(TOOLS)/em12t-cellgen
+
+export PYTHON_EXE
+
+.PHONY: all tools cells test signoff views check clean
+
+all: cells
+
+tools:
+	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release -DPYTHON_EXE=$(PYTHON_EXE) > /dev/null
+	cmake --build $(TOOLS) -j $(JOBS)
+
+cells: tools
+	rm -rf $(BUILD)/cells $(BUILD)/lef $(BUILD)/gds
+	$(CELLGEN) --tech tech/em12t.toml --out $(BUILD) --site --tap $(TAP) $(SCHEMATICS)
+	$(PYTHON_EXE) scripts/stream_gds.py $(BUILD)/cells/*.json --out $(BUILD)/gds
+
+test: tools
+	ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS)
+
+signoff: cells
+	signoff run signoff/em12t.toml
+
+# Run after a change to the generator or a schematic; CI only compares.
+views: cells
+	cp $(BUILD)/lef/*.lef lef/
+
+check:
+	@scripts/stage.sh tools $(MAKE) --no-print-directory tools
+	@scripts/stage.sh test $(MAKE) --no-print-directory test
+	@scripts/stage.sh cells $(MAKE) --no-print-directory cells
+	@scripts/stage.sh signoff signoff run signoff/em12t.toml
+
+clean:
+	rm -rf $(BUILD)

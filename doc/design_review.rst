@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the
+statement of work, the kit's rule decks, tech files and LEFs, and a few small
+ngspice decks. The table keeps each fault that was shown with a failing case,
+how the plan was changed, and what now covers it. A row whose test belongs to
+a later part of the work names that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 25 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A diffusion break with one empty gate column leaves facing contacts
+       0.46 apart and the diffusions 0.21 apart, under difftap.3 (0.27). The
+       TG adder has odd-degree nets in both rows, so it needs breaks.
+     - blocks
+     - A break costs two empty gate columns in the z3 model. The lower bounds
+       become 13 sites for the TG adder and 18 for the mirror adder.
+     - Unit tests ``Placer.UnrelatedDevicesBreakByTwoColumns`` (gates three
+       columns apart) and ``Placer.UnrelatedDevicesOneColumnApartAreRejected``;
+       ``Cells.EveryPairKeepsTheKitSpacing`` on every generated cell;
+       signoff's drc. The adders' drc comes with the adders part.
+   * - R2
+     - With both poly contacts of a NAND2 on one track, 0.27 poly heads are
+       0.19 apart (poly.2 0.21). A 0.33 li1 pad leaves a wire one track away
+       0.09 off (li.3 0.17). Two mcons on neighbouring tracks are 0.17 apart
+       (ct.2 0.19).
+     - blocks
+     - Poly contacts of neighbouring columns alternate between tracks 4 and 6.
+       li1 spacing is taken from pad extents in the router. No mcon is drawn
+       inside a cell, only on the rails.
+     - Unit tests ``Placer.ThreeAdjacentContactsOnOneTrackAreRejected`` and
+       ``Placer.StaggeredContactsAreAccepted`` (tracks 4, 6, 4);
+       signoff's drc on em12t_and2_1. NAND2 and AOI21 come with the remaining
+       cells part. A cut poly column barring its neighbours comes with the
+       adders part.
+   * - R3
+     - psdm from 2.04 puts a poly licon 0.085 from psdm and another inside it.
+       licon.9 needs 0.11, and neither kit deck codes it.
+     - wrong result
+     - The implant edge is at 2.41, 0.115 above the highest poly licon.
+       rules/em12t_extra.drc checks licon.9, run as the bench own_drc and
+       bound by the locked row own_drc.
+     - The rule's tests at 0.105 (fails), 0.110 (passes), an overlap (fails)
+       and a missing psdm layer (fails); ``Template.ImplantEdgeClearsTheBand``;
+       the own_drc bench on every cell in CI. The routed block is added to the
+       bench with the block part.
+   * - R4
+     - With nwell ending at the cell sides, a one-site tap at a row end keeps
+       0.145 of nwell around its ntap; difftap.10 needs 0.18.
+     - blocks
+     - nwell runs 0.19 past the left and right sides of every cell.
+     - signoff's drc (each cell between taps) and abutment (rows with the tap
+       cell) in CI. The routed check comes with the block part.
+   * - R5
+     - Generators wrote the committed views in place, so the rebuilt check
+       compared each file with itself.
+     - wrong result
+     - Generators write only under build/. ``make views`` copies by hand and
+       [[rebuilt]] pairs the committed views with the built ones.
+     - signoff's rebuilt items for ``lef/*.lef`` in CI. Liberty, Verilog and
+       the access report join with their parts.
+   * - R6
+     - The plan's bench figures did not match the locked rows, so those rows
+       would never get a figure.
+     - blocks
+     - The bench table follows the locked names.
+     - own_drc prints ``own_drc.markers`` now. The access, mult8 and
+       mult8_route benches come with their parts and stand in
+       signoff/pending until then.
+   * - R7
+     - The characterisation budget assumed eight cores. On two cores CI would
+       take 40 to 54 minutes against the 60-minute limit.
+     - costly
+     - Step and stop time per transient from its slew and load, the kit cells'
+       characterisation moved out of CI, and the budget measured on a clean
+       clone pinned to two cores.
+     - The timed two-core run of .ci/run, stage by stage, for each part.
+       Characterisation comes with its part.
+   * - R8
+     - Cutting node H of the TG adder leaves gates undriven, and a singular
+       matrix in ngspice would count as a crash, not a catch.
+     - wrong result
+     - A fault counts only when report.json shows the named check failing on
+       an item. A shunt option for every simulation is the remedy if floating
+       gates stop ngspice.
+     - The faults fatg_xor_cut_lvs and fatg_xor_cut_sim, with the adders and
+       characterisation parts.
+   * - R9
+     - OpenSTA's longest path on the TG multiplier uses NLDM arcs and gives
+       about 4 RC against an Elmore estimate near 10 RC for four chained
+       transmission gates.
+     - wrong result
+     - The worst delay is compared with OpenSTA on the CMOS Wallace variant
+       and with an Elmore estimate on the TG multiplier, within a factor 1.5.
+     - The study's cross-check table, with the study part.

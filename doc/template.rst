@@ -1,0 +1,107 @@
+The em12t template
+==================
+
+Every em12t cell is drawn on one 12-track template for sky130A with
+``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``. The numbers live
+once, in ``tech/em12t.toml``, next to the kit rule each one comes from. The
+generator reads them from there and also writes the site abstract,
+``build/lef/em12t_unit.lef``, from the same file; ``make views`` copies it to
+``lef/``. All lengths below are in um.
+
+Site and tracks
+---------------
+
+=======================  ======================  ==========================================
+Item                     Value                   Reason
+=======================  ======================  ==========================================
+site ``em12t_unit``      0.46 x 4.08, symmetry Y 0.46 is the met2 pitch and the contacted
+                                                 gate pitch, so own and kit cells sit on
+                                                 one vertical grid
+row height               4.08                    12 met1 pitches of 0.34
+met1 tracks              horizontal, pitch 0.34, tracks 0 and 11 lie under the rails;
+                         offset 0.17             1 to 10 carry signals
+met2 tracks              vertical, pitch 0.46,   the sky130_fd_sc_hd grid
+                         offset 0.23
+rails                    met1 0.48, centred on   flipped rows share them; li1 0.17 under
+                         the cell edges          each rail, one mcon per site at
+                                                 x = 0.23 + 0.46 k
+pin layer                li1                     as in sky130_fd_sc_hd; a pin is reached by
+                                                 an mcon on a met2 and a met1 track
+=======================  ======================  ==========================================
+
+An access point is a (met2 track, met1 track) crossing where a 0.17 mcon
+lies wholly inside the pin's li1 and the met1 landing keeps m1.2 (0.14) from
+the rails and from any in-cell met1. The landing is the L1M1 landing laid
+along the track, 0.29 x 0.23 (m1.4 0.03, m1.5 0.06). On tracks 1 and 10 it
+ends 0.155 from a rail, while a landing laid across the track would be 0.125
+away and fail. Every signal pin must have at least 3 points.
+
+Columns and contacts
+--------------------
+
+Gates sit in columns at x = 0.23 + 0.46 k, on the met2 tracks, and diffusion
+contacts between them at x = 0.46 k. The first gate is in column 1, so a cell
+of last gate column c is c + 2 sites wide. The inverter takes 3 sites and the
+AND2 5, as do the kit's inv_1 and and2_1.
+
+- Poly contacts lie in a band on met1 tracks 4 and 6 (y = 1.53 and 2.21).
+  Neighbouring columns alternate between the two tracks, because 0.27 x 0.33
+  poly heads in neighbouring columns are 0.19 apart on one track and poly.2
+  needs 0.21. The heads are 0.35 apart when staggered.
+- One NPC band covers the cell width from y = 1.345 to 2.395, 0.10 around
+  every poly licon (licon.13). Abutting bands merge.
+- Diffusion licons sit half a licon below their track in the N row and half
+  a licon above it in the P row. The 0.08 li1 end enclosure (li.5) then lies
+  on the side away from the signal tracks, so the next track stays free for
+  another net.
+- Unrelated diffusions are two empty gate columns apart. With one empty
+  column the facing contacts are 0.46 apart and the diffusions 0.21, under
+  difftap.3 (0.27).
+- Devices that share a diffusion have one width. A row of two widths breaks.
+
+Wells, implants and diffusion heights
+-------------------------------------
+
+=========================  =====================  ==========================================
+Edge                       Value                  Reason
+=========================  =====================  ==========================================
+implant edge               y = 2.41               0.115 above the top of the highest poly
+                                                  licon (2.295); licon.9 needs 0.11 and no
+                                                  kit deck codes it, so rules/em12t_extra.drc
+                                                  checks it on every cell
+nsdm                       y = -0.19 to 2.41      like implants of flipped rows merge past
+                                                  the VGND edge
+psdm                       y = 2.41 to 4.27       likewise past the VPWR edge
+nwell                      y = 2.41 to 4.27,      0.19 past the left and right sides, so a
+                           x = -0.19 to W + 0.19  one-site tap at a row end keeps 0.335 of
+                                                  nwell around its ntap (difftap.10, 0.18)
+N diffusion                bottom 0.235, width    poly ends 0.13 below it (poly.8) and 0.105
+                           at most 1.00           from the edge (half of poly.2); the top
+                                                  stays 0.21 below the lowest poly licon
+                                                  (licon.14, 0.19)
+P diffusion                top 3.845, width at    poly ends 0.105 from the edge; the bottom
+                           most 1.25              keeps 0.185 of nwell (difftap.8, 0.18) and
+                                                  0.185 of psdm (psd.5a, 0.125)
+=========================  =====================  ==========================================
+
+Wider devices must be folded in the schematic. No diffusion, poly or li1
+comes within half its spacing of a left or right side (rails aside), so cells
+abut in any order and flip.
+
+Taps
+----
+
+Cells are tapless. ``em12t_tap_1`` is one site wide and holds a ptap tied to
+VGND and an ntap tied to VPWR, each 0.17 x 0.42 (0.0714 um2, over the 0.07011
+of nsd.10b and psd.10b) under one licon.
+
+- The ptap lies just above the nsdm band that every cell carries at the VGND
+  edge (y = 0.315 to 0.735, psdm 0.19 to 0.86) and the ntap just below the
+  psdm band at VPWR (y = 3.345 to 3.765, nsdm 3.22 to 3.89). Its edges
+  therefore match any neighbour.
+- Rows get a tap at most every 14 um, so every point of a row lies within
+  7 um of a tap, inside the kit's latch-up distance of 15 um.
+- The same cell closes each row end as its end cap.
+
+The tap's schematic has only VGND and VPWR, because its taps join VNB to VGND
+and VPB to VPWR, as in the kit's tapvpwrvgnd_1.

@@ -1,0 +1,373 @@
+#include "cell.h"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace em12t {
+
+namespace {
+
+struct Chain {
+    Row row;
+    std::vector<int> devices;  // in column order
+};
+
+struct Contact {
+    Row row;
+    int half;
+    std::string net;
+    Coord width;
+};
+
+bool isRail(const std::string &net) { return net == "VGND" || net == "VPWR"; }
+
+// Nets that must be reached outside one shared junction need a contact there.
+int appearances(const Subcircuit &circuit, const std::string &net) {
+    int count = 0;
+    for (const Device &device : circuit.devices)
+        count += (device.drain == net) + (device.source == net) + (device.gate == net);
+    return count;
+}
+
+std::vector<Chain> chains(const Subcircuit &circuit, const Placement &placement, Row row) {
+    std::vector<int> order;
+    for (size_t d = 0; d < circuit.devices.size(); ++d)
+        if (circuit.devices[d].row == row) order.push_back(static_cast<int>(d));
+    std::sort(order.begin(), order.end(), [&](int a, int b) { return placement.column[a] < placement.column[b]; });
+    std::vector<Chain> result;
+    for (int d : order) {
+        if (!result.empty() && placement.column[d] == placement.column[result.back().devices.back()] + 1)
+            result.back().devices.push_back(d);
+        else
+            result.push_back({row, {d}});
+    }
+    return result;
+}
+
+void add(std::vector<Shape> &shapes, const std::string &layer, const Rect &rect, const std::string &net = "") {
+    shapes.push_back({layer, net, rect});
+}
+
+}  // namespace
+
+std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circuit, const Placement &placement,
+                                  std::string &why) {
+    const Rules &rules = tech.rules;
+    Cell cell;
+    cell.name = circuit.name;
+    cell.sites = placement.sites;
+    cell.width = tech.siteWidth * placement.sites;
+    cell.height = tech.rowHeight;
+    cell.ports = circuit.ports;
+    cell.placement = placement;
+    const Coord width = cell.width, height = cell.height;
+    const Coord half = rules.liconSize / 2, liHalf = rules.liWidth / 2;
+    const auto &devices = circuit.devices;
+
+    // DIFFUSION AND CONTACTS
+    std::vector<Contact> contacts;
+    for (Row row : {Row::N, Row::P}) {
+        for (const Chain &chain : chains(circuit, placement, row)) {
+            int first = placement.column[chain.devices.front()], last = placement.column[chain.devices.back()];
+            Coord chainWidth = devices[chain.devices.front()].width;
+            Coord end = half + rules.liconDiffEnclosureEnd;
+            Rect diff{tech.siteWidth * first - end, 0, tech.siteWidth * (last + 1) + end, 0};
+            if (row == Row::N) {
+                diff.y0 = tech.ndiffBottom;
+                diff.y1 = tech.ndiffBottom + chainWidth;
+            } else {
+                diff.y0 = tech.pdiffTop - chainWidth;
+                diff.y1 = tech.pdiffTop;
+            }
+            add(cell.shapes, "diff", diff);
+            for (int position = first; position <= last + 1; ++position) {
+                int left = position > first ? chain.devices[position - first - 1] : -1;
+                int right = position <= last ? chain.devices[position - first] : -1;
+                std::string net = right >= 0 ? placement.leftNet(devices[right], right) : placement.rightNet(devices[left], left);
+                int here = (left >= 0) + (right >= 0);
+                if (!isRail(net) && !circuit.isPort(net) && appearances(circuit, net) <= here) continue;
+                contacts.push_back({row, 2 * position, net, chainWidth});
+            }
+        }
+    }
+
+    Router router(tech, width);
+    router.addFixed("VGND", {0, -tech.liRailWidth / 2, width, tech.liRailWidth / 2});
+    router.addFixed("VPWR", {0, height - tech.liRailWidth / 2, width, height + tech.liRailWidth / 2});
+
+    for (const Contact &contact : contacts) {
+        Coord x = tech.halfColumnX(contact.half);
+        std::vector<int> tracks;
+        if (contact.row == Row::N) {
+            // N licons sit half a licon below their track so that the li.5 end stays off the next track.
+            Coord top = tech.ndiffBottom + contact.width;
+            for (int t = tech.firstSignalTrack; t < tech.lowBandTrack; ++t)
+                if (tech.trackY(t) + rules.liconDiffEnclosure <= top &&
+                    tech.trackY(t) - rules.liconSize - rules.liconDiffEnclosure >= tech.ndiffBottom)
+                    tracks.push_back(t);
+        } else {
+            Coord bottom = tech.pdiffTop - contact.width;
+            for (int t = tech.highBandTrack + 1; t <= tech.lastSignalTrack; ++t)
+                if (tech.trackY(t) - rules.liconDiffEnclosure >= bottom &&
+                    tech.trackY(t) + rules.liconSize + rules.liconDiffEnclosure <= tech.pdiffTop)
+                    tracks.push_back(t);
+        }
+        if (tracks.empty()) {
+            why = "diffusion of width " + std::to_string(um(contact.width)) + " holds no contact";
+            return std::nullopt;
+        }
+        const Coord shift = contact.row == Row::N ? -half : half;
+        for (int t : tracks) add(cell.shapes, "licon", centred(x, tech.trackY(t) + shift, rules.liconSize, rules.liconSize), contact.net);
+
+        Rect strip{x - liHalf, 0, x + liHalf, 0};
+        if (contact.row == Row::N) {
+            strip.y0 = contact.net == "VGND" ? -tech.liRailWidth / 2
+                                              : tech.trackY(tracks.front()) - rules.liconSize - rules.liLiconEnclosureEnd;
+            strip.y1 = tech.trackY(tracks.back()) + liHalf;
+        } else {
+            strip.y0 = tech.trackY(tracks.front()) - liHalf;
+            strip.y1 = contact.net == "VPWR" ? height + tech.liRailWidth / 2
+                                              : tech.trackY(tracks.back()) + rules.liconSize + rules.liLiconEnclosureEnd;
+        }
+        router.addFixed(contact.net, strip);
+    }
+
+    // POLY, GATE CONTACTS AND INPUT PIN RESERVATIONS
+    std::map<int, std::vector<int>> byColumn;
+    for (size_t d = 0; d < devices.size(); ++d) byColumn[placement.column[d]].push_back(static_cast<int>(d));
+    std::set<std::string> reserved;
+    bool anyGateContact = false;
+    for (const auto &[column, members] : byColumn) {
+        Coord x = tech.gateX(column);
+        bool hasN = false, hasP = false;
+        for (int d : members) (devices[d].row == Row::N ? hasN : hasP) = true;
+        const std::string &gate = devices[members.front()].gate;
+        int track = placement.gateTrack[members.front()];
+        Coord y = tech.trackY(track);
+        Rect head = centred(x, y, rules.liconSize + 2 * rules.liconPolyEnclosure, rules.liconSize + 2 * rules.liconPolyEnclosureEnd);
+        Coord bottom = hasN ? tech.ndiffBottom - rules.polyEndcap : head.y0;
+        Coord top = hasP ? tech.pdiffTop + rules.polyEndcap : head.y1;
+        add(cell.shapes, "poly", {x - rules.polyWidth / 2, bottom, x + rules.polyWidth / 2, top}, gate);
+        add(cell.shapes, "poly", head, gate);
+        add(cell.shapes, "licon", centred(x, y, rules.liconSize, rules.liconSize), gate);
+        anyGateContact = true;
+
+        int halfColumn = 2 * column + 1;
+        Coord padHalf = half + rules.liLiconEnclosureEnd;
+        router.addFixed(gate, {x - padHalf, y - liHalf, x + padHalf, y + liHalf});
+        if (circuit.isPort(gate) && !reserved.count(gate)) {
+            Rect pin = router.edgeRect({halfColumn, tech.lowBandTrack}, {halfColumn, tech.highBandTrack});
+            if (router.legal(gate, pin)) {
+                router.addFixed(gate, pin);
+                reserved.insert(gate);
+            }
+        }
+    }
+
+    auto clashes = router.conflicts();
+    if (!clashes.empty()) {
+        why = "fixed li1 of " + clashes.front() + " breaks li.3";
+        return std::nullopt;
+    }
+
+    // ROUTE
+    std::set<std::string> netSet;
+    for (const Shape &shape : router.shapes()) netSet.insert(shape.net);
+    std::vector<std::string> order(netSet.begin(), netSet.end());
+    std::stable_sort(order.begin(), order.end(), [&](const std::string &a, const std::string &b) {
+        return placement.trunk.count(a) < placement.trunk.count(b);
+    });
+    const Router fixed = router;
+    bool routed = false;
+    std::string failure;
+    for (size_t attempt = 0; attempt <= 2 * order.size() && !routed; ++attempt) {
+        router = fixed;
+        routed = true;
+        for (size_t i = 0; i < order.size(); ++i) {
+            const std::string &net = order[i];
+            auto trunk = placement.trunk.find(net);
+            if (!router.connect(net, trunk == placement.trunk.end() ? 0 : trunk->second, failure)) {
+                routed = false;
+                std::rotate(order.begin(), order.begin() + static_cast<long>(i), order.begin() + static_cast<long>(i) + 1);
+                break;
+            }
+        }
+    }
+    if (!routed) {
+        why = failure;
+        return std::nullopt;
+    }
+    for (const std::string &net : order) router.fillGaps(net);
+
+    // PINS
+    std::vector<std::string> signalPins;
+    for (const std::string &port : circuit.ports)
+        if (!isSupply(port)) signalPins.push_back(port);
+    router.growPins(signalPins, 2);
+    for (const std::string &net : order) router.fillGaps(net);
+    auto clashesAfter = router.conflicts();
+    if (!clashesAfter.empty()) {
+        why = "routed li1 of " + clashesAfter.front() + " breaks li.3";
+        return std::nullopt;
+    }
+
+    for (const std::string &port : circuit.ports) {
+        Pin pin;
+        pin.name = port;
+        if (port == "VGND" || port == "VNB") pin.direction = Direction::Ground;
+        else if (port == "VPWR" || port == "VPB") pin.direction = Direction::Power;
+        else {
+            bool drives = false;
+            for (const Device &device : devices) drives = drives || device.drain == port || device.source == port;
+            pin.direction = drives ? Direction::Output : Direction::Input;
+            pin.access = router.accessPoints(port);
+            if (pin.access.empty()) {
+                why = "pin " + port + " is not on the li1 grid";
+                return std::nullopt;
+            }
+            if (static_cast<int>(pin.access.size()) < tech.pinMinPoints) {
+                why = "pin " + port + " has " + std::to_string(pin.access.size()) + " access points";
+                return std::nullopt;
+            }
+        }
+        cell.pins.push_back(pin);
+    }
+
+    // LI1, RAILS AND CUTS
+    for (const std::string &net : order)
+        for (const Rect &rect : mergeRects(router.netRects(net))) add(cell.shapes, "li1", rect, net);
+    add(cell.shapes, "met1", {0, -tech.railWidth / 2, width, tech.railWidth / 2}, "VGND");
+    add(cell.shapes, "met1", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2}, "VPWR");
+    for (int site = 0; site < cell.sites; ++site) {
+        Coord x = tech.gateX(site);
+        add(cell.shapes, "mcon", centred(x, 0, rules.mconSize, rules.mconSize), "VGND");
+        add(cell.shapes, "mcon", centred(x, height, rules.mconSize, rules.mconSize), "VPWR");
+    }
+
+    // WELLS, IMPLANTS AND NPC
+    if (anyGateContact) {
+        Coord low = tech.trackY(tech.lowBandTrack) - half - rules.npcLiconEnclosure;
+        Coord high = tech.trackY(tech.highBandTrack) + half + rules.npcLiconEnclosure;
+        add(cell.shapes, "npc", {0, low, width, high});
+    }
+    add(cell.shapes, "nsdm", {0, -tech.implantOverhang, width, tech.implantEdge});
+    add(cell.shapes, "psdm", {0, tech.implantEdge, width, height + tech.implantOverhang});
+    add(cell.shapes, "nwell", {-tech.nwellOverhang, tech.nwellBottom, width + tech.nwellOverhang, height + tech.nwellOverhang}, "VPB");
+    add(cell.shapes, "boundary", {0, 0, width, height});
+
+    // LABELS
+    for (const Pin &pin : cell.pins) {
+        if (pin.direction == Direction::Input || pin.direction == Direction::Output) {
+            const Node &node = pin.access[pin.access.size() / 2];
+            Coord x = tech.halfColumnX(node.half), y = tech.trackY(node.track);
+            cell.labels.push_back({"li1_label", pin.name, x, y});
+            add(cell.shapes, "li1_pin", centred(x, y, rules.mconSize, rules.mconSize), pin.name);
+        }
+    }
+    cell.labels.push_back({"met1_label", "VGND", width / 2, 0});
+    cell.labels.push_back({"met1_label", "VPWR", width / 2, height});
+    add(cell.shapes, "met1_pin", {0, -tech.railWidth / 2, width, tech.railWidth / 2}, "VGND");
+    add(cell.shapes, "met1_pin", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2}, "VPWR");
+    if (circuit.isPort("VPB")) {
+        cell.labels.push_back({"nwell_label", "VPB", width / 2, height});
+        add(cell.shapes, "nwell_pin", centred(width / 2, height, rules.liWidth, rules.liWidth), "VPB");
+    }
+    if (circuit.isPort("VNB")) {
+        cell.labels.push_back({"pwell_label", "VNB", width / 2, 0});
+        add(cell.shapes, "pwell_pin", centred(width / 2, 0, rules.liWidth, rules.liWidth), "VNB");
+    }
+    return cell;
+}
+
+Cell drawTapCell(const Template &tech, const std::string &name) {
+    const Rules &rules = tech.rules;
+    Cell cell;
+    cell.name = name;
+    cell.tap = true;
+    cell.sites = 1;
+    cell.width = tech.siteWidth;
+    cell.height = tech.rowHeight;
+    cell.ports = {"VGND", "VPWR"};
+    const Coord width = cell.width, height = cell.height, x = width / 2;
+    const Coord half = rules.liconSize / 2;
+
+    // The ptap sits just above the nsdm band that neighbours carry at the VGND edge, the ntap
+    // just below their psdm band at VPWR, so that the edges match every abutting cell.
+    const Coord band = tech.implantOverhang;
+    const Coord forArea = static_cast<Coord>(std::ceil(rules.tapArea * 1e6 / static_cast<double>(rules.tapWidth) / 10.0)) * 10;
+    const Coord tapHeight = std::max(rules.liconSize + 2 * rules.liconTapEnclosureEnd, forArea);
+    Rect ptap = centred(x, 0, rules.tapWidth, tapHeight);
+    ptap.y0 = band + rules.implantDiffEnclosure;
+    ptap.y1 = ptap.y0 + tapHeight;
+    Rect ntap = centred(x, 0, rules.tapWidth, tapHeight);
+    ntap.y1 = height - band - rules.implantDiffEnclosure;
+    ntap.y0 = ntap.y1 - tapHeight;
+    Coord pCentre = (ptap.y0 + ptap.y1) / 2, nCentre = (ntap.y0 + ntap.y1) / 2;
+
+    add(cell.shapes, "tap", ptap, "VGND");
+    add(cell.shapes, "tap", ntap, "VPWR");
+    add(cell.shapes, "licon", centred(x, pCentre, rules.liconSize, rules.liconSize), "VGND");
+    add(cell.shapes, "licon", centred(x, nCentre, rules.liconSize, rules.liconSize), "VPWR");
+    add(cell.shapes, "li1", {0, -tech.liRailWidth / 2, width, tech.liRailWidth / 2}, "VGND");
+    add(cell.shapes, "li1", {x - rules.liWidth / 2, tech.liRailWidth / 2, x + rules.liWidth / 2, pCentre + half + rules.liLiconEnclosureEnd}, "VGND");
+    add(cell.shapes, "li1", {0, height - tech.liRailWidth / 2, width, height + tech.liRailWidth / 2}, "VPWR");
+    add(cell.shapes, "li1", {x - rules.liWidth / 2, nCentre - half - rules.liLiconEnclosureEnd, x + rules.liWidth / 2, height - tech.liRailWidth / 2}, "VPWR");
+    add(cell.shapes, "met1", {0, -tech.railWidth / 2, width, tech.railWidth / 2}, "VGND");
+    add(cell.shapes, "met1", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2}, "VPWR");
+    add(cell.shapes, "mcon", centred(x, 0, rules.mconSize, rules.mconSize), "VGND");
+    add(cell.shapes, "mcon", centred(x, height, rules.mconSize, rules.mconSize), "VPWR");
+
+    // IMPLANTS AND WELL
+    add(cell.shapes, "nsdm", {0, -band, width, band});
+    add(cell.shapes, "psdm", {0, band, width, ptap.y1 + rules.implantDiffEnclosure});
+    add(cell.shapes, "nsdm", {0, ntap.y0 - rules.implantDiffEnclosure, width, height - band});
+    add(cell.shapes, "psdm", {0, height - band, width, height + band});
+    add(cell.shapes, "nwell", {-tech.nwellOverhang, tech.nwellBottom, width + tech.nwellOverhang, height + tech.nwellOverhang}, "VPWR");
+    add(cell.shapes, "boundary", {0, 0, width, height});
+
+    cell.labels.push_back({"met1_label", "VGND", x, 0});
+    cell.labels.push_back({"met1_label", "VPWR", x, height});
+    add(cell.shapes, "met1_pin", {0, -tech.railWidth / 2, width, tech.railWidth / 2}, "VGND");
+    add(cell.shapes, "met1_pin", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2}, "VPWR");
+    cell.pins = {{"VGND", Direction::Ground, {}}, {"VPWR", Direction::Power, {}}};
+    return cell;
+}
+
+Cell generateCell(const Template &tech, const Subcircuit &circuit) {
+    for (const Device &device : circuit.devices) {
+        Coord limit = device.row == Row::N ? tech.ndiffMaxWidth : tech.pdiffMaxWidth;
+        if (device.width > limit)
+            throw std::runtime_error(circuit.name + ": " + device.name + " is wider than the template's diffusion (" +
+                                     std::to_string(um(limit)) + " um); fold it in the schematic");
+        if (device.length != tech.gateLength)
+            throw std::runtime_error(circuit.name + ": " + device.name + " has a length other than the template's");
+    }
+
+    PlacementRequest request;
+    std::string why;
+    std::vector<std::string> failures;
+    for (int widened = 0; widened <= tech.maxWiden; ++widened) {
+        auto placement = place(tech, circuit, request, why);
+        if (!placement) {
+            failures.push_back("placement: " + why);
+            break;
+        }
+        auto cell = drawLogicCell(tech, circuit, *placement, why);
+        if (cell) {
+            cell->widened = widened;
+            return *cell;
+        }
+        failures.push_back(std::to_string(placement->sites) + " sites: " + why);
+        request.excluded.push_back(placement->column);
+        request.minLastColumn = placement->lastColumn + 1;
+    }
+    std::ostringstream message;
+    message << circuit.name << ": no routable layout";
+    for (const std::string &failure : failures) message << "\n  " << failure;
+    throw std::runtime_error(message.str());
+}
+
+}  // namespace em12t

@@ -1,0 +1,47 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "geometry.h"
+#include "netlist.h"
+#include "placer.h"
+#include "router.h"
+#include "template.h"
+
+namespace em12t {
+
+enum class Direction { Input, Output, Power, Ground };
+
+struct Pin {
+    std::string name;
+    Direction direction = Direction::Input;
+    std::vector<Node> access;
+};
+
+struct Cell {
+    std::string name;
+    bool tap = false;
+    int sites = 0;
+    Coord width = 0, height = 0;
+    std::vector<std::string> ports;
+    std::vector<Pin> pins;
+    std::vector<Shape> shapes;
+    std::vector<Label> labels;
+    std::optional<Placement> placement;
+    int widened = 0;
+};
+
+// Places, routes and draws a logic cell. Returns nothing with why set when routing fails.
+std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circuit, const Placement &placement,
+                                  std::string &why);
+
+// The tap and end cap: an ntap under VPWR, a ptap over VGND, one site wide.
+Cell drawTapCell(const Template &tech, const std::string &name);
+
+// Places and draws a cell, widening by one column up to the template's limit. Throws on failure.
+Cell generateCell(const Template &tech, const Subcircuit &circuit);
+
+}  // namespace em12t

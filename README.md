@@ -1,0 +1,49 @@
+# em12t
+
+em12t is a standard-cell library for the SkyWater sky130A kit on our own
+12-track template (4.08 um rows, 0.46 um sites), built for mult8, a low-power
+8x8 signed multiplier after "A low-power transmission-gate-based 16-bit
+multiplier for digital hearing aids". Every cell is generated from a
+schematic written by hand: `em12t-cellgen` (C++17 with z3) places and routes
+the devices, KLayout streams the layout to GDS, and the sign-off command
+`signoff` judges the result.
+
+The first cells are the inverter `em12t_inv_1`, the AND gate `em12t_and2_1`
+and the tap and end cap `em12t_tap_1`. What is not built yet is listed in
+`signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the tools and every view under `build/`: plans, LEF and GDS |
+| `make check` | the test command: builds, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
+| `make views` | copies the built LEF to `lef/` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
+
+`signoff` is a tool this project needs and does not ship: the machine's
+sign-off command (`signoff help`). Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`, which CI prints on every run.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `tech/` | the template: every dimension with the kit rule it comes from |
+| `cells/` | schematics and functional Verilog |
+| `src/cellgen/` | the placer, router and writers of `em12t-cellgen` |
+| `scripts/` | GDS streaming and the own rule bench |
+| `rules/` | KLayout rules the kit's decks do not code (licon.9) |
+| `benches/` | the sizing testbench |
+| `lef/` | committed abstracts, made by `make views` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the template, the cells and the design review |
+| `tests/` | unit tests; inputs we wrote are in `tests/cases/` |
+
+## Packages
+
+CI (`.ci/run`) installs with apt-get: cmake, g++, make, rsync, libz3-dev,
+libtomlplusplus-dev, nlohmann-json3-dev, libgtest-dev and libboost-dev
+(Boost.Polygon merges rectangles for the LEF). It expects the machine's
+openroad, magic, netgen, klayout, ngspice, iverilog and signoff, a Python
+with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
