@@ -1,5 +1,3 @@
-"""Streams em12t-cellgen plans to GDS with the kit's layer numbers."""
-
 import argparse
 import json
 import sys

@@ -1,0 +1,2 @@
+.subckt em12t_tap_1 VGND VPWR
+.ends
