@@ -3,8 +3,8 @@ Cells
 
 The first em12t cells are an inverter, a two-input AND and a well tap. Each
 has a schematic in ``cells/<cell>.spice`` and a functional Verilog model in
-``cells/<cell>.v``. The schematics are written by hand and are never derived
-from a layout. Every device is a ``sky130_fd_pr__nfet_01v8`` or a
+``cells/<cell>.v``. The schematics are netlists written apart from the layout
+and are never derived from it. Every device is a ``sky130_fd_pr__nfet_01v8`` or a
 ``sky130_fd_pr__pfet_01v8`` with L = 0.15 um, and each device is one line
 with ``w`` and ``l`` only.
 

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the
-statement of work, the kit's rule decks, tech files and LEFs, and a few small
-ngspice decks. The table keeps each fault that was shown with a failing case,
-how the plan was changed, and what now covers it. A row whose test belongs to
+The table keeps the faults found in the plan before any design work, each
+shown with a failing case worked from the statement of work, the kit's rule
+decks, tech files and LEFs, and a few small ngspice decks. It gives how the
+plan was changed and what now covers each case. R10 comes from a second
+reading of the plan and the specification, after the first cells were
+drawn. A row whose test belongs to
 a later part of the work names that part.
 
 .. list-table::
@@ -63,8 +65,8 @@ a later part of the work names that part.
      - Generators wrote the committed views in place, so the rebuilt check
        compared each file with itself.
      - wrong result
-     - Generators write only under build/. ``make views`` copies by hand and
-       [[rebuilt]] pairs the committed views with the built ones.
+     - Generators write only under build/. ``make views``, run after a change
+       and never by CI, copies them, and [[rebuilt]] pairs the committed views with the built ones.
      - signoff's rebuilt items for ``lef/*.lef`` in CI. Liberty, Verilog and
        the access report join with their parts.
    * - R6
@@ -101,3 +103,17 @@ a later part of the work names that part.
      - The worst delay is compared with OpenSTA on the CMOS Wallace variant
        and with an Elmore estimate on the TG multiplier, within a factor 1.5.
      - The study's cross-check table, with the study part.
+   * - R10
+     - The access rule tested a landing only against the rails and the met1
+       obstructions. A net strapped on met1 is a pin's PORT, not an
+       obstruction, so a landing of another pin on that track would short and
+       still count. An input in the band could then pass pin_access with 2
+       usable points.
+     - wrong result
+     - A landing is tested against every met1 of the cell that is not on the
+       pin's own net.
+     - Unit tests ``Access.ForeignStrapAcrossThePinBlocksItsTrack``,
+       ``Access.StrapOfThePinsOwnNetBlocksNothing`` and
+       ``Access.ForeignMetalAtSpacingPassesAndJustInsideFails`` on the
+       router's count. The access script follows the same rule with its
+       part, listed in signoff/pending until then.

@@ -31,7 +31,9 @@ pin layer                li1                     as in sky130_fd_sc_hd; a pin is
 
 An access point is a (met2 track, met1 track) crossing where a 0.17 mcon
 lies wholly inside the pin's li1 and the met1 landing keeps m1.2 (0.14) from
-the rails and from any in-cell met1. The landing is the L1M1 landing laid
+every met1 of the cell that is not on the pin's own net. That includes the
+rails and the met1 of other pins, which a LEF lists under their PORT rather
+than under OBS. The landing is the L1M1 landing laid
 along the track, 0.29 x 0.23 (m1.4 0.03, m1.5 0.06). On tracks 1 and 10 it
 ends 0.155 from a rail, while a landing laid across the track would be 0.125
 away and fail. Every signal pin must have at least 3 points.

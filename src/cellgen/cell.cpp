@@ -97,6 +97,8 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
     Router router(tech, width);
     router.addFixed("VGND", {0, -tech.liRailWidth / 2, width, tech.liRailWidth / 2});
     router.addFixed("VPWR", {0, height - tech.liRailWidth / 2, width, height + tech.liRailWidth / 2});
+    router.addMetal("VGND", {0, -tech.railWidth / 2, width, tech.railWidth / 2});
+    router.addMetal("VPWR", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2});
 
     for (const Contact &contact : contacts) {
         Coord x = tech.halfColumnX(contact.half);

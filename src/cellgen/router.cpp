@@ -196,16 +196,14 @@ bool Router::covered(const std::string &net, const Rect &rect) const {
     return area == rect.width() * rect.height();
 }
 
-bool Router::landingClear(const Node &node) const {
+bool Router::landingClear(const std::string &net, const Node &node) const {
     const Rules &rules = tech().rules;
     Coord x = tech().halfColumnX(node.half), y = tech().trackY(node.track);
     Rect landing{x - rules.mconSize / 2 - rules.met1MconEnclosureEnd, y - rules.mconSize / 2 - rules.met1MconEnclosure,
                  x + rules.mconSize / 2 + rules.met1MconEnclosureEnd, y + rules.mconSize / 2 + rules.met1MconEnclosure};
-    Rect lowRail{0, -tech().railWidth / 2, width_, tech().railWidth / 2};
-    Rect highRail{0, tech().rowHeight - tech().railWidth / 2, width_, tech().rowHeight + tech().railWidth / 2};
-    bool clear = spaced(landing, lowRail, rules.met1Space) && spaced(landing, highRail, rules.met1Space);
-    for (const Rect &obstruction : metalObstructions_) clear = clear && spaced(landing, obstruction, rules.met1Space);
-    return clear;
+    for (const Shape &shape : metal_)
+        if (shape.net != net && !spaced(landing, shape.rect, rules.met1Space)) return false;
+    return true;
 }
 
 std::vector<Node> Router::accessPoints(const std::string &net) const {
@@ -214,7 +212,7 @@ std::vector<Node> Router::accessPoints(const std::string &net) const {
         for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack; ++t) {
             Node node{h, t};
             Rect cut = centred(tech().halfColumnX(h), tech().trackY(t), tech().rules.mconSize, tech().rules.mconSize);
-            if (covered(net, cut) && landingClear(node)) points.push_back(node);
+            if (covered(net, cut) && landingClear(net, node)) points.push_back(node);
         }
     return points;
 }
@@ -258,7 +256,7 @@ void Router::growPins(const std::vector<std::string> &pins, int maxSteps) {
                 if (depth.count(next) || !legal(pin, edgeRect(node, next))) continue;
                 depth[next] = depth[node] + 1;
                 previous[next] = node;
-                if (next.half % 2 == 1 && !have.count(next) && landingClear(next)) {
+                if (next.half % 2 == 1 && !have.count(next) && landingClear(pin, next)) {
                     for (Node step = next; previous.count(step); step = previous[step]) addFixed(pin, edgeRect(previous[step], step));
                     fillGaps(pin);
                     grown = true;

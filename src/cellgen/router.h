@@ -27,7 +27,8 @@ public:
     Rect edgeRect(const Node &a, const Node &b) const;
 
     void addFixed(const std::string &net, const Rect &rect);
-    void addMetalObstruction(const Rect &rect) { metalObstructions_.push_back(rect); }
+    // Every met1 of the cell, rails included: a landing must keep clear of any that is not its pin's.
+    void addMetal(const std::string &net, const Rect &rect) { metal_.push_back({"met1", net, rect}); }
     bool legal(const std::string &net, const Rect &rect) const;
     std::vector<std::string> conflicts() const;
 
@@ -46,7 +47,7 @@ public:
 private:
     bool overlapsNet(const std::string &net, const Rect &rect) const;
     bool covered(const std::string &net, const Rect &rect) const;
-    bool landingClear(const Node &node) const;
+    bool landingClear(const std::string &net, const Node &node) const;
     std::vector<std::vector<int>> components(const std::string &net) const;
 
     const Template *techPointer_;
@@ -54,7 +55,7 @@ private:
     Coord width_;
     int halves_;
     std::vector<Shape> shapes_;
-    std::vector<Rect> metalObstructions_;
+    std::vector<Shape> metal_;
 };
 
 }  // namespace em12t

@@ -3,8 +3,8 @@
 em12t is a standard-cell library for the SkyWater sky130A kit on our own
 12-track template (4.08 um rows, 0.46 um sites), built for mult8, a low-power
 8x8 signed multiplier after "A low-power transmission-gate-based 16-bit
-multiplier for digital hearing aids". Every cell is generated from a
-schematic written by hand: `em12t-cellgen` (C++17 with z3) places and routes
+multiplier for digital hearing aids". Every cell is generated from its
+schematic, a netlist written apart from the layout: `em12t-cellgen` (C++17 with z3) places and routes
 the devices, KLayout streams the layout to GDS, and the sign-off command
 `signoff` judges the result.
 
