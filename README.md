@@ -47,3 +47,19 @@ libtomlplusplus-dev, nlohmann-json3-dev, libgtest-dev and libboost-dev
 (Boost.Polygon merges rectangles for the LEF). It expects the machine's
 openroad, magic, netgen, klayout, ngspice, iverilog and signoff, a Python
 with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
+
+## CI time
+
+One run of `taskset -c 0,1 bash .ci/run` with an empty HOME, on a clean clone
+of commit 7348421 with two cores, took 133 s:
+
+| stage | wall time |
+|---|---|
+| packages (apt-get, already installed) | 4 s |
+| tools (cmake build) | 43 s |
+| unit tests (ctest) | 50 s |
+| cells (generation and GDS) | 4 s |
+| signoff run | 31 s |
+
+Characterisation and the block are not built yet, so this covers the
+drawn checks only.
