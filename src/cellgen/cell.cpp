@@ -51,6 +51,26 @@ void add(std::vector<Shape> &shapes, const std::string &layer, const Rect &rect,
     shapes.push_back({layer, net, rect});
 }
 
+// A rail of the given thickness centred on the VGND (low) or VPWR edge.
+Rect rail(const Template &tech, Coord width, bool low, Coord thickness) {
+    Coord y = low ? 0 : tech.rowHeight;
+    return {0, y - thickness / 2, width, y + thickness / 2};
+}
+
+// met1 rails with their pins, labels and one mcon per site down to the li1 rails.
+void drawRails(const Template &tech, Cell &cell) {
+    for (bool low : {true, false}) {
+        const std::string net = low ? "VGND" : "VPWR";
+        Rect metal = rail(tech, cell.width, low, tech.railWidth);
+        Coord y = low ? 0 : cell.height;
+        add(cell.shapes, "met1", metal, net);
+        add(cell.shapes, "met1_pin", metal, net);
+        cell.labels.push_back({"met1_label", net, cell.width / 2, y});
+        for (int site = 0; site < cell.sites; ++site)
+            add(cell.shapes, "mcon", centred(tech.gateX(site), y, tech.rules.mconSize, tech.rules.mconSize), net);
+    }
+}
+
 }  // namespace
 
 std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circuit, const Placement &placement,
@@ -95,10 +115,10 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
     }
 
     Router router(tech, width);
-    router.addFixed("VGND", {0, -tech.liRailWidth / 2, width, tech.liRailWidth / 2});
-    router.addFixed("VPWR", {0, height - tech.liRailWidth / 2, width, height + tech.liRailWidth / 2});
-    router.addMetal("VGND", {0, -tech.railWidth / 2, width, tech.railWidth / 2});
-    router.addMetal("VPWR", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2});
+    router.addFixed("VGND", rail(tech, width, true, tech.liRailWidth));
+    router.addFixed("VPWR", rail(tech, width, false, tech.liRailWidth));
+    router.addMetal("VGND", rail(tech, width, true, tech.railWidth));
+    router.addMetal("VPWR", rail(tech, width, false, tech.railWidth));
 
     for (const Contact &contact : contacts) {
         Coord x = tech.halfColumnX(contact.half);
@@ -241,13 +261,7 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
     // LI1, RAILS AND CUTS
     for (const std::string &net : order)
         for (const Rect &rect : mergeRects(router.netRects(net))) add(cell.shapes, "li1", rect, net);
-    add(cell.shapes, "met1", {0, -tech.railWidth / 2, width, tech.railWidth / 2}, "VGND");
-    add(cell.shapes, "met1", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2}, "VPWR");
-    for (int site = 0; site < cell.sites; ++site) {
-        Coord x = tech.gateX(site);
-        add(cell.shapes, "mcon", centred(x, 0, rules.mconSize, rules.mconSize), "VGND");
-        add(cell.shapes, "mcon", centred(x, height, rules.mconSize, rules.mconSize), "VPWR");
-    }
+    drawRails(tech, cell);
 
     // WELLS, IMPLANTS AND NPC
     if (anyGateContact) {
@@ -269,10 +283,6 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
             add(cell.shapes, "li1_pin", centred(x, y, rules.mconSize, rules.mconSize), pin.name);
         }
     }
-    cell.labels.push_back({"met1_label", "VGND", width / 2, 0});
-    cell.labels.push_back({"met1_label", "VPWR", width / 2, height});
-    add(cell.shapes, "met1_pin", {0, -tech.railWidth / 2, width, tech.railWidth / 2}, "VGND");
-    add(cell.shapes, "met1_pin", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2}, "VPWR");
     if (circuit.isPort("VPB")) {
         cell.labels.push_back({"nwell_label", "VPB", width / 2, height});
         add(cell.shapes, "nwell_pin", centred(width / 2, height, rules.liWidth, rules.liWidth), "VPB");
@@ -313,14 +323,11 @@ Cell drawTapCell(const Template &tech, const std::string &name) {
     add(cell.shapes, "tap", ntap, "VPWR");
     add(cell.shapes, "licon", centred(x, pCentre, rules.liconSize, rules.liconSize), "VGND");
     add(cell.shapes, "licon", centred(x, nCentre, rules.liconSize, rules.liconSize), "VPWR");
-    add(cell.shapes, "li1", {0, -tech.liRailWidth / 2, width, tech.liRailWidth / 2}, "VGND");
+    add(cell.shapes, "li1", rail(tech, width, true, tech.liRailWidth), "VGND");
     add(cell.shapes, "li1", {x - rules.liWidth / 2, tech.liRailWidth / 2, x + rules.liWidth / 2, pCentre + half + rules.liLiconEnclosureEnd}, "VGND");
-    add(cell.shapes, "li1", {0, height - tech.liRailWidth / 2, width, height + tech.liRailWidth / 2}, "VPWR");
+    add(cell.shapes, "li1", rail(tech, width, false, tech.liRailWidth), "VPWR");
     add(cell.shapes, "li1", {x - rules.liWidth / 2, nCentre - half - rules.liLiconEnclosureEnd, x + rules.liWidth / 2, height - tech.liRailWidth / 2}, "VPWR");
-    add(cell.shapes, "met1", {0, -tech.railWidth / 2, width, tech.railWidth / 2}, "VGND");
-    add(cell.shapes, "met1", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2}, "VPWR");
-    add(cell.shapes, "mcon", centred(x, 0, rules.mconSize, rules.mconSize), "VGND");
-    add(cell.shapes, "mcon", centred(x, height, rules.mconSize, rules.mconSize), "VPWR");
+    drawRails(tech, cell);
 
     // IMPLANTS AND WELL
     add(cell.shapes, "nsdm", {0, -band, width, band});
@@ -330,10 +337,6 @@ Cell drawTapCell(const Template &tech, const std::string &name) {
     add(cell.shapes, "nwell", {-tech.nwellOverhang, tech.nwellBottom, width + tech.nwellOverhang, height + tech.nwellOverhang}, "VPWR");
     add(cell.shapes, "boundary", {0, 0, width, height});
 
-    cell.labels.push_back({"met1_label", "VGND", x, 0});
-    cell.labels.push_back({"met1_label", "VPWR", x, height});
-    add(cell.shapes, "met1_pin", {0, -tech.railWidth / 2, width, tech.railWidth / 2}, "VGND");
-    add(cell.shapes, "met1_pin", {0, height - tech.railWidth / 2, width, height + tech.railWidth / 2}, "VPWR");
     cell.pins = {{"VGND", Direction::Ground, {}}, {"VPWR", Direction::Power, {}}};
     return cell;
 }
