@@ -10,7 +10,7 @@ CELLGEN := $(TOOLS)/em12t-cellgen
 
 export PYTHON_EXE
 
-.PHONY: all tools cells test signoff views check clean
+.PHONY: all tools cells test signoff views check scaling clean
 
 all: cells
 
@@ -28,6 +28,12 @@ test: tools
 
 signoff: cells
 	signoff run signoff/em12t.toml
+
+# Placer benchmark on one core; not part of CI.
+SCALING_CIRCUITS := cells/em12t_inv_1.spice cells/em12t_and2_1.spice tests/cases/mirror_carry.spice \
+	tests/cases/tg_adder.spice tests/cases/mirror_adder.spice
+scaling: tools
+	taskset -c 0 $(TOOLS)/em12t-scaling --tech tech/em12t.toml $(SCALING_CIRCUITS)
 
 # Run after a change to the generator or a schematic; CI only compares.
 views: cells

@@ -6,8 +6,10 @@ shown with a failing case worked from the statement of work, the kit's rule
 decks, tech files and LEFs, and a few small ngspice decks. It gives how the
 plan was changed and what now covers each case. R10 comes from a second
 reading of the plan and the specification, after the first cells were
-drawn. A row whose test belongs to
-a later part of the work names that part.
+drawn. R14 to R17 come from a review of the two-stage placer, which
+replaced one z3 Optimize over integer columns after it exhausted its rlimit
+on the carry half of the mirror adder. A row whose test belongs to a later
+part of the work names that part.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +119,55 @@ a later part of the work names that part.
        ``Access.ForeignMetalAtSpacingPassesAndJustInsideFails`` on the
        router's count. The access script follows the same rule with its
        part, listed in signoff/pending until then.
+   * - R14
+     - The first placer probe put a cut column (the A-gated pfet over the
+       H-gated nfet) beside a contacted neighbour at 11 columns. Their poly
+       heads on one track are 0.19 apart (poly.2, 0.21).
+     - low
+     - With a cut column's contacts barring both neighbours, the TG adder
+       needs 13 gate columns (15 sites). 11 and 12 are unsat, and cut poly
+       never pays on this template.
+     - Unit tests ``Placer.TgAdderNeedsThirteenColumnsWithTwelveUnsat`` and
+       ``Placer.CutColumnBarsBothNeighbours``; the scaling table in
+       doc/cellgen.rst.
+   * - R15
+     - Below the mirror adder's width the unsat proof needs an rlimit of
+       5.5e7 and answers unknown at 5e7, each column nearer the optimum
+       costing about five times more.
+     - blocks
+     - The width search starts at the Euler-path bound of each row (16 for
+       the mirror adder), where it is sat at once. An unknown answer is an
+       error, and the search has its own rlimit in tech/em12t.toml.
+     - Unit tests ``Placer.EulerBoundOfEachCircuit``,
+       ``Placer.MirrorAdderAtItsBound`` and
+       ``Placer.RlimitJustTooSmallFails`` (the least passing rlimit found by
+       bisection, one less fails); tests/cellgen_failure.sh (nothing
+       written).
+   * - R16
+     - After a routing failure the old loop excluded one column vector and
+       widened. At 7 columns the carry half came back as the same order with
+       one empty column, while 160 other TG adder placements at 13 columns
+       were never tried.
+     - blocks
+     - A placement rejected by the track stage or the router is excluded
+       with its mirror image and the width stage asked again at the same
+       width, up to ``placements_per_width`` times. The cell widens only when
+       that width is unsat.
+     - Unit tests ``Placer.RejectedPlacementIsReplacedAtTheSameWidth``,
+       ``Placer.TrackStageRejectionsWidenOnlyWhenTheWidthIsExhausted`` (six
+       rejections at 6 columns before 7 is tried) and
+       ``Placer.RetryLimitFailsWithAReason``.
+   * - R17
+     - At the least width z3 returned whichever placement it met first. On
+       the TG adder that was crossing density 7 of a range 4 to 9, and on the
+       carry half the worst of six (5 against 3).
+     - wrong result
+     - At the least width the crossing density and then the total span are
+       driven down with pseudo-Boolean bounds until the next bound is unsat,
+       and ties go to the least column vector, then unflipped devices and
+       low contacts.
+     - Unit tests ``Placer.CarryHalfGetsTheLeastDensity`` (against all six
+       placements walked apart from the optimiser) and
+       ``Placer.TwoRunsGiveTheSamePlacement``; ``Cells.TwoRunsGiveTheSameLef``.
+       The mirror adder's span and tie-break are not proven within the
+       objective rlimit and stand in signoff/pending.

@@ -4,7 +4,7 @@ set -u
 cellgen=$1 source=$2 work=$3
 rm -rf "$work"
 mkdir -p "$work"
-sed -e 's/^solver_rlimit = .*/solver_rlimit = 1000/' -e 's/^max_widen = .*/max_widen = 1/' "$source/tech/em12t.toml" > "$work/tight.toml"
+sed -e "s/^width_rlimit = .*/width_rlimit = 1000/" -e 's/^max_widen = .*/max_widen = 1/' "$source/tech/em12t.toml" > "$work/tight.toml"
 if "$cellgen" --tech "$work/tight.toml" --out "$work/out" --site "$source/cells/em12t_inv_1.spice" "$source/cells/em12t_and2_1.spice" 2> "$work/stderr"; then
     echo "expected a failure"
     exit 1

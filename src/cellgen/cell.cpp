@@ -158,33 +158,42 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
     }
 
     // POLY, GATE CONTACTS AND INPUT PIN RESERVATIONS
+    // A column whose N and P gates differ is cut: each device gets its own poly and contact.
     std::map<int, std::vector<int>> byColumn;
     for (size_t d = 0; d < devices.size(); ++d) byColumn[placement.column[d]].push_back(static_cast<int>(d));
     std::set<std::string> reserved;
     bool anyGateContact = false;
     for (const auto &[column, members] : byColumn) {
+        std::vector<std::vector<int>> polys;
+        for (int d : members) {
+            auto same = std::find_if(polys.begin(), polys.end(), [&](const std::vector<int> &poly) { return devices[poly.front()].gate == devices[d].gate; });
+            if (same == polys.end()) polys.push_back({d});
+            else same->push_back(d);
+        }
         Coord x = tech.gateX(column);
-        bool hasN = false, hasP = false;
-        for (int d : members) (devices[d].row == Row::N ? hasN : hasP) = true;
-        const std::string &gate = devices[members.front()].gate;
-        int track = placement.gateTrack[members.front()];
-        Coord y = tech.trackY(track);
-        Rect head = centred(x, y, rules.liconSize + 2 * rules.liconPolyEnclosure, rules.liconSize + 2 * rules.liconPolyEnclosureEnd);
-        Coord bottom = hasN ? tech.ndiffBottom - rules.polyEndcap : head.y0;
-        Coord top = hasP ? tech.pdiffTop + rules.polyEndcap : head.y1;
-        add(cell.shapes, "poly", {x - rules.polyWidth / 2, bottom, x + rules.polyWidth / 2, top}, gate);
-        add(cell.shapes, "poly", head, gate);
-        add(cell.shapes, "licon", centred(x, y, rules.liconSize, rules.liconSize), gate);
-        anyGateContact = true;
-
         int halfColumn = 2 * column + 1;
-        Coord padHalf = half + rules.liLiconEnclosureEnd;
-        router.addFixed(gate, {x - padHalf, y - liHalf, x + padHalf, y + liHalf});
-        if (circuit.isPort(gate) && !reserved.count(gate)) {
-            Rect pin = router.edgeRect({halfColumn, tech.lowBandTrack}, {halfColumn, tech.highBandTrack});
-            if (router.legal(gate, pin)) {
-                router.addFixed(gate, pin);
-                reserved.insert(gate);
+        for (const std::vector<int> &poly : polys) {
+            bool hasN = false, hasP = false;
+            for (int d : poly) (devices[d].row == Row::N ? hasN : hasP) = true;
+            const std::string &gate = devices[poly.front()].gate;
+            int track = placement.gateTrack[poly.front()];
+            Coord y = tech.trackY(track);
+            Rect head = centred(x, y, rules.liconSize + 2 * rules.liconPolyEnclosure, rules.liconSize + 2 * rules.liconPolyEnclosureEnd);
+            Coord bottom = hasN ? tech.ndiffBottom - rules.polyEndcap : head.y0;
+            Coord top = hasP ? tech.pdiffTop + rules.polyEndcap : head.y1;
+            add(cell.shapes, "poly", {x - rules.polyWidth / 2, bottom, x + rules.polyWidth / 2, top}, gate);
+            add(cell.shapes, "poly", head, gate);
+            add(cell.shapes, "licon", centred(x, y, rules.liconSize, rules.liconSize), gate);
+            anyGateContact = true;
+
+            Coord padHalf = half + rules.liLiconEnclosureEnd;
+            router.addFixed(gate, {x - padHalf, y - liHalf, x + padHalf, y + liHalf});
+            if (polys.size() == 1 && circuit.isPort(gate) && !reserved.count(gate)) {
+                Rect pin = router.edgeRect({halfColumn, tech.lowBandTrack}, {halfColumn, tech.highBandTrack});
+                if (router.legal(gate, pin)) {
+                    router.addFixed(gate, pin);
+                    reserved.insert(gate);
+                }
             }
         }
     }
@@ -351,28 +360,15 @@ Cell generateCell(const Template &tech, const Subcircuit &circuit) {
             throw std::runtime_error(circuit.name + ": " + device.name + " has a length other than the template's");
     }
 
-    PlacementRequest request;
-    std::string why;
-    std::vector<std::string> failures;
-    for (int widened = 0; widened <= tech.maxWiden; ++widened) {
-        auto placement = place(tech, circuit, request, why);
-        if (!placement) {
-            failures.push_back("placement: " + why);
-            break;
-        }
-        auto cell = drawLogicCell(tech, circuit, *placement, why);
-        if (cell) {
-            cell->widened = widened;
-            return *cell;
-        }
-        failures.push_back(std::to_string(placement->sites) + " sites: " + why);
-        request.excluded.push_back(placement->column);
-        request.minLastColumn = placement->lastColumn + 1;
-    }
-    std::ostringstream message;
-    message << circuit.name << ": no routable layout";
-    for (const std::string &failure : failures) message << "\n  " << failure;
-    throw std::runtime_error(message.str());
+    PlacementLog log;
+    std::optional<Cell> cell;
+    placeUntilAccepted(tech, circuit, [&](const Placement &placement, std::string &why) {
+        cell = drawLogicCell(tech, circuit, placement, why);
+        return cell.has_value();
+    }, log);
+    cell->widened = log.widened;
+    cell->attempts = log.attempts;
+    return *cell;
 }
 
 }  // namespace em12t

@@ -32,6 +32,7 @@ struct Cell {
     std::vector<Label> labels;
     std::optional<Placement> placement;
     int widened = 0;
+    int attempts = 0;                             // placements tried, the drawn one included
 };
 
 // Places, routes and draws a logic cell. Returns nothing with why set when routing fails.
@@ -41,7 +42,8 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
 // The tap and end cap: an ntap under VPWR, a ptap over VGND, one site wide.
 Cell drawTapCell(const Template &tech, const std::string &name);
 
-// Places and draws a cell, widening by one column up to the template's limit. Throws on failure.
+// Places and draws a cell. A placement that cannot be routed is replaced at the same width; the
+// cell widens only when no other placement of that width is left. Throws on failure.
 Cell generateCell(const Template &tech, const Subcircuit &circuit);
 
 }  // namespace em12t

@@ -52,9 +52,14 @@ int main(int argc, char **argv) {
         // SUMMARY
         for (const em12t::Cell &cell : cells) {
             std::cout << cell.name << ": " << cell.sites << " sites (" << em12t::um(cell.width) << " um)";
-            if (cell.placement)
-                std::cout << ", tracks used " << cell.placement->tracksUsed << ", wire length " << cell.placement->wireLength
-                          << ", rlimit used " << cell.placement->rlimitUsed << ", widened " << cell.widened;
+            if (cell.placement) {
+                const em12t::Placement &placement = *cell.placement;
+                std::cout << ", density " << placement.crossingDensity << ", span " << placement.totalSpan << ", tracks used "
+                          << placement.tracksUsed << ", wire length " << placement.wireLength << ", rlimit used "
+                          << placement.report.widthRlimit << " + " << placement.report.objectiveRlimit << " + "
+                          << placement.report.trackRlimit << ", placements " << cell.attempts << ", widened " << cell.widened;
+                if (!placement.report.undecided.empty()) std::cout << ", undecided: " << placement.report.undecided;
+            }
             for (const em12t::Pin &pin : cell.pins)
                 if (!pin.access.empty()) std::cout << ", " << pin.name << " " << pin.access.size() << " points";
             std::cout << "\n";

@@ -1,7 +1,9 @@
 #pragma once
 
+#include <functional>
 #include <map>
 #include <optional>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -10,11 +12,26 @@
 
 namespace em12t {
 
+// An undecided check (rlimit reached) or an exhausted retry limit. Never a placement.
+struct PlacerError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
 struct PlacementRequest {
-    int minLastColumn = 0;                        // widening: the last gate column is at least this
-    std::vector<std::vector<int>> excluded;       // column vectors already tried
+    int width = 0;                                // last gate column; 0 searches upward from the Euler bound
+    std::vector<std::vector<int>> excluded;       // column vectors already tried, each with its mirror image
     std::map<int, int> fixedColumn;               // device index to gate column
     std::map<int, int> fixedGateTrack;            // device index to band track
+    bool objectives = true;                       // false takes the first placement at the least width
+};
+
+struct StageReport {
+    int eulerBound = 0;
+    int leastWidth = 0;
+    bool provenBelow = false;                     // unsat one column below, rather than the bound met
+    int widthChecks = 0, objectiveChecks = 0;
+    unsigned long long widthRlimit = 0, objectiveRlimit = 0, trackRlimit = 0;
+    std::string undecided;                        // the first objective step the rlimit left open
 };
 
 struct Placement {
@@ -24,9 +41,11 @@ struct Placement {
     std::map<std::string, int> trunk;             // horizontal track of each net that spans columns
     int lastColumn = 0;
     int sites = 0;
+    int crossingDensity = 0;
+    int totalSpan = 0;                            // half columns, signal nets
     long long tracksUsed = 0;
     long long wireLength = 0;
-    unsigned long long rlimitUsed = 0;
+    StageReport report;
 
     const std::string &leftNet(const Device &device, size_t index) const {
         return flipped[index] ? device.drain : device.source;
@@ -36,12 +55,47 @@ struct Placement {
     }
 };
 
-// Device order, orientation, poly contact tracks and net trunks as one z3 Optimize problem:
-// width first, then tracks used, then wire length. Returns nothing when the problem is
-// unsatisfiable or the rlimit ran out before a model was found; why says which.
+bool isSupply(const std::string &net);
+
+// Least columns for the rows alone: each row's devices plus the break columns between the
+// diffusion chains that an Euler path decomposition of the row needs.
+int eulerBound(const Template &tech, const Subcircuit &circuit);
+
+// Columns and flips. At the least width (or request.width) the crossing density, then the total
+// span, is minimised and ties go to the least column vector. Returns nothing when no width up to
+// the trivial one is satisfiable; throws PlacerError when the width search is undecided. An
+// objective step that its own rlimit leaves undecided keeps the best placement found and is
+// named in the report.
+std::optional<Placement> placeColumns(const Template &tech, const Subcircuit &circuit, const PlacementRequest &request,
+                                      std::string &why);
+
+// Every placement at one width, one of each mirror pair, up to limit, objectives left aside.
+// The width stage's rlimit bounds the whole walk.
+std::vector<Placement> enumeratePlacements(const Template &tech, const Subcircuit &circuit, int width, int limit);
+
+// Gate contact tracks and net trunks for fixed columns: tracks used, then wire length. Returns
+// false with why set when no assignment exists; throws PlacerError when a check is undecided.
+bool assignTracks(const Template &tech, const Subcircuit &circuit, const PlacementRequest &request, Placement &placement,
+                  std::string &why);
+
+// Both stages once, at the least width.
 std::optional<Placement> place(const Template &tech, const Subcircuit &circuit, const PlacementRequest &request,
                                std::string &why);
 
-bool isSupply(const std::string &net);
+// Crossing density and total span of a placement, counted apart from the solver's encoding.
+int crossingDensity(const Subcircuit &circuit, const Placement &placement);
+int totalSpan(const Subcircuit &circuit, const Placement &placement);
+
+struct PlacementLog {
+    int attempts = 0;                             // placements handed to accept
+    int widened = 0;                              // columns added past the least width
+    std::vector<std::string> failures;
+};
+
+// Places until accept takes a placement. A placement that the track stage or accept rejects is
+// excluded with its mirror image and the width stage asked again at the same width; the cell
+// widens only when that width is unsat. Throws PlacerError when a limit of the template is reached.
+Placement placeUntilAccepted(const Template &tech, const Subcircuit &circuit,
+                             const std::function<bool(const Placement &, std::string &)> &accept, PlacementLog &log);
 
 }  // namespace em12t

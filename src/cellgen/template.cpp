@@ -1,5 +1,7 @@
 #include "template.h"
 
+#include <cstdint>
+
 #include <toml++/toml.hpp>
 
 namespace em12t {
@@ -22,6 +24,13 @@ int integer(const toml::table &table, const std::string &section, const std::str
     auto value = table.at_path(section + "." + key).value<int64_t>();
     if (!value) throw TemplateError("template: missing or non-integer " + section + "." + key);
     return static_cast<int>(*value);
+}
+
+unsigned limit(const toml::table &table, const std::string &section, const std::string &key) {
+    auto value = table.at_path(section + "." + key).value<int64_t>();
+    if (!value || *value < 1 || *value > static_cast<int64_t>(UINT32_MAX))
+        throw TemplateError("template: " + section + "." + key + " must be a whole number from 1 to " + std::to_string(UINT32_MAX));
+    return static_cast<unsigned>(*value);
 }
 
 std::string text(const toml::table &table, const std::string &section, const std::string &key) {
@@ -78,7 +87,10 @@ Template loadTemplate(const std::string &path) {
     t.pinMinPoints = integer(table, "template", "pin_min_points");
     t.tapPitch = length(table, "template", "tap_pitch");
     t.maxWiden = integer(table, "template", "max_widen");
-    t.solverRlimit = static_cast<unsigned>(integer(table, "template", "solver_rlimit"));
+    t.placementsPerWidth = integer(table, "template", "placements_per_width");
+    t.widthRlimit = limit(table, "template", "width_rlimit");
+    t.objectiveRlimit = limit(table, "template", "objective_rlimit");
+    t.trackRlimit = limit(table, "template", "track_rlimit");
     t.solverSeed = static_cast<unsigned>(integer(table, "template", "solver_seed"));
     if (t.tracks * t.trackPitch != t.rowHeight) throw TemplateError("template: tracks times pitch is not the row height");
 

@@ -35,9 +35,9 @@ struct Template {
     int lowBandTrack, highBandTrack;
     Coord implantEdge, implantOverhang, nwellBottom, nwellOverhang;
     Coord ndiffBottom, ndiffMaxWidth, pdiffTop, pdiffMaxWidth;
-    int diffBreakColumns, pinMinPoints, maxWiden;
+    int diffBreakColumns, pinMinPoints, maxWiden, placementsPerWidth;
     Coord tapPitch;
-    unsigned solverRlimit, solverSeed;
+    unsigned widthRlimit, objectiveRlimit, trackRlimit, solverSeed;
     Rules rules;
     std::map<std::string, std::pair<int, int>> layers;
     std::string nfet, pfet;

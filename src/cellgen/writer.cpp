@@ -57,10 +57,17 @@ std::string planJson(const Template &tech, const Cell &cell) {
         ordered_json trunks = ordered_json::object();
         for (const auto &[net, track] : placement.trunk) trunks[net] = track;
         plan["placement"]["trunks"] = trunks;
+        const StageReport &report = placement.report;
         plan["solver"] = {{"last_column", placement.lastColumn}, {"sites", placement.sites},
+                          {"euler_bound", report.eulerBound}, {"least_width", report.leastWidth},
+                          {"crossing_density", placement.crossingDensity}, {"total_span", placement.totalSpan},
                           {"tracks_used", placement.tracksUsed}, {"wire_length", placement.wireLength},
-                          {"rlimit_used", placement.rlimitUsed}, {"rlimit", tech.solverRlimit},
-                          {"seed", tech.solverSeed}, {"widened", cell.widened}};
+                          {"width_checks", report.widthChecks}, {"width_rlimit_used", report.widthRlimit},
+                          {"width_rlimit", tech.widthRlimit}, {"objective_checks", report.objectiveChecks},
+                          {"objective_rlimit_used", report.objectiveRlimit}, {"objective_rlimit", tech.objectiveRlimit},
+                          {"objectives_undecided", report.undecided}, {"track_rlimit_used", report.trackRlimit},
+                          {"track_rlimit", tech.trackRlimit}, {"seed", tech.solverSeed},
+                          {"attempts", cell.attempts}, {"widened", cell.widened}};
     }
     ordered_json pins = ordered_json::array();
     for (const Pin &pin : cell.pins) {

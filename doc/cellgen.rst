@@ -1,0 +1,112 @@
+Cell generator placement
+========================
+
+``em12t-cellgen`` places a cell in two z3 stages. The width stage chooses
+each device's gate column and orientation, the track stage then chooses the
+poly contact tracks and a horizontal trunk for every signal net with the
+columns fixed. The router and the drawer take the result from there.
+
+Width stage
+-----------
+
+The width stage is a ``z3::solver`` on z3's SAT core (logic ``QF_FD``) over
+Booleans only. Each device has one Boolean per gate column and one flip, and
+each column one Boolean for its contact track (4 or 6). The row rules are
+clauses:
+
+* every device takes one column, and a row holds at most one device per
+  column;
+* neighbours in a row share a diffusion, so their facing nets must be equal
+  and their widths too (R11);
+* a break between diffusions leaves at least two empty columns (R1);
+* a P and an N device with different gates in one column cut the poly, and
+  a cut column's two contacts fill the band, so both neighbouring columns
+  stay empty (R2, R14);
+* occupied neighbouring columns put their contacts on different band
+  tracks (R2);
+* column 1 is occupied, devices with the same gate, width and diffusion
+  nets keep their netlist order, and device 0 stays in the left half, which
+  the least column vector of every mirror pair satisfies.
+
+The first width tried is the Euler-path bound. Each row's devices are split
+by width, each width's diffusion graph into connected components, and a
+component with *k* nets of odd degree needs max(1, *k*/2) chains. The row
+then needs its devices plus two columns for every chain beyond the first,
+and the bound is the larger row. The search checks one width after another
+upward from there, so a width above the bound is proven least by the unsat
+answer one column below it. An unknown answer stops the tool with an error
+(R15).
+
+At the least width the stage minimises two objectives in order (R17). The
+crossing density is the most signal nets whose span crosses one cut, a cut
+being the diffusion between two gate columns. A net crosses when it has
+terminals on both sides of that half column. The total span is the sum over
+signal nets of the distance in half columns between their outermost
+terminals. Supply nets are left out of both. Each objective is driven down
+with a pseudo-Boolean bound, assumed through a guard literal, until the next
+bound is unsat. Ties then go to the least column vector in netlist order,
+then to unflipped devices and to contacts on track 4, one guarded check at a
+time, so the pick never depends on the order in which z3 meets its models.
+
+The least-width search and the objectives have separate rlimits. The search
+must finish, while an objective step that runs out of its rlimit keeps the
+best placement found so far. That placement is still deterministic for one
+z3 version, but it is not proven least, and the plan JSON and the scaling
+table name the step that was left open.
+
+Track stage and retries
+-----------------------
+
+The track stage is a z3 Optimize problem with a Boolean for each trunk net
+on each of signal tracks 1 to 10 and a Boolean for each contact. Nets whose
+spans overlap or touch take different tracks. Its objectives are soft
+constraint groups in priority order: tracks used, then wire length (the stub
+from every terminal's track to its trunk, plus the spans), then the lowest
+trunk of each net in name order and the low contact of each column.
+
+When the track stage or the router rejects a placement, the placement and
+its mirror image are excluded and the width stage is asked again at the same
+width, up to ``placements_per_width`` times. The cell widens by one column
+only when the width stage is unsat at that width with every exclusion, and
+at most ``max_widen`` times (R16). When a limit is reached the tool fails
+with every rejection listed and writes nothing.
+
+The limits live in ``tech/em12t.toml``:
+
+==========================  ===========  ====================================
+Key                         Value        Covers
+==========================  ===========  ====================================
+``width_rlimit``            5e7          the least-width search, all checks
+``objective_rlimit``        1e8          density, span and ties at that width
+``track_rlimit``            2e8          one track stage run
+``placements_per_width``    8            retries at one width
+``max_widen``               4            columns added past the least width
+``solver_seed``             1            z3's SMT and SAT seeds
+==========================  ===========  ====================================
+
+Every stage runs on one thread. No limit is a time limit.
+
+Scaling
+-------
+
+The table was made by ``make scaling`` at commit COMMIT, on one core. Wall
+time is the placement alone. The placement count is the number of
+placements at the least width with mirror images apart, walked by excluding
+each one found and counted up to 500.
+
+TABLE
+
+The circuits are the two drawn cells and three placer inputs in
+``tests/cases``: the carry half of a mirror adder, the 28-transistor mirror
+adder and the 18-transistor TG adder of the plan.
+
+* The TG adder needs 13 columns against an Euler bound of 11, as R14 found.
+  Its least crossing density (4) and span (73) are the low ends of the
+  ranges in the review. The walk finds 160 placements where the review
+  counts 161, a miss listed in ``tests/misses``.
+* The mirror adder is placed at its bound of 16 columns in one check. Its
+  least crossing density (5) is proven within the objective rlimit, but its
+  span proof is not. A run with the objective rlimit raised to 4e9
+  (EXACT) proved the span and finished the tie-break. Both that time and the
+  track stage's rlimit of about 1.1e8 are too long for the cell build in CI,
+  so the adder's objectives stand in ``signoff/pending``.

@@ -1,0 +1,219 @@
+#include <algorithm>
+#include <cstdlib>
+#include <string>
+#include <map>
+#include <set>
+
+#include <z3++.h>
+
+#include "placer.h"
+#include "stage_solver.h"
+
+namespace em12t {
+
+namespace {
+
+struct Terminal {
+    int half;
+    int device;
+    bool gate;
+};
+
+// The track stage for fixed columns: a Boolean for each trunk net on each signal track and a
+// contact track for each column that is not cut. Every cost is a soft constraint with a whole
+// weight, and the objectives are z3 Optimize's soft groups in priority order.
+class TrackStage {
+public:
+    TrackStage(StageSolver<z3::optimize> &solver, const Template &tech, const Subcircuit &circuit, Placement &placement)
+        : solver_(solver), context_(solver.context()), tech_(tech), devices_(circuit.devices), placement_(placement),
+          costLiterals_(context_), usedTracks_(context_) {}
+
+    bool addColumns(const PlacementRequest &request, std::string &why);
+    void addTrunks();
+    void addCosts();
+    bool solve();
+    void read();
+
+private:
+    int tracks() const { return tech_.lastSignalTrack - tech_.firstSignalTrack + 1; }
+    void addCost(const z3::expr &literal, int weight);
+    int cost() const;
+    int used() const;
+
+    StageSolver<z3::optimize> &solver_;
+    z3::context &context_;
+    const Template &tech_;
+    const std::vector<Device> &devices_;
+    Placement &placement_;
+    std::vector<bool> cut_;
+    std::map<int, z3::expr> high_;                // contact of each column that is not cut
+    std::map<std::string, std::vector<Terminal>> terminals_;
+    std::map<std::string, std::pair<int, int>> extent_;
+    std::vector<std::string> trunkNets_;
+    std::map<std::string, std::vector<z3::expr>> on_;   // net on signal track first + t
+    z3::expr_vector costLiterals_, usedTracks_;
+    std::vector<int> costWeights_;
+    long long spans_ = 0;
+};
+
+// CONTACTS
+bool TrackStage::addColumns(const PlacementRequest &request, std::string &why) {
+    const int count = static_cast<int>(devices_.size());
+    const int width = placement_.lastColumn;
+    std::vector<bool> occupied(width + 2, false);
+    cut_.assign(width + 2, false);
+    for (int d = 0; d < count; ++d) {
+        int c = placement_.column[d];
+        occupied[c] = true;
+        for (int e = 0; e < count; ++e)
+            if (placement_.column[e] == c && devices_[d].row != devices_[e].row && devices_[d].gate != devices_[e].gate) cut_[c] = true;
+    }
+    for (int c = 1; c <= width; ++c)
+        if (occupied[c] && !cut_[c]) high_.emplace(c, context_.bool_const(("high_" + std::to_string(c)).c_str()));
+    for (int c = 1; c < width; ++c)
+        if (high_.count(c) && high_.count(c + 1)) solver_.add(high_.at(c) != high_.at(c + 1));
+    for (const auto &[device, track] : request.fixedGateTrack) {
+        int c = placement_.column.at(device);
+        bool wantHigh = track == tech_.highBandTrack;
+        if (!cut_[c]) solver_.add(wantHigh ? high_.at(c) : !high_.at(c));
+        else if ((devices_[device].row == Row::P) != wantHigh) {
+            why = "a cut column takes its N contact low and its P contact high";
+            return false;
+        }
+    }
+    return true;
+}
+
+// TRUNKS: ONE TRACK PER NET, NO TWO OVERLAPPING ON ONE TRACK
+void TrackStage::addTrunks() {
+    for (size_t d = 0; d < devices_.size(); ++d) {
+        const Device &device = devices_[d];
+        int c = placement_.column[d], index = static_cast<int>(d);
+        terminals_[placement_.leftNet(device, d)].push_back({2 * c, index, false});
+        terminals_[device.gate].push_back({2 * c + 1, index, true});
+        terminals_[placement_.rightNet(device, d)].push_back({2 * c + 2, index, false});
+    }
+    for (const auto &[net, list] : terminals_) {
+        if (isSupply(net)) continue;
+        int low = list.front().half, high = low;
+        for (const Terminal &terminal : list) {
+            low = std::min(low, terminal.half);
+            high = std::max(high, terminal.half);
+        }
+        extent_[net] = {low, high};
+        if (high > low) trunkNets_.push_back(net);
+    }
+
+    for (const std::string &net : trunkNets_) {
+        std::vector<z3::expr> tracks;
+        z3::expr_vector any(context_);
+        for (int t = 0; t < this->tracks(); ++t) {
+            tracks.push_back(context_.bool_const(("trunk_" + net + "_" + std::to_string(tech_.firstSignalTrack + t)).c_str()));
+            any.push_back(tracks.back());
+        }
+        solver_.add(z3::mk_or(any));
+        solver_.add(z3::atmost(any, 1));
+        on_.emplace(net, tracks);
+        spans_ += extent_[net].second - extent_[net].first;
+    }
+    for (size_t i = 0; i < trunkNets_.size(); ++i)
+        for (size_t j = i + 1; j < trunkNets_.size(); ++j) {
+            auto [lowA, highA] = extent_[trunkNets_[i]];
+            auto [lowB, highB] = extent_[trunkNets_[j]];
+            if (lowA <= highB + 1 && lowB <= highA + 1)
+                for (int t = 0; t < tracks(); ++t) solver_.add(!on_.at(trunkNets_[i])[t] || !on_.at(trunkNets_[j])[t]);
+        }
+    for (int t = 0; t < tracks(); ++t) {
+        z3::expr_vector here(context_);
+        for (const std::string &net : trunkNets_) here.push_back(on_.at(net)[t]);
+        if (!here.empty()) usedTracks_.push_back(z3::mk_or(here));
+    }
+}
+
+// WIRE LENGTH: EACH TERMINAL'S STUB FROM ITS TRACK TO THE TRUNK
+void TrackStage::addCost(const z3::expr &literal, int weight) {
+    if (weight == 0) return;
+    costLiterals_.push_back(literal);
+    costWeights_.push_back(weight);
+}
+
+void TrackStage::addCosts() {
+    for (const std::string &net : trunkNets_)
+        for (const Terminal &terminal : terminals_[net]) {
+            const Device &device = devices_[terminal.device];
+            int c = placement_.column[terminal.device];
+            for (int t = 0; t < tracks(); ++t) {
+                const z3::expr &on = on_.at(net)[t];
+                int track = tech_.firstSignalTrack + t;
+                if (!terminal.gate) {
+                    int diffusion = device.row == Row::N ? tech_.firstSignalTrack : tech_.lastSignalTrack - 1;
+                    addCost(on, std::abs(track - diffusion));
+                } else if (cut_[c]) {
+                    addCost(on, std::abs(track - (device.row == Row::P ? tech_.highBandTrack : tech_.lowBandTrack)));
+                } else {
+                    addCost(on && high_.at(c), std::abs(track - tech_.highBandTrack));
+                    addCost(on && !high_.at(c), std::abs(track - tech_.lowBandTrack));
+                }
+            }
+        }
+}
+
+int TrackStage::cost() const {
+    int total = 0;
+    for (unsigned i = 0; i < costLiterals_.size(); ++i) total += solver_.isTrue(costLiterals_[i]) ? costWeights_[i] : 0;
+    return total;
+}
+
+int TrackStage::used() const {
+    int total = 0;
+    for (unsigned i = 0; i < usedTracks_.size(); ++i) total += solver_.isTrue(usedTracks_[i]);
+    return total;
+}
+
+// Tracks used, then wire length. Ties go to the lowest trunk in net order, then to the low
+// contact in column order, so that every variable has one optimal value.
+bool TrackStage::solve() {
+    auto soft = [&](const z3::expr &literal, int weight, const std::string &group) {
+        Z3_optimize_assert_soft(context_, solver_.engine(), !literal, std::to_string(weight).c_str(), context_.str_symbol(group.c_str()));
+    };
+    for (unsigned i = 0; i < usedTracks_.size(); ++i) soft(usedTracks_[i], 1, "tracks");
+    for (unsigned i = 0; i < costLiterals_.size(); ++i) soft(costLiterals_[i], costWeights_[i], "length");
+    for (const std::string &net : trunkNets_)
+        for (int t = 1; t < tracks(); ++t) soft(on_.at(net)[t], t, "trunk " + net);
+    for (const auto &[c, high] : high_) soft(high, 1, "contact " + std::to_string(c));
+    return solver_.check();
+}
+
+void TrackStage::read() {
+    placement_.trunk.clear();
+    for (const std::string &net : trunkNets_)
+        for (int t = 0; t < tracks(); ++t)
+            if (solver_.isTrue(on_.at(net)[t])) placement_.trunk[net] = tech_.firstSignalTrack + t;
+    for (size_t d = 0; d < devices_.size(); ++d) {
+        int c = placement_.column[d];
+        bool high = cut_[c] ? devices_[d].row == Row::P : solver_.isTrue(high_.at(c));
+        placement_.gateTrack[d] = high ? tech_.highBandTrack : tech_.lowBandTrack;
+    }
+    placement_.tracksUsed = used();
+    placement_.wireLength = cost() + spans_;
+}
+
+}  // namespace
+
+bool assignTracks(const Template &tech, const Subcircuit &circuit, const PlacementRequest &request, Placement &placement,
+                  std::string &why) {
+    StageSolver<z3::optimize> solver(tech, "track stage", tech.trackRlimit);
+    TrackStage stage(solver, tech, circuit, placement);
+    bool placed = stage.addColumns(request, why);
+    if (placed) {
+        stage.addTrunks();
+        stage.addCosts();
+        placed = stage.solve();
+        if (placed) stage.read();
+        else why = "no track assignment fits the signal tracks";
+    }
+    placement.report.trackRlimit += solver.phaseUsed();
+    return placed;
+}
+
+}  // namespace em12t

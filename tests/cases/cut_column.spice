@@ -1,0 +1,7 @@
+* An nfet and a pfet on different gates, for a cut poly column, and one more device in each row.
+.subckt cut_column A B C D W X Y Z VGND VPWR VNB VPB
+XN0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP0 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1 Z C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 W D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends

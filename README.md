@@ -19,11 +19,13 @@ and the tap and end cap `em12t_tap_1`. What is not built yet is listed in
 | `make` | builds the tools and every view under `build/`: plans, LEF and GDS |
 | `make check` | the test command: builds, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
 | `make views` | copies the built LEF to `lef/` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
+| `make scaling` | the placer's scaling bench on one core (doc/cellgen.rst); not part of CI |
 
 `signoff` is a tool this project needs and does not ship: the machine's
 sign-off command (`signoff help`). Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending`, which CI prints on every run.
+failed stands in `signoff/pending`, which CI prints on every run together
+with `tests/misses`.
 
 ## Layout of the repository
 
@@ -38,7 +40,7 @@ failed stands in `signoff/pending`, which CI prints on every run.
 | `lef/` | committed abstracts, made by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the template, the cells and the design review |
-| `tests/` | unit tests; inputs we wrote are in `tests/cases/` |
+| `tests/` | unit tests; inputs we wrote are in `tests/cases/`, and `tests/misses` lists the cases that fail without failing CI |
 
 ## Packages
 
