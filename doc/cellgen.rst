@@ -2,9 +2,10 @@ Cell generator placement
 ========================
 
 ``em12t-cellgen`` places a cell in two z3 stages. The width stage chooses
-each device's gate column and orientation, the track stage then chooses the
-poly contact tracks and a horizontal trunk for every signal net with the
-columns fixed. The router and the drawer take the result from there.
+each device's gate column, its orientation and the band track of each poly
+contact. The track stage then chooses a horizontal trunk for every signal
+net with the placement fixed. The router and the drawer take the result
+from there.
 
 Width stage
 -----------
@@ -58,11 +59,16 @@ Track stage and retries
 -----------------------
 
 The track stage is a z3 Optimize problem with a Boolean for each trunk net
-on each of signal tracks 1 to 10 and a Boolean for each contact. Nets whose
-spans overlap or touch take different tracks. Its objectives are soft
-constraint groups in priority order: tracks used, then wire length (the stub
-from every terminal's track to its trunk, plus the spans), then the lowest
-trunk of each net in name order and the low contact of each column.
+on each of signal tracks 1 to 10. Nets whose spans overlap or touch take
+different tracks. Its objectives are soft constraint groups in priority
+order: tracks used, then wire length (the stub from every terminal's track
+to its trunk, plus the spans), then the lowest trunk of each net in name
+order.
+
+The contacts stay with the width stage. Choosing them here as well needs a
+conjunction for every net, track and gate, and on the mirror adder the stage
+then ran out of an rlimit of 2e8, where with the contacts fixed it needs
+about 6e6.
 
 When the track stage or the router rejects a placement, the placement and
 its mirror image are excluded and the width stage is asked again at the same
@@ -78,7 +84,7 @@ Key                         Value        Covers
 ==========================  ===========  ====================================
 ``width_rlimit``            5e7          the least-width search, all checks
 ``objective_rlimit``        1e8          density, span and ties at that width
-``track_rlimit``            2e8          one track stage run
+``track_rlimit``            5e7          one track stage run
 ``placements_per_width``    8            retries at one width
 ``max_widen``               4            columns added past the least width
 ``solver_seed``             1            z3's SMT and SAT seeds

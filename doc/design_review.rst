@@ -165,7 +165,7 @@ part of the work names that part.
      - At the least width the crossing density and then the total span are
        driven down with pseudo-Boolean bounds until the next bound is unsat,
        and ties go to the least column vector, then unflipped devices and
-       low contacts.
+       contacts on track 4.
      - Unit tests ``Placer.CarryHalfGetsTheLeastDensity`` (against all six
        placements walked apart from the optimiser) and
        ``Placer.TwoRunsGiveTheSamePlacement``; ``Cells.TwoRunsGiveTheSameLef``.

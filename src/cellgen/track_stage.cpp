@@ -19,9 +19,9 @@ struct Terminal {
     bool gate;
 };
 
-// The track stage for fixed columns: a Boolean for each trunk net on each signal track and a
-// contact track for each column that is not cut. Every cost is a soft constraint with a whole
-// weight, and the objectives are z3 Optimize's soft groups in priority order.
+// The track stage for a fixed placement, its contacts included: a Boolean for each trunk net on
+// each signal track. Every cost is a soft constraint with a whole weight, and the objectives are
+// z3 Optimize's soft groups in priority order.
 class TrackStage {
 public:
     TrackStage(StageSolver<z3::optimize> &solver, const Template &tech, const Subcircuit &circuit, Placement &placement)
@@ -45,8 +45,6 @@ private:
     const Template &tech_;
     const std::vector<Device> &devices_;
     Placement &placement_;
-    std::vector<bool> cut_;
-    std::map<int, z3::expr> high_;                // contact of each column that is not cut
     std::map<std::string, std::vector<Terminal>> terminals_;
     std::map<std::string, std::pair<int, int>> extent_;
     std::vector<std::string> trunkNets_;
@@ -56,31 +54,13 @@ private:
     long long spans_ = 0;
 };
 
-// CONTACTS
+// CONTACTS COME WITH THE PLACEMENT
 bool TrackStage::addColumns(const PlacementRequest &request, std::string &why) {
-    const int count = static_cast<int>(devices_.size());
-    const int width = placement_.lastColumn;
-    std::vector<bool> occupied(width + 2, false);
-    cut_.assign(width + 2, false);
-    for (int d = 0; d < count; ++d) {
-        int c = placement_.column[d];
-        occupied[c] = true;
-        for (int e = 0; e < count; ++e)
-            if (placement_.column[e] == c && devices_[d].row != devices_[e].row && devices_[d].gate != devices_[e].gate) cut_[c] = true;
-    }
-    for (int c = 1; c <= width; ++c)
-        if (occupied[c] && !cut_[c]) high_.emplace(c, context_.bool_const(("high_" + std::to_string(c)).c_str()));
-    for (int c = 1; c < width; ++c)
-        if (high_.count(c) && high_.count(c + 1)) solver_.add(high_.at(c) != high_.at(c + 1));
-    for (const auto &[device, track] : request.fixedGateTrack) {
-        int c = placement_.column.at(device);
-        bool wantHigh = track == tech_.highBandTrack;
-        if (!cut_[c]) solver_.add(wantHigh ? high_.at(c) : !high_.at(c));
-        else if ((devices_[device].row == Row::P) != wantHigh) {
-            why = "a cut column takes its N contact low and its P contact high";
+    for (const auto &[device, track] : request.fixedGateTrack)
+        if (placement_.gateTrack.at(device) != track) {
+            why = "the placement's contact of device " + std::to_string(device) + " is off its fixed track";
             return false;
         }
-    }
     return true;
 }
 
@@ -141,19 +121,12 @@ void TrackStage::addCosts() {
     for (const std::string &net : trunkNets_)
         for (const Terminal &terminal : terminals_[net]) {
             const Device &device = devices_[terminal.device];
-            int c = placement_.column[terminal.device];
             for (int t = 0; t < tracks(); ++t) {
                 const z3::expr &on = on_.at(net)[t];
                 int track = tech_.firstSignalTrack + t;
-                if (!terminal.gate) {
-                    int diffusion = device.row == Row::N ? tech_.firstSignalTrack : tech_.lastSignalTrack - 1;
-                    addCost(on, std::abs(track - diffusion));
-                } else if (cut_[c]) {
-                    addCost(on, std::abs(track - (device.row == Row::P ? tech_.highBandTrack : tech_.lowBandTrack)));
-                } else {
-                    addCost(on && high_.at(c), std::abs(track - tech_.highBandTrack));
-                    addCost(on && !high_.at(c), std::abs(track - tech_.lowBandTrack));
-                }
+                int from = terminal.gate ? placement_.gateTrack[terminal.device]
+                                         : device.row == Row::N ? tech_.firstSignalTrack : tech_.lastSignalTrack - 1;
+                addCost(on, std::abs(track - from));
             }
         }
 }
@@ -170,8 +143,8 @@ int TrackStage::used() const {
     return total;
 }
 
-// Tracks used, then wire length. Ties go to the lowest trunk in net order, then to the low
-// contact in column order, so that every variable has one optimal value.
+// Tracks used, then wire length. Ties go to the lowest trunk in net order, so that every
+// variable has one optimal value.
 bool TrackStage::solve() {
     auto soft = [&](const z3::expr &literal, int weight, const std::string &group) {
         Z3_optimize_assert_soft(context_, solver_.engine(), !literal, std::to_string(weight).c_str(), context_.str_symbol(group.c_str()));
@@ -180,7 +153,6 @@ bool TrackStage::solve() {
     for (unsigned i = 0; i < costLiterals_.size(); ++i) soft(costLiterals_[i], costWeights_[i], "length");
     for (const std::string &net : trunkNets_)
         for (int t = 1; t < tracks(); ++t) soft(on_.at(net)[t], t, "trunk " + net);
-    for (const auto &[c, high] : high_) soft(high, 1, "contact " + std::to_string(c));
     return solver_.check();
 }
 
@@ -189,11 +161,6 @@ void TrackStage::read() {
     for (const std::string &net : trunkNets_)
         for (int t = 0; t < tracks(); ++t)
             if (solver_.isTrue(on_.at(net)[t])) placement_.trunk[net] = tech_.firstSignalTrack + t;
-    for (size_t d = 0; d < devices_.size(); ++d) {
-        int c = placement_.column[d];
-        bool high = cut_[c] ? devices_[d].row == Row::P : solver_.isTrue(high_.at(c));
-        placement_.gateTrack[d] = high ? tech_.highBandTrack : tech_.lowBandTrack;
-    }
     placement_.tracksUsed = used();
     placement_.wireLength = cost() + spans_;
 }
