@@ -95,12 +95,99 @@ Every stage runs on one thread. No limit is a time limit.
 Scaling
 -------
 
-The table was made by ``make scaling`` at commit COMMIT, on one core. Wall
-time is the placement alone. The placement count is the number of
+The table was made by ``make scaling`` at commit ba09b4e, pinned to one core
+of an eight-core machine with other jobs on the remaining cores. Wall time
+is the placement alone, both stages. The placement count is the number of
 placements at the least width with mirror images apart, walked by excluding
 each one found and counted up to 500.
 
-TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Devices
+     - Euler bound
+     - Least width
+     - Proof
+     - Checks
+     - Density
+     - Span
+     - Width rlimit
+     - Objective rlimit
+     - Track rlimit
+     - Wall (ms)
+     - Placements
+     - Objectives
+   * - em12t_inv_1
+     - 2
+     - 1
+     - 1
+     - bound met
+     - 1
+     - 0
+     - 0
+     - 735
+     - 0
+     - 13
+     - 47
+     - 1
+     - least
+   * - em12t_and2_1
+     - 6
+     - 3
+     - 3
+     - bound met
+     - 11
+     - 1
+     - 5
+     - 9,947
+     - 23,591
+     - 5,212
+     - 21
+     - 1
+     - least
+   * - mirror_carry
+     - 12
+     - 6
+     - 6
+     - bound met
+     - 23
+     - 3
+     - 25
+     - 56,211
+     - 254,954
+     - 131,190
+     - 169
+     - 6
+     - least
+   * - tg_adder
+     - 18
+     - 11
+     - 13
+     - unsat at 12
+     - 38
+     - 4
+     - 73
+     - 4,690,933
+     - 9,505,253
+     - 449,662
+     - 5,906
+     - 160
+     - least
+   * - mirror_adder
+     - 28
+     - 16
+     - 16
+     - bound met
+     - 8
+     - 5
+     - 114
+     - 3,405,778
+     - 100,003,668
+     - 6,247,236
+     - 69,643
+     - 500 or more
+     - open at total span
 
 The circuits are the two drawn cells and three placer inputs in
 ``tests/cases``: the carry half of a mirror adder, the 28-transistor mirror
@@ -111,8 +198,10 @@ adder and the 18-transistor TG adder of the plan.
   ranges in the review. The walk finds 160 placements where the review
   counts 161, a miss listed in ``tests/misses``.
 * The mirror adder is placed at its bound of 16 columns in one check. Its
-  least crossing density (5) is proven within the objective rlimit, but its
-  span proof is not. A run with the objective rlimit raised to 4e9
-  (EXACT) proved the span and finished the tie-break. Both that time and the
-  track stage's rlimit of about 1.1e8 are too long for the cell build in CI,
-  so the adder's objectives stand in ``signoff/pending``.
+  least crossing density (5) is proven within the objective rlimit, but the
+  span is left at 114 with its next bound undecided. The same commit's
+  ``em12t-scaling``, pinned to one core, with ``objective_rlimit`` raised
+  to 4e9 in a copy of tech/em12t.toml, proved every objective: span 101,
+  61 checks, 1.51e9 of objective rlimit and 880 s of wall time. That is far
+  over the cell budget of CI, so the adder's objectives stand in
+  ``signoff/pending`` until a faster encoding or a stated budget is found.

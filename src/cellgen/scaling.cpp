@@ -34,7 +34,7 @@ int main(int argc, char **argv) {
                   << tech.trackRlimit << "; seed " << tech.solverSeed << "\n";
         std::cout << std::left << std::setw(14) << "circuit" << std::right << std::setw(8) << "devices" << std::setw(6)
                   << "euler" << std::setw(6) << "least" << std::setw(12) << "proof" << std::setw(8) << "checks"
-                  << std::setw(8) << "density" << std::setw(6) << "span" << std::setw(11) << "width rl" << std::setw(12)
+                  << std::setw(8) << "density" << std::setw(6) << "span" << std::setw(11) << "width rl" << std::setw(14)
                   << "objective rl" << std::setw(11) << "track rl" << std::setw(9) << "wall ms" << std::setw(12) << "placements" << "  objectives\n";
         for (const std::string &path : schematics) {
             em12t::Subcircuit circuit = em12t::readNetlist(path, tech.nfet, tech.pfet);
@@ -56,9 +56,9 @@ int main(int argc, char **argv) {
                       << std::setw(6) << report.eulerBound << std::setw(6) << report.leastWidth << std::setw(12) << proof
                       << std::setw(8) << report.widthChecks + report.objectiveChecks << std::setw(8)
                       << placement->crossingDensity << std::setw(6) << placement->totalSpan << std::setw(11)
-                      << report.widthRlimit << std::setw(12) << report.objectiveRlimit << std::setw(11) << report.trackRlimit
+                      << report.widthRlimit << std::setw(14) << report.objectiveRlimit << std::setw(11) << report.trackRlimit
                       << std::setw(9) << std::fixed << std::setprecision(0) << wall << std::setw(12) << counted << "  "
-                      << (report.undecided.empty() ? "least" : "open at " + report.undecided) << "\n";
+                      << (report.undecided.empty() ? "least" : "open at " + report.undecided) << std::endl;
         }
     } catch (const std::exception &error) {
         std::cerr << "em12t-scaling: " << error.what() << "\n";

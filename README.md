@@ -52,16 +52,16 @@ with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
 
 ## CI time
 
-One run of `taskset -c 0,1 bash .ci/run` with an empty HOME, on a clean clone
-of commit 7348421 with two cores, took 133 s:
+One run of `.ci/run` pinned to two cores (`taskset -c 4,5`) with an empty
+HOME, on a clean clone of commit ba09b4e, took 130 s:
 
 | stage | wall time |
 |---|---|
 | packages (apt-get, already installed) | 4 s |
 | tools (cmake build) | 43 s |
-| unit tests (ctest) | 50 s |
-| cells (generation and GDS) | 4 s |
-| signoff run | 31 s |
+| unit tests (ctest) | 54 s |
+| cells (generation and GDS) | 1 s |
+| signoff run | 28 s |
 
 Characterisation and the block are not built yet, so this covers the
 drawn checks only.
