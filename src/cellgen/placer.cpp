@@ -45,31 +45,32 @@ int eulerBound(const Template &tech, const Subcircuit &circuit) {
     return bound;
 }
 
-// OWN COUNTS OF THE OBJECTIVES
-namespace {
-
-std::map<std::string, std::pair<int, int>> signalExtents(const Subcircuit &circuit, const Placement &placement) {
-    std::map<std::string, std::pair<int, int>> extent;
-    auto note = [&](const std::string &net, int half) {
-        if (isSupply(net)) return;
-        auto found = extent.find(net);
-        if (found == extent.end()) extent[net] = {half, half};
-        else found->second = {std::min(found->second.first, half), std::max(found->second.second, half)};
-    };
+// TERMINALS AND OWN COUNTS OF THE OBJECTIVES
+std::map<std::string, std::vector<Terminal>> netTerminals(const Subcircuit &circuit, const Placement &placement) {
+    std::map<std::string, std::vector<Terminal>> terminals;
     for (size_t d = 0; d < circuit.devices.size(); ++d) {
         const Device &device = circuit.devices[d];
-        int c = placement.column[d];
-        note(placement.leftNet(device, d), 2 * c);
-        note(device.gate, 2 * c + 1);
-        note(placement.rightNet(device, d), 2 * c + 2);
+        int c = placement.column[d], index = static_cast<int>(d);
+        terminals[placement.leftNet(device, d)].push_back({2 * c, index, false});
+        terminals[device.gate].push_back({2 * c + 1, index, true});
+        terminals[placement.rightNet(device, d)].push_back({2 * c + 2, index, false});
+    }
+    return terminals;
+}
+
+std::map<std::string, std::pair<int, int>> signalExtents(const std::map<std::string, std::vector<Terminal>> &terminals) {
+    std::map<std::string, std::pair<int, int>> extent;
+    for (const auto &[net, list] : terminals) {
+        if (isSupply(net)) continue;
+        auto [low, high] = std::minmax_element(list.begin(), list.end(),
+                                               [](const Terminal &a, const Terminal &b) { return a.half < b.half; });
+        extent[net] = {low->half, high->half};
     }
     return extent;
 }
 
-}  // namespace
-
 int crossingDensity(const Subcircuit &circuit, const Placement &placement) {
-    auto extent = signalExtents(circuit, placement);
+    auto extent = signalExtents(netTerminals(circuit, placement));
     int width = *std::max_element(placement.column.begin(), placement.column.end());
     int most = 0;
     for (int c = 1; c < width; ++c) {
@@ -82,7 +83,7 @@ int crossingDensity(const Subcircuit &circuit, const Placement &placement) {
 
 int totalSpan(const Subcircuit &circuit, const Placement &placement) {
     int total = 0;
-    for (const auto &[net, range] : signalExtents(circuit, placement)) total += range.second - range.first;
+    for (const auto &[net, range] : signalExtents(netTerminals(circuit, placement))) total += range.second - range.first;
     return total;
 }
 
@@ -99,15 +100,13 @@ namespace {
 Placement placeWithRetries(const Template &tech, const Subcircuit &circuit,
                            const std::function<bool(const Placement &, std::string &)> &accept, PlacementLog &log) {
     PlacementRequest request;
-    StageReport first;
+    StageReport total;                            // the first run's widths, every run's counts
     int triesHere = 0;
-    unsigned long long widthRlimit = 0, objectiveRlimit = 0, trackRlimit = 0;
-    int widthChecks = 0, objectiveChecks = 0;
     std::string why;
 
     auto fail = [&](const std::string &reason) {
         std::ostringstream message;
-        message << circuit.name << ": no routable layout (" << reason << ")";
+        message << "no routable layout (" << reason << ")";
         for (const std::string &failure : log.failures) message << "\n  " << failure;
         throw PlacerError(message.str());
     };
@@ -124,28 +123,20 @@ Placement placeWithRetries(const Template &tech, const Subcircuit &circuit,
             continue;
         }
         if (request.width == 0) {
-            first = placement->report;
+            total.eulerBound = placement->report.eulerBound;
+            total.leastWidth = placement->report.leastWidth;
+            total.provenBelow = placement->report.provenBelow;
             request.width = placement->lastColumn;
         }
-        widthRlimit += placement->report.widthRlimit;
-        widthChecks += placement->report.widthChecks;
-        objectiveRlimit += placement->report.objectiveRlimit;
-        objectiveChecks += placement->report.objectiveChecks;
 
         ++log.attempts;
         ++triesHere;
         std::string rejection;
         bool placed = assignTracks(tech, circuit, request, *placement, rejection);
-        trackRlimit += placement->report.trackRlimit;
+        total.addCounts(placement->report);
         if (placed && accept(*placement, rejection)) {
-            std::string undecided = placement->report.undecided;
-            placement->report = first;
-            placement->report.undecided = undecided;
-            placement->report.widthRlimit = widthRlimit;
-            placement->report.widthChecks = widthChecks;
-            placement->report.objectiveRlimit = objectiveRlimit;
-            placement->report.objectiveChecks = objectiveChecks;
-            placement->report.trackRlimit = trackRlimit;
+            total.undecided = placement->report.undecided;
+            placement->report = total;
             return *placement;
         }
         log.failures.push_back(std::to_string(placement->sites) + " sites, placement " + std::to_string(log.attempts) +
@@ -163,9 +154,7 @@ Placement placeUntilAccepted(const Template &tech, const Subcircuit &circuit,
     try {
         return placeWithRetries(tech, circuit, accept, log);
     } catch (const PlacerError &error) {
-        std::string message = error.what();
-        if (message.rfind(circuit.name + ":", 0) == 0) throw;
-        throw PlacerError(circuit.name + ": " + message);
+        throw PlacerError(circuit.name + ": " + error.what());
     }
 }
 

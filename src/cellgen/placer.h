@@ -32,6 +32,14 @@ struct StageReport {
     int widthChecks = 0, objectiveChecks = 0;
     unsigned long long widthRlimit = 0, objectiveRlimit = 0, trackRlimit = 0;
     std::string undecided;                        // the first objective step the rlimit left open
+
+    void addCounts(const StageReport &other) {
+        widthChecks += other.widthChecks;
+        objectiveChecks += other.objectiveChecks;
+        widthRlimit += other.widthRlimit;
+        objectiveRlimit += other.objectiveRlimit;
+        trackRlimit += other.trackRlimit;
+    }
 };
 
 struct Placement {
@@ -56,6 +64,18 @@ struct Placement {
 };
 
 bool isSupply(const std::string &net);
+
+// A device in column c has its left diffusion at half column 2c, its gate at 2c + 1 and its
+// right diffusion at 2c + 2.
+struct Terminal {
+    int half;
+    int device;
+    bool gate;
+};
+
+std::map<std::string, std::vector<Terminal>> netTerminals(const Subcircuit &circuit, const Placement &placement);
+// Outermost half columns of every signal net
+std::map<std::string, std::pair<int, int>> signalExtents(const std::map<std::string, std::vector<Terminal>> &terminals);
 
 // Least columns for the rows alone: each row's devices plus the break columns between the
 // diffusion chains that an Euler path decomposition of the row needs.

@@ -1,8 +1,6 @@
-#include <algorithm>
 #include <cstdlib>
-#include <string>
 #include <map>
-#include <set>
+#include <string>
 
 #include <z3++.h>
 
@@ -13,22 +11,17 @@ namespace em12t {
 
 namespace {
 
-struct Terminal {
-    int half;
-    int device;
-    bool gate;
-};
-
 // The track stage for a fixed placement, its contacts included: a Boolean for each trunk net on
 // each signal track. Every cost is a soft constraint with a whole weight, and the objectives are
 // z3 Optimize's soft groups in priority order.
 class TrackStage {
 public:
     TrackStage(StageSolver<z3::optimize> &solver, const Template &tech, const Subcircuit &circuit, Placement &placement)
-        : solver_(solver), context_(solver.context()), tech_(tech), devices_(circuit.devices), placement_(placement),
+        : solver_(solver), context_(solver.context()), tech_(tech), circuit_(circuit), devices_(circuit.devices),
+          placement_(placement),
           costLiterals_(context_), usedTracks_(context_) {}
 
-    bool addColumns(const PlacementRequest &request, std::string &why);
+    bool checkContacts(const PlacementRequest &request, std::string &why);
     void addTrunks();
     void addCosts();
     bool solve();
@@ -43,6 +36,7 @@ private:
     StageSolver<z3::optimize> &solver_;
     z3::context &context_;
     const Template &tech_;
+    const Subcircuit &circuit_;
     const std::vector<Device> &devices_;
     Placement &placement_;
     std::map<std::string, std::vector<Terminal>> terminals_;
@@ -55,7 +49,7 @@ private:
 };
 
 // CONTACTS COME WITH THE PLACEMENT
-bool TrackStage::addColumns(const PlacementRequest &request, std::string &why) {
+bool TrackStage::checkContacts(const PlacementRequest &request, std::string &why) {
     for (const auto &[device, track] : request.fixedGateTrack)
         if (placement_.gateTrack.at(device) != track) {
             why = "the placement's contact of device " + std::to_string(device) + " is off its fixed track";
@@ -66,23 +60,10 @@ bool TrackStage::addColumns(const PlacementRequest &request, std::string &why) {
 
 // TRUNKS: ONE TRACK PER NET, NO TWO OVERLAPPING ON ONE TRACK
 void TrackStage::addTrunks() {
-    for (size_t d = 0; d < devices_.size(); ++d) {
-        const Device &device = devices_[d];
-        int c = placement_.column[d], index = static_cast<int>(d);
-        terminals_[placement_.leftNet(device, d)].push_back({2 * c, index, false});
-        terminals_[device.gate].push_back({2 * c + 1, index, true});
-        terminals_[placement_.rightNet(device, d)].push_back({2 * c + 2, index, false});
-    }
-    for (const auto &[net, list] : terminals_) {
-        if (isSupply(net)) continue;
-        int low = list.front().half, high = low;
-        for (const Terminal &terminal : list) {
-            low = std::min(low, terminal.half);
-            high = std::max(high, terminal.half);
-        }
-        extent_[net] = {low, high};
-        if (high > low) trunkNets_.push_back(net);
-    }
+    terminals_ = netTerminals(circuit_, placement_);
+    extent_ = signalExtents(terminals_);
+    for (const auto &[net, range] : extent_)
+        if (range.second > range.first) trunkNets_.push_back(net);
 
     for (const std::string &net : trunkNets_) {
         std::vector<z3::expr> tracks;
@@ -121,13 +102,9 @@ void TrackStage::addCosts() {
     for (const std::string &net : trunkNets_)
         for (const Terminal &terminal : terminals_[net]) {
             const Device &device = devices_[terminal.device];
-            for (int t = 0; t < tracks(); ++t) {
-                const z3::expr &on = on_.at(net)[t];
-                int track = tech_.firstSignalTrack + t;
-                int from = terminal.gate ? placement_.gateTrack[terminal.device]
-                                         : device.row == Row::N ? tech_.firstSignalTrack : tech_.lastSignalTrack - 1;
-                addCost(on, std::abs(track - from));
-            }
+            int from = terminal.gate ? placement_.gateTrack[terminal.device]
+                                     : device.row == Row::N ? tech_.firstSignalTrack : tech_.lastSignalTrack - 1;
+            for (int t = 0; t < tracks(); ++t) addCost(on_.at(net)[t], std::abs(tech_.firstSignalTrack + t - from));
         }
 }
 
@@ -171,7 +148,7 @@ bool assignTracks(const Template &tech, const Subcircuit &circuit, const Placeme
                   std::string &why) {
     StageSolver<z3::optimize> solver(tech, "track stage", tech.trackRlimit);
     TrackStage stage(solver, tech, circuit, placement);
-    bool placed = stage.addColumns(request, why);
+    bool placed = stage.checkContacts(request, why);
     if (placed) {
         stage.addTrunks();
         stage.addCosts();

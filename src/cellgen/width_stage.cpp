@@ -1,5 +1,4 @@
 #include <algorithm>
-#include <map>
 #include <set>
 
 #include <z3++.h>
@@ -24,22 +23,24 @@ public:
     WidthStage(StageSolver<z3::solver> &solver, const Subcircuit &circuit, const Template &tech, int width)
         : solver_(solver), context_(solver.context()), devices_(circuit.devices), tech_(tech), width_(width) {}
 
-    void addVariables();
-    void addRowRules();
-    void addPolyRules();
-    void addRequest(const PlacementRequest &request);
+    void addRules(const PlacementRequest &request);
     void addObjectives();
 
     bool satisfiable();
     void minimise();
     void breakTies();
-    Placement read() const;
+    Placement read(const Subcircuit &circuit) const;
     void exclude(const std::vector<int> &column);
     int density() const;
     int span() const;
     const std::string &undecided() const { return undecided_; }
 
 private:
+    void addVariables();
+    void addRowRules();
+    void addPolyRules();
+    void addRequest(const PlacementRequest &request);
+    void addSymmetryRules(const PlacementRequest &request);
     bool isTrue(const z3::expr &expression) const { return solver_.isTrue(expression); }
     int column(int device) const;
     z3::expr densityAtMost(int bound);
@@ -107,17 +108,11 @@ void WidthStage::addRowRules() {
     for (int d = 0; d < count; ++d) {
         for (int e = 0; e < count; ++e) {
             if (d == e || devices_[d].row != devices_[e].row) continue;
-            z3::expr_vector orientations(context_);
+            z3::expr_vector facing(context_);
             if (devices_[d].width == devices_[e].width)
-                for (bool flipD : {false, true})
-                    for (bool flipE : {false, true}) {
-                        const Device &left = devices_[d], &right = devices_[e];
-                        const std::string &facingLeft = flipD ? left.source : left.drain;
-                        const std::string &facingRight = flipE ? right.drain : right.source;
-                        if (facingLeft == facingRight)
-                            orientations.push_back((flipD ? flipped_[d] : !flipped_[d]) && (flipE ? flipped_[e] : !flipped_[e]));
-                    }
-            z3::expr allowed = orientations.empty() ? context_.bool_val(false) : z3::mk_or(orientations);
+                for (const std::string *net : {&devices_[d].drain, &devices_[d].source})
+                    facing.push_back(rightIs(d, *net) && leftIs(e, *net));
+            z3::expr allowed = facing.empty() ? context_.bool_val(false) : z3::mk_or(facing);
             for (int c = 1; c < width_; ++c) solver_.add(z3::implies(at_[d][c] && at_[e][c + 1], allowed));
         }
     }
@@ -133,16 +128,6 @@ void WidthStage::addRowRules() {
 
     // No empty leading column; its placements shifted left are the same layout
     solver_.add(occupied_[1]);
-
-    // Interchangeable devices keep their netlist order
-    for (int d = 0; d < count; ++d)
-        for (int e = d + 1; e < count; ++e)
-            if (interchangeable(devices_[d], devices_[e]))
-                for (int c = 1; c <= width_; ++c) {
-                    z3::expr_vector earlier(context_);
-                    for (int k = 1; k < c; ++k) earlier.push_back(at_[d][k]);
-                    solver_.add(z3::implies(at_[e][c], earlier.empty() ? context_.bool_val(false) : z3::mk_or(earlier)));
-                }
 }
 
 // CONTACTS
@@ -174,14 +159,37 @@ void WidthStage::addRequest(const PlacementRequest &request) {
             solver_.add(z3::implies(at_[device][c], z3::ite(cut_[c], context_.bool_val(rowHigh == wantHigh),
                                                             wantHigh ? high_[c] : !high_[c])));
     }
+    for (const auto &previous : request.excluded) exclude(previous);
+}
+
+// SYMMETRY: only for requests that fix no column, since a fixed column may pick either image
+void WidthStage::addSymmetryRules(const PlacementRequest &request) {
+    if (!request.fixedColumn.empty()) return;
+    const int count = static_cast<int>(devices_.size());
+
+    // Interchangeable devices keep their netlist order
+    for (int d = 0; d < count; ++d)
+        for (int e = d + 1; e < count; ++e)
+            if (interchangeable(devices_[d], devices_[e]))
+                for (int c = 1; c <= width_; ++c) {
+                    z3::expr_vector earlier(context_);
+                    for (int k = 1; k < c; ++k) earlier.push_back(at_[d][k]);
+                    solver_.add(z3::implies(at_[e][c], earlier.empty() ? context_.bool_val(false) : z3::mk_or(earlier)));
+                }
+
     // Mirror images have equal density and span, and the least column vector puts device 0 no
     // further right than its mirror does, so device 0 can be held to the left half.
-    if (request.fixedColumn.empty()) {
-        z3::expr_vector left(context_);
-        for (int c = 1; 2 * c <= width_ + 1; ++c) left.push_back(at_[0][c]);
-        solver_.add(z3::mk_or(left));
-    }
-    for (const auto &previous : request.excluded) exclude(previous);
+    z3::expr_vector left(context_);
+    for (int c = 1; 2 * c <= width_ + 1; ++c) left.push_back(at_[0][c]);
+    solver_.add(z3::mk_or(left));
+}
+
+void WidthStage::addRules(const PlacementRequest &request) {
+    addVariables();
+    addRowRules();
+    addPolyRules();
+    addRequest(request);
+    addSymmetryRules(request);
 }
 
 // A column vector and its mirror image
@@ -338,7 +346,7 @@ void WidthStage::breakTies() {
     }
 }
 
-Placement WidthStage::read() const {
+Placement WidthStage::read(const Subcircuit &circuit) const {
     Placement placement;
     for (size_t d = 0; d < devices_.size(); ++d) {
         int c = column(static_cast<int>(d));
@@ -349,6 +357,8 @@ Placement WidthStage::read() const {
         placement.lastColumn = std::max(placement.lastColumn, c);
     }
     placement.sites = placement.lastColumn + 2;
+    placement.crossingDensity = crossingDensity(circuit, placement);
+    placement.totalSpan = totalSpan(circuit, placement);
     return placement;
 }
 
@@ -377,10 +387,7 @@ std::optional<Placement> placeColumns(const Template &tech, const Subcircuit &ci
     for (int width = first; width <= last; ++width) {
         solver.restart();
         WidthStage stage(solver, circuit, tech, width);
-        stage.addVariables();
-        stage.addRowRules();
-        stage.addPolyRules();
-        stage.addRequest(request);
+        stage.addRules(request);
         if (request.objectives) stage.addObjectives();
         if (!stage.satisfiable()) continue;
         const int widthChecks = solver.checks();
@@ -391,9 +398,7 @@ std::optional<Placement> placeColumns(const Template &tech, const Subcircuit &ci
             stage.breakTies();
         }
 
-        Placement placement = stage.read();
-        placement.crossingDensity = crossingDensity(circuit, placement);
-        placement.totalSpan = totalSpan(circuit, placement);
+        Placement placement = stage.read(circuit);
         if (request.objectives && (stage.density() != placement.crossingDensity || stage.span() != placement.totalSpan))
             throw PlacerError("width stage: the solver's density or span disagrees with the placement's own count");
         placement.report.eulerBound = bound;
@@ -415,14 +420,9 @@ std::vector<Placement> enumeratePlacements(const Template &tech, const Subcircui
     std::vector<Placement> found;
     StageSolver<z3::solver> solver(tech, "enumeration", tech.widthRlimit);
     WidthStage stage(solver, circuit, tech, width);
-    stage.addVariables();
-    stage.addRowRules();
-    stage.addPolyRules();
-    stage.addRequest({});
+    stage.addRules({});
     while (static_cast<int>(found.size()) < limit && stage.satisfiable()) {
-        found.push_back(stage.read());
-        found.back().crossingDensity = crossingDensity(circuit, found.back());
-        found.back().totalSpan = totalSpan(circuit, found.back());
+        found.push_back(stage.read(circuit));
         stage.exclude(found.back().column);
     }
     return found;

@@ -177,7 +177,7 @@ TEST(Placer, TgAdderPlacementsMatchTheReview) {
     }
 }
 
-// OWN COUNTS: one placement of the carry half worked by hand.
+// OWN COUNTS: one placement of the carry half with its counts written out below.
 TEST(Placer, DensityAndSpanOfAHandPlacement) {
     Template t = tech();
     Subcircuit circuit = read(t, "tests/cases/mirror_carry.spice");
