@@ -195,6 +195,21 @@ TEST(Placer, DensityAndSpanOfAHandPlacement) {
     EXPECT_NE(totalSpan(circuit, placement), 25);
 }
 
+// Interchangeable devices keep netlist order only when no column is fixed.
+TEST(Placer, InterchangeableDevicesFixedInEitherOrder) {
+    Template t = tech();
+    Subcircuit circuit = read(t, "tests/cases/parallel_pair.spice");
+    std::string why;
+    auto free = placeColumns(t, circuit, {}, why);
+    ASSERT_TRUE(free) << why;
+    EXPECT_EQ(free->column, (std::vector<int>{1, 2}));
+    PlacementRequest request;
+    request.fixedColumn = {{0, 2}, {1, 1}};
+    auto fixed = placeColumns(t, circuit, request, why);
+    ASSERT_TRUE(fixed) << why;
+    EXPECT_EQ(fixed->column, (std::vector<int>{2, 1}));
+}
+
 // R2: contacted gates in neighbouring columns sit two tracks apart.
 TEST(Placer, ThreeAdjacentContactsOnOneTrackAreRejected) {
     Template t = tech();
