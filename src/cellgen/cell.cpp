@@ -71,11 +71,7 @@ void drawRails(const Template &tech, Cell &cell) {
     }
 }
 
-}  // namespace
-
-std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circuit, const Placement &placement,
-                                  std::string &why) {
-    const Rules &rules = tech.rules;
+Cell startCell(const Template &tech, const Subcircuit &circuit, const Placement &placement) {
     Cell cell;
     cell.name = circuit.name;
     cell.sites = placement.sites;
@@ -83,17 +79,35 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
     cell.height = tech.rowHeight;
     cell.ports = circuit.ports;
     cell.placement = placement;
-    const Coord width = cell.width, height = cell.height;
-    const Coord half = rules.liconSize / 2, liHalf = rules.liWidth / 2;
-    const auto &devices = circuit.devices;
+    return cell;
+}
 
-    // DIFFUSION AND CONTACTS
+Router railRouter(const Template &tech, Coord width) {
+    Router router(tech, width);
+    router.addFixed("VGND", rail(tech, width, true, tech.liRailWidth));
+    router.addFixed("VPWR", rail(tech, width, false, tech.liRailWidth));
+    router.addMetal("VGND", rail(tech, width, true, tech.railWidth));
+    router.addMetal("VPWR", rail(tech, width, false, tech.railWidth));
+    return router;
+}
+
+bool keepsLiSpacing(const Router &router, const std::string &stage, std::string &why) {
+    auto clashes = router.conflicts();
+    if (clashes.empty()) return true;
+    why = stage + " li1 of " + clashes.front() + " breaks li.3";
+    return false;
+}
+
+// One diffusion per chain and the junctions to contact
+std::vector<Contact> drawDiffusion(const Template &tech, const Subcircuit &circuit, const Placement &placement, Cell &cell) {
+    const Rules &rules = tech.rules;
+    const auto &devices = circuit.devices;
     std::vector<Contact> contacts;
     for (Row row : {Row::N, Row::P}) {
         for (const Chain &chain : chains(circuit, placement, row)) {
             int first = placement.column[chain.devices.front()], last = placement.column[chain.devices.back()];
             Coord chainWidth = devices[chain.devices.front()].width;
-            Coord end = half + rules.liconDiffEnclosureEnd;
+            Coord end = rules.liconSize / 2 + rules.liconDiffEnclosureEnd;
             Rect diff{tech.siteWidth * first - end, 0, tech.siteWidth * (last + 1) + end, 0};
             if (row == Row::N) {
                 diff.y0 = tech.ndiffBottom;
@@ -113,13 +127,13 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
             }
         }
     }
+    return contacts;
+}
 
-    Router router(tech, width);
-    router.addFixed("VGND", rail(tech, width, true, tech.liRailWidth));
-    router.addFixed("VPWR", rail(tech, width, false, tech.liRailWidth));
-    router.addMetal("VGND", rail(tech, width, true, tech.railWidth));
-    router.addMetal("VPWR", rail(tech, width, false, tech.railWidth));
-
+// Licons and their li1 strips
+bool drawContacts(const Template &tech, const std::vector<Contact> &contacts, Cell &cell, Router &router, std::string &why) {
+    const Rules &rules = tech.rules;
+    const Coord half = rules.liconSize / 2, liHalf = rules.liWidth / 2;
     for (const Contact &contact : contacts) {
         Coord x = tech.halfColumnX(contact.half);
         std::vector<int> tracks;
@@ -139,7 +153,7 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
         }
         if (tracks.empty()) {
             why = "diffusion of width " + std::to_string(um(contact.width)) + " holds no contact";
-            return std::nullopt;
+            return false;
         }
         const Coord shift = contact.row == Row::N ? -half : half;
         for (int t : tracks) add(cell.shapes, "licon", centred(x, tech.trackY(t) + shift, rules.liconSize, rules.liconSize), contact.net);
@@ -151,14 +165,20 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
             strip.y1 = tech.trackY(tracks.back()) + liHalf;
         } else {
             strip.y0 = tech.trackY(tracks.front()) - liHalf;
-            strip.y1 = contact.net == "VPWR" ? height + tech.liRailWidth / 2
+            strip.y1 = contact.net == "VPWR" ? cell.height + tech.liRailWidth / 2
                                               : tech.trackY(tracks.back()) + rules.liconSize + rules.liLiconEnclosureEnd;
         }
         router.addFixed(contact.net, strip);
     }
+    return true;
+}
 
-    // POLY, GATE CONTACTS AND INPUT PIN RESERVATIONS
-    // A column whose N and P gates differ is cut: each device gets its own poly and contact.
+// Poly, gate contacts and input pin reservations; true when any gate contact is drawn
+// A column whose N and P gates differ is cut: each device gets its own poly and contact.
+bool drawGates(const Template &tech, const Subcircuit &circuit, const Placement &placement, Cell &cell, Router &router) {
+    const Rules &rules = tech.rules;
+    const Coord half = rules.liconSize / 2, liHalf = rules.liWidth / 2;
+    const auto &devices = circuit.devices;
     std::map<int, std::vector<int>> byColumn;
     for (size_t d = 0; d < devices.size(); ++d) byColumn[placement.column[d]].push_back(static_cast<int>(d));
     std::set<std::string> reserved;
@@ -197,14 +217,12 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
             }
         }
     }
+    return anyGateContact;
+}
 
-    auto clashes = router.conflicts();
-    if (!clashes.empty()) {
-        why = "fixed li1 of " + clashes.front() + " breaks li.3";
-        return std::nullopt;
-    }
-
-    // ROUTE
+// Nets in routing order, trunked nets last. A net that fails moves to the front and every net is
+// routed again from the fixed li1.
+std::optional<std::vector<std::string>> route(const Placement &placement, Router &router, std::string &why) {
     std::set<std::string> netSet;
     for (const Shape &shape : router.shapes()) netSet.insert(shape.net);
     std::vector<std::string> order(netSet.begin(), netSet.end());
@@ -232,18 +250,18 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
         return std::nullopt;
     }
     for (const std::string &net : order) router.fillGaps(net);
+    return order;
+}
 
-    // PINS
+// Pin growth, directions and access points
+bool addPins(const Template &tech, const Subcircuit &circuit, const std::vector<std::string> &order, Router &router,
+             Cell &cell, std::string &why) {
     std::vector<std::string> signalPins;
     for (const std::string &port : circuit.ports)
         if (!isSupply(port)) signalPins.push_back(port);
     router.growPins(signalPins, 2);
     for (const std::string &net : order) router.fillGaps(net);
-    auto clashesAfter = router.conflicts();
-    if (!clashesAfter.empty()) {
-        why = "routed li1 of " + clashesAfter.front() + " breaks li.3";
-        return std::nullopt;
-    }
+    if (!keepsLiSpacing(router, "routed", why)) return false;
 
     for (const std::string &port : circuit.ports) {
         Pin pin;
@@ -252,27 +270,31 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
         else if (port == "VPWR" || port == "VPB") pin.direction = Direction::Power;
         else {
             bool drives = false;
-            for (const Device &device : devices) drives = drives || device.drain == port || device.source == port;
+            for (const Device &device : circuit.devices) drives = drives || device.drain == port || device.source == port;
             pin.direction = drives ? Direction::Output : Direction::Input;
             pin.access = router.accessPoints(port);
             if (pin.access.empty()) {
                 why = "pin " + port + " is not on the li1 grid";
-                return std::nullopt;
+                return false;
             }
             if (static_cast<int>(pin.access.size()) < tech.pinMinPoints) {
                 why = "pin " + port + " has " + std::to_string(pin.access.size()) + " access points";
-                return std::nullopt;
+                return false;
             }
         }
         cell.pins.push_back(pin);
     }
+    return true;
+}
 
-    // LI1, RAILS AND CUTS
+void drawLi(const std::vector<std::string> &order, const Router &router, Cell &cell) {
     for (const std::string &net : order)
         for (const Rect &rect : mergeRects(router.netRects(net))) add(cell.shapes, "li1", rect, net);
-    drawRails(tech, cell);
+}
 
-    // WELLS, IMPLANTS AND NPC
+void drawWellsAndImplants(const Template &tech, bool anyGateContact, Cell &cell) {
+    const Rules &rules = tech.rules;
+    const Coord width = cell.width, height = cell.height, half = rules.liconSize / 2;
     if (anyGateContact) {
         Coord low = tech.trackY(tech.lowBandTrack) - half - rules.npcLiconEnclosure;
         Coord high = tech.trackY(tech.highBandTrack) + half + rules.npcLiconEnclosure;
@@ -282,8 +304,11 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
     add(cell.shapes, "psdm", {0, tech.implantEdge, width, height + tech.implantOverhang});
     add(cell.shapes, "nwell", {-tech.nwellOverhang, tech.nwellBottom, width + tech.nwellOverhang, height + tech.nwellOverhang}, "VPB");
     add(cell.shapes, "boundary", {0, 0, width, height});
+}
 
-    // LABELS
+void drawLabels(const Template &tech, const Subcircuit &circuit, Cell &cell) {
+    const Rules &rules = tech.rules;
+    const Coord width = cell.width, height = cell.height;
     for (const Pin &pin : cell.pins) {
         if (pin.direction == Direction::Input || pin.direction == Direction::Output) {
             const Node &node = pin.access[pin.access.size() / 2];
@@ -300,6 +325,27 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
         cell.labels.push_back({"pwell_label", "VNB", width / 2, 0});
         add(cell.shapes, "pwell_pin", centred(width / 2, 0, rules.liWidth, rules.liWidth), "VNB");
     }
+}
+
+}  // namespace
+
+std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circuit, const Placement &placement,
+                                  std::string &why) {
+    Cell cell = startCell(tech, circuit, placement);
+    Router router = railRouter(tech, cell.width);
+
+    std::vector<Contact> contacts = drawDiffusion(tech, circuit, placement, cell);
+    if (!drawContacts(tech, contacts, cell, router, why)) return std::nullopt;
+    bool anyGateContact = drawGates(tech, circuit, placement, cell, router);
+    if (!keepsLiSpacing(router, "fixed", why)) return std::nullopt;
+
+    auto order = route(placement, router, why);
+    if (!order || !addPins(tech, circuit, *order, router, cell, why)) return std::nullopt;
+
+    drawLi(*order, router, cell);
+    drawRails(tech, cell);
+    drawWellsAndImplants(tech, anyGateContact, cell);
+    drawLabels(tech, circuit, cell);
     return cell;
 }
 
