@@ -20,9 +20,9 @@ EXPECTED = {
 }
 
 
-def own_drc(*arguments):
+def own_drc(*arguments, environment=None):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, env=environment)
 
 
 def figures(stdout):
@@ -52,6 +52,14 @@ def expect_failure(done):
     if not done.stderr.strip():
         return "no message on stderr"
     return ""
+
+
+def fake_klayout(folder, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    klayout = folder / "klayout"
+    klayout.write_text("#!/bin/sh\n" + body + "exit 0\n")
+    klayout.chmod(0o755)
+    return {**os.environ, "PATH": f"{folder}{os.pathsep}{os.environ.get('PATH', '')}"}
 
 
 # CASES
@@ -109,6 +117,54 @@ def garbled_report_case(folder):
     except module.ReportError:
         return ""
     return f"read {count} markers from a truncated report"
+
+
+def foreign_report_case(folder):
+    cell = "licon9_space_110"
+    gds = folder / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        return f"{gds} was not generated"
+    texts = ['<?xml version="1.0"?><html><body/></html>\n',
+             f'<?xml version="1.0"?><report><top-cell>{cell}</top-cell><categories/><items/></report>\n']
+
+    module = load_script()
+    for index, text in enumerate(texts):
+        report = folder / f"foreign_{index}.lyrdb"
+        report.write_text(text)
+        try:
+            count = module.read_markers(report, cell)
+        except module.ReportError:
+            continue
+        return f"read {count} markers from {text.strip()!r}"
+
+    # klayout writing a foreign report
+    tools = folder / "foreign_klayout"
+    environment = fake_klayout(tools, 'for argument; do case $argument in report=*) '
+                                      'cp "$(dirname "$0")/foreign.lyrdb" "${argument#report=}";; esac; done\n')
+    (tools / "foreign.lyrdb").write_text(texts[1])
+    return expect_failure(own_drc("--work", folder / "work_foreign", gds, environment=environment))
+
+
+def stale_report_case(folder):
+    cell = "licon9_space_110"
+    gds = folder / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        return f"{gds} was not generated"
+    reference = folder / "work" / cell / "report.lyrdb"
+    if not reference.is_file():
+        return f"{reference} was not written by an earlier case"
+
+    # The old report must read as a clean run, or a failure here would prove nothing.
+    module = load_script()
+    count = module.read_markers(reference, cell)
+    if count != 0:
+        return f"{reference} holds {count} markers, expected a clean report"
+    stale = folder / "work_stale" / cell / "report.lyrdb"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(reference.read_text())
+
+    environment = fake_klayout(folder / "silent_klayout", "")
+    return expect_failure(own_drc("--work", folder / "work_stale", gds, environment=environment))
 
 
 def no_arguments_case(folder):
@@ -170,6 +226,8 @@ def main():
         record("missing_gds", missing_gds_case, folder)
         record("garbled_gds", garbled_gds_case, folder)
         record("garbled_report", garbled_report_case, folder)
+        record("foreign_report", foreign_report_case, folder)
+        record("stale_report", stale_report_case, folder)
         record("no_arguments", no_arguments_case, folder)
         record("netlist", netlist_case, folder)
         record("netlist_missing_cell", netlist_missing_cell_case, folder)
