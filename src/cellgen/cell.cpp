@@ -396,12 +396,13 @@ Cell drawTapCell(const Template &tech, const std::string &name) {
     return cell;
 }
 
-Cell generateCell(const Template &tech, const Subcircuit &circuit) {
+Cell generateCell(const Template &tech, const Subcircuit &schematic) {
+    const Subcircuit circuit = foldFingers(schematic);
     for (const Device &device : circuit.devices) {
         Coord limit = device.row == Row::N ? tech.ndiffMaxWidth : tech.pdiffMaxWidth;
         if (device.width > limit)
             throw std::runtime_error(circuit.name + ": " + device.name + " is wider than the template's diffusion (" +
-                                     std::to_string(um(limit)) + " um); fold it in the schematic");
+                                     std::to_string(um(limit)) + " um); fold it with nf in the schematic");
         if (device.length != tech.gateLength)
             throw std::runtime_error(circuit.name + ": " + device.name + " has a length other than the template's");
     }

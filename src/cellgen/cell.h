@@ -42,8 +42,8 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
 // The tap and end cap: an ntap under VPWR, a ptap over VGND, one site wide.
 Cell drawTapCell(const Template &tech, const std::string &name);
 
-// Places and draws a cell. A placement that cannot be routed is replaced at the same width; the
+// Folds, places and draws a cell. A placement that cannot be routed is replaced at the same width; the
 // cell widens only when no other placement of that width is left. Throws on failure.
-Cell generateCell(const Template &tech, const Subcircuit &circuit);
+Cell generateCell(const Template &tech, const Subcircuit &schematic);
 
 }  // namespace em12t

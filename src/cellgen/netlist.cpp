@@ -39,6 +39,24 @@ double parseLength(const std::string &value, const std::string &where) {
     return number * scale;
 }
 
+int parseFingers(const std::string &value, const std::string &where) {
+    int count = 0;
+    if (!value.empty() && std::all_of(value.begin(), value.end(), [](unsigned char c) { return std::isdigit(c); })) {
+        try {
+            count = std::stoi(value);
+        } catch (const std::out_of_range &) {
+        }
+    }
+    if (count < 1) throw NetlistError(where + ": nf must be a whole number of at least 1, not '" + value + "'");
+    return count;
+}
+
+std::string microns(Coord value) {
+    std::ostringstream text;
+    text << um(value);
+    return text.str();
+}
+
 }  // namespace
 
 bool Subcircuit::isPort(const std::string &net) const {
@@ -112,6 +130,7 @@ Subcircuit parseNetlist(const std::string &text, const std::string &nfetModel, c
             for (const auto &[key, value] : parameters) {
                 if (key == "w") device.width = nm(parseLength(value, where));
                 else if (key == "l") device.length = nm(parseLength(value, where));
+                else if (key == "nf") device.fingers = parseFingers(value, where);
                 else throw NetlistError(where + ": unsupported parameter '" + key + "'");
             }
             if (device.width <= 0 || device.length <= 0) throw NetlistError(where + ": w and l are required");
@@ -124,6 +143,44 @@ Subcircuit parseNetlist(const std::string &text, const std::string &nfetModel, c
     if (!closed) throw NetlistError(origin + ": no .subckt found");
     if (circuit.ports.empty()) throw NetlistError(origin + ": .subckt " + circuit.name + " has no ports");
     return circuit;
+}
+
+Subcircuit foldFingers(const Subcircuit &circuit) {
+    auto stated = [&](const Device &device) {
+        return circuit.name + ": " + device.name + " w=" + microns(device.width) + " nf=" + std::to_string(device.fingers);
+    };
+
+    // ROW WIDTHS
+    std::map<Row, Coord> rowWidth;
+    for (const Device &device : circuit.devices) {
+        if (device.width % device.fingers != 0)
+            throw NetlistError(stated(device) + " does not split into " + std::to_string(device.fingers) +
+                               " fingers of whole nanometres");
+        Coord finger = device.width / device.fingers;
+        auto known = rowWidth.find(device.row);
+        if (known == rowWidth.end() || finger < known->second) rowWidth[device.row] = finger;
+    }
+
+    // FINGERS
+    Subcircuit folded = circuit;
+    folded.devices.clear();
+    for (const Device &device : circuit.devices) {
+        Coord width = rowWidth.at(device.row);
+        std::string row = device.row == Row::N ? "N" : "P";
+        std::string ofRow = " fingers of the " + row + " row's width " + microns(width) + " um";
+        if (device.width % width != 0) throw NetlistError(stated(device) + " is not a whole number of" + ofRow);
+        Coord count = device.width / width;
+        if (count != device.fingers)
+            throw NetlistError(stated(device) + " is " + std::to_string(count) + ofRow + "; state nf=" + std::to_string(count));
+        for (int f = 1; f <= device.fingers; ++f) {
+            Device finger = device;
+            if (device.fingers > 1) finger.name += ".f" + std::to_string(f);
+            finger.width = width;
+            finger.fingers = 1;
+            folded.devices.push_back(finger);
+        }
+    }
+    return folded;
 }
 
 Subcircuit readNetlist(const std::string &path, const std::string &nfetModel, const std::string &pfetModel) {

@@ -37,7 +37,7 @@ int main(int argc, char **argv) {
                   << std::setw(8) << "density" << std::setw(6) << "span" << std::setw(11) << "width rl" << std::setw(14)
                   << "objective rl" << std::setw(11) << "track rl" << std::setw(9) << "wall ms" << std::setw(12) << "placements" << "  objectives\n";
         for (const std::string &path : schematics) {
-            em12t::Subcircuit circuit = em12t::readNetlist(path, tech.nfet, tech.pfet);
+            em12t::Subcircuit circuit = em12t::foldFingers(em12t::readNetlist(path, tech.nfet, tech.pfet));
             auto start = std::chrono::steady_clock::now();
             std::string why;
             auto placement = em12t::place(tech, circuit, {}, why);

@@ -14,7 +14,14 @@ Cell generate(const Template &t, const std::string &name) {
     return generateCell(t, readNetlist(std::string(SOURCE_DIR) + "/cells/" + name + ".spice", t.nfet, t.pfet));
 }
 
+Subcircuit readCase(const Template &t, const std::string &name) {
+    return readNetlist(std::string(SOURCE_DIR) + "/tests/cases/" + name + ".spice", t.nfet, t.pfet);
+}
+
+Cell generateCase(const Template &t, const std::string &name) { return generateCell(t, readCase(t, name)); }
+
 const char *const logicCells[] = {"em12t_inv_1", "em12t_and2_1"};
+const char *const foldedCases[] = {"inv_two_fingers", "inv_two_finger_pull_down", "and2_two_fingers"};
 
 }  // namespace
 
@@ -107,5 +114,71 @@ TEST(Cells, TwoRunsGiveTheSameLef) {
         std::string first = cellLef(t, generate(t, name)), second = cellLef(t, generate(t, name));
         EXPECT_EQ(first, second) << name;
         EXPECT_EQ(planJson(t, generate(t, name)), planJson(t, generate(t, name))) << name;
+    }
+}
+
+// FINGERS
+TEST(Cells, TwoFingerStageAddsOneColumnOnOneDiffusion) {
+    Template t = tech();
+    Cell plain = generate(t, "em12t_inv_1"), folded = generateCase(t, "inv_two_fingers");
+    EXPECT_EQ(folded.placement->lastColumn, plain.placement->lastColumn + 1);
+
+    int nDiffusions = 0, pDiffusions = 0;
+    for (const Shape &shape : folded.shapes)
+        if (shape.layer == "diff") {
+            nDiffusions += shape.rect.y0 == t.ndiffBottom;
+            pDiffusions += shape.rect.y1 == t.pdiffTop;
+        }
+    EXPECT_EQ(nDiffusions, 1);
+    EXPECT_EQ(pDiffusions, 1);
+
+    // Y contacted between the fingers of each row
+    Subcircuit circuit = foldFingers(readCase(t, "inv_two_fingers"));
+    const Placement &placement = *folded.placement;
+    for (int first : {0, 2}) {
+        int left = first, right = first + 1;
+        if (placement.column[left] > placement.column[right]) std::swap(left, right);
+        ASSERT_EQ(placement.column[right], placement.column[left] + 1);
+        EXPECT_EQ(placement.rightNet(circuit.devices[left], left), "Y");
+        EXPECT_EQ(placement.leftNet(circuit.devices[right], right), "Y");
+        Coord x = t.halfColumnX(2 * placement.column[right]);
+        bool nRow = circuit.devices[first].row == Row::N;
+        int contacts = 0;
+        for (const Shape &shape : folded.shapes) {
+            bool onRow = nRow ? shape.rect.y1 <= t.implantEdge : shape.rect.y0 >= t.implantEdge;
+            contacts += shape.layer == "licon" && shape.net == "Y" && shape.rect.x0 + shape.rect.x1 == 2 * x && onRow;
+        }
+        EXPECT_GT(contacts, 0) << circuit.devices[first].name;
+    }
+}
+
+TEST(Cells, ColumnWithOnlyAnNfetKeepsItsPolyOffThePRow) {
+    Template t = tech();
+    Cell cell = generateCase(t, "inv_two_finger_pull_down");
+    ASSERT_EQ(cell.placement->lastColumn, 2);
+    Coord lonePolyX = t.gateX(3 - cell.placement->column[2]);
+    Rect pDiffusion;
+    for (const Shape &shape : cell.shapes)
+        if (shape.layer == "diff" && shape.rect.y1 == t.pdiffTop) pDiffusion = shape.rect;
+    int polys = 0;
+    for (const Shape &shape : cell.shapes) {
+        if (shape.layer != "poly" || shape.rect.x0 > lonePolyX || shape.rect.x1 < lonePolyX) continue;
+        ++polys;
+        EXPECT_LE(shape.rect.y1, pDiffusion.y0);
+    }
+    EXPECT_EQ(polys, 2);
+}
+
+TEST(Cells, FoldedCasesKeepTheKitSpacingAndPinAccess) {
+    Template t = tech();
+    for (const char *name : foldedCases) {
+        Cell cell = generateCase(t, name);
+        auto faults = spacingFaults(cell.shapes, kitSpacing(t));
+        EXPECT_TRUE(faults.empty()) << name << ": " << (faults.empty() ? "" : faults.front());
+        for (const Pin &pin : cell.pins) {
+            if (pin.direction == Direction::Input || pin.direction == Direction::Output) {
+                EXPECT_GE(static_cast<int>(pin.access.size()), t.pinMinPoints) << name << " " << pin.name;
+            }
+        }
     }
 }

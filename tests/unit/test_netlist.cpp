@@ -54,3 +54,63 @@ TEST(Netlist, BadLengthFails) {
 TEST(Netlist, EmptyTextFails) {
     EXPECT_THROW(parseNetlist("* nothing here\n", nfet, pfet), NetlistError);
 }
+
+// FINGERS
+namespace {
+
+std::string foldError(const Subcircuit &circuit) {
+    try {
+        foldFingers(circuit);
+    } catch (const NetlistError &error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+TEST(Netlist, ReadsTotalWidthAndFingerCount) {
+    Subcircuit circuit = readNetlist(cases("and2_two_fingers.spice"), nfet, pfet);
+    ASSERT_EQ(circuit.devices.size(), 6u);
+    EXPECT_EQ(circuit.devices[0].fingers, 1);
+    EXPECT_EQ(circuit.devices[4].name, "Xout_down");
+    EXPECT_EQ(circuit.devices[4].width, 1440);
+    EXPECT_EQ(circuit.devices[4].fingers, 2);
+    EXPECT_EQ(circuit.devices[5].width, 2500);
+    EXPECT_EQ(circuit.devices[5].fingers, 2);
+}
+
+TEST(Netlist, FoldGivesFingersOfTheRowWidthInNetlistOrder) {
+    Subcircuit folded = foldFingers(readNetlist(cases("and2_two_fingers.spice"), nfet, pfet));
+    std::vector<std::string> names;
+    for (const Device &device : folded.devices) {
+        names.push_back(device.name);
+        EXPECT_EQ(device.width, device.row == Row::N ? 720 : 1250) << device.name;
+        EXPECT_EQ(device.fingers, 1) << device.name;
+    }
+    EXPECT_EQ(names, (std::vector<std::string>{"Xstack_a", "Xstack_b", "Xpull_up_a", "Xpull_up_b", "Xout_down.f1",
+                                               "Xout_down.f2", "Xout_up.f1", "Xout_up.f2"}));
+    const Device &first = folded.devices[4], &second = folded.devices[5];
+    EXPECT_EQ(std::vector<std::string>({first.drain, first.gate, first.source, first.body}),
+              std::vector<std::string>({second.drain, second.gate, second.source, second.body}));
+    EXPECT_EQ(first.drain, "X");
+}
+
+TEST(Netlist, WidthOffTheRowsFingersFails) {
+    std::string message = foldError(readNetlist(cases("off_finger_width.spice"), nfet, pfet));
+    EXPECT_NE(message.find("Xout_down w=0.63 nf=1"), std::string::npos) << message;
+    EXPECT_NE(message.find("N row's width 0.42 um"), std::string::npos) << message;
+}
+
+TEST(Netlist, WrongFingerCountFails) {
+    std::string message = foldError(readNetlist(cases("wrong_finger_count.spice"), nfet, pfet));
+    EXPECT_NE(message.find("Xout_down w=0.84 nf=1"), std::string::npos) << message;
+    EXPECT_NE(message.find("state nf=2"), std::string::npos) << message;
+}
+
+TEST(Netlist, GarbledFingerCountFails) {
+    for (const char *count : {"two", "0", "1.5", "-2", ""})
+        EXPECT_THROW(parseNetlist(".subckt x A VNB\nXN0 A A A VNB " + nfet + " w=0.84 l=0.15 nf=" + count + "\n.ends\n", nfet, pfet),
+                     NetlistError)
+            << "nf=" << count;
+}

@@ -1,0 +1,9 @@
+* em12t_and2_1 with its output stage folded into two fingers of the row widths.
+.subckt and2_two_fingers A B VGND VNB VPB VPWR X
+Xstack_a nand_out A stack VNB sky130_fd_pr__nfet_01v8 w=0.72 l=0.15
+Xstack_b stack B VGND VNB sky130_fd_pr__nfet_01v8 w=0.72 l=0.15
+Xpull_up_a nand_out A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
+Xpull_up_b nand_out B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
+Xout_down X nand_out VGND VNB sky130_fd_pr__nfet_01v8 w=1.44 nf=2 l=0.15
+Xout_up X nand_out VPWR VPB sky130_fd_pr__pfet_01v8 w=2.5 nf=2 l=0.15
+.ends
