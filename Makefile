@@ -10,7 +10,7 @@ CELLGEN := $(TOOLS)/em12t-cellgen
 
 export PYTHON_EXE
 
-.PHONY: all tools cells test signoff views check scaling clean
+.PHONY: all tools cells test signoff views check scaling sizing confirm clean
 
 all: cells
 
@@ -23,7 +23,8 @@ cells: tools
 	$(CELLGEN) --tech tech/em12t.toml --out $(BUILD) --site --tap $(TAP) $(SCHEMATICS)
 	$(PYTHON_EXE) scripts/stream_gds.py $(BUILD)/cells/*.json --out $(BUILD)/gds
 
-test: tools
+# The sizing bench's tests extract the built inverter.
+test: cells
 	ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS)
 
 signoff: cells
@@ -35,14 +36,22 @@ SCALING_CIRCUITS := cells/em12t_inv_1.spice cells/em12t_and2_1.spice tests/cases
 scaling: tools
 	taskset -c 0 $(TOOLS)/em12t-scaling --tech tech/em12t.toml $(SCALING_CIRCUITS)
 
+# Sizing bench: sweep on the schematics, then confirm on the extracted cells.
+sizing: cells
+	for cell in $(CELLS); do $(PYTHON_EXE) scripts/size_cell.py sweep $$cell --jobs $(JOBS) || exit 1; done
+
+confirm: cells
+	signoff extract signoff/em12t.toml $(CELLS) --out $(BUILD)/sizing/extract_log
+	for cell in $(CELLS); do $(PYTHON_EXE) scripts/size_cell.py confirm $$cell || exit 1; done
+
 # Run after a change to the generator or a schematic; CI only compares.
 views: cells
 	cp $(BUILD)/lef/*.lef lef/
 
 check:
 	@scripts/stage.sh tools $(MAKE) --no-print-directory tools
-	@scripts/stage.sh test $(MAKE) --no-print-directory test
 	@scripts/stage.sh cells $(MAKE) --no-print-directory cells
+	@scripts/stage.sh test $(MAKE) --no-print-directory test
 	@scripts/stage.sh signoff signoff run signoff/em12t.toml
 
 clean:

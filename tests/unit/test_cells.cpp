@@ -1,6 +1,9 @@
+#include <iostream>
+
 #include <gtest/gtest.h>
 
 #include "cell.h"
+#include "misses.h"
 #include "spacing.h"
 #include "writer.h"
 
@@ -149,6 +152,20 @@ TEST(Cells, TwoFingerStageAddsOneColumnOnOneDiffusion) {
             contacts += shape.layer == "licon" && shape.net == "Y" && shape.rect.x0 + shape.rect.x1 == 2 * x && onRow;
         }
         EXPECT_GT(contacts, 0) << circuit.devices[first].name;
+    }
+}
+
+// The AND2's two-finger output stage should cost one column on one N diffusion, as the inverter's does.
+TEST(Cells, And2TwoFingerOutputAddsOneColumn) {
+    Template t = tech();
+    Cell plain = generate(t, "em12t_and2_1"), folded = generateCase(t, "and2_two_fingers");
+    int nDiffusions = 0;
+    for (const Shape &shape : folded.shapes) nDiffusions += shape.layer == "diff" && shape.rect.y0 == t.ndiffBottom;
+    int columns = folded.placement->lastColumn;
+    if (columns != plain.placement->lastColumn + 1 || nDiffusions != 1) {
+        EXPECT_TRUE(listedMiss("Cells.And2TwoFingerOutputAddsOneColumn", std::to_string(columns)))
+            << columns << " columns and " << nDiffusions << " N diffusions, not listed in tests/misses";
+        std::cout << "listed miss: folded AND2 at " << columns << " columns with " << nDiffusions << " N diffusions\n";
     }
 }
 

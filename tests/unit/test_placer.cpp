@@ -7,6 +7,7 @@
 #include <gtest/gtest.h>
 
 #include "cell.h"
+#include "misses.h"
 #include "placer.h"
 
 using namespace em12t;
@@ -16,18 +17,6 @@ namespace {
 Template tech() { return loadTemplate(std::string(SOURCE_DIR) + "/tech/em12t.toml"); }
 Subcircuit read(const Template &template_, const std::string &path) {
     return readNetlist(std::string(SOURCE_DIR) + "/" + path, template_.nfet, template_.pfet);
-}
-
-// A miss is listed as its test's name and the value it gives, one per line.
-bool listedMiss(const std::string &test, const std::string &value) {
-    std::ifstream misses(std::string(SOURCE_DIR) + "/tests/misses");
-    std::string name, seen;
-    while (misses >> name >> seen) {
-        std::string rest;
-        std::getline(misses, rest);
-        if (name == test && seen == value) return true;
-    }
-    return false;
 }
 
 std::vector<int> mirrored(const std::vector<int> &column) {

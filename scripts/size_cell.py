@@ -1,0 +1,649 @@
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "tech" / "em12t.toml"
+SETTINGS = ROOT / "benches" / "sizing.toml"
+HEAD = ROOT / "benches" / "sizing_head.sp"
+SIGNOFF_CONFIG = "signoff/em12t.toml"
+SUPPLIES = {"VGND": "0", "VNB": "0"}
+RAISED = ("VPWR", "VPB")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    row: str                # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float            # total, um
+    fingers: int = 1
+
+
+@dataclass(frozen=True)
+class Size:
+    widths: tuple           # (n row, p row), um
+    fingers: tuple          # per device, schematic order
+
+    def label(self, devices):
+        parts = [f"n={self.widths[0]:.2f}", f"p={self.widths[1]:.2f}"]
+        parts += [f"{device.name}x{count}" for device, count in zip(devices, self.fingers) if count > 1]
+        return " ".join(parts)
+
+
+@dataclass
+class Stage:
+    cell: str               # subcircuit name in the deck
+    ports: list
+    pin: str                # switching input
+    sides: dict             # other inputs and their states
+    output: str
+    positive: bool          # output rises with the input
+
+
+@dataclass
+class Figures:
+    rise_ps: float
+    fall_ps: float
+    input_fF: float
+    energy_fJ: float
+
+    @property
+    def mean_ps(self):
+        return (self.rise_ps + self.fall_ps) / 2
+
+    @property
+    def worse_ps(self):
+        return max(self.rise_ps, self.fall_ps)
+
+
+@dataclass
+class Candidate:
+    size: Size
+    inputs: dict = field(default_factory=dict)  # pin -> Figures
+
+    @property
+    def energy_fJ(self):
+        return sum(figures.energy_fJ for figures in self.inputs.values())
+
+    @property
+    def worse_ps(self):
+        return max(figures.worse_ps for figures in self.inputs.values())
+
+
+# SCHEMATIC
+def read_subckt(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such netlist")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        text = raw.split("$")[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.lstrip().startswith("+"):
+            if not lines:
+                raise BenchError(f"{path}: continuation with no line before it")
+            lines[-1] += " " + text.lstrip()[1:]
+        else:
+            lines.append(text.strip())
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if len(heads) != 1 or len(heads[0]) < 3:
+        raise BenchError(f"{path}: expected exactly one .subckt with ports")
+    return heads[0][1], heads[0][2:], lines
+
+
+def length(value, where):
+    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", value.lower())
+    try:
+        number = float(match[1]) if match else math.nan
+    except ValueError:
+        number = math.nan
+    if not number > 0:
+        raise BenchError(f"{where}: cannot read length {value!r}")
+    return number
+
+
+def read_schematic(path, template):
+    name, ports, lines = read_subckt(path)
+    models = {template["devices"]["nfet"]: "n", template["devices"]["pfet"]: "p"}
+    devices = []
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if len(nodes) != 5 or nodes[4] not in models:
+            raise BenchError(f"{path}: {words[0]}: expected drain gate source body and an nfet or pfet model")
+        fingers = parameters.get("nf", "1")
+        if not fingers.isdigit() or int(fingers) < 1:
+            raise BenchError(f"{path}: {words[0]}: cannot read nf={fingers}")
+        devices.append(Device(words[0], models[nodes[4]], nodes[0], nodes[1], nodes[2], nodes[3],
+                              length(parameters.get("w", ""), f"{path}: {words[0]} w"), int(fingers)))
+    if not devices:
+        raise BenchError(f"{path}: no devices")
+    return name, ports, devices
+
+
+# JUNCTIONS
+def geometry(template):
+    rules = template["rules"]
+    site = template["template"]["site_width"]
+    end = site / 2 - rules["poly_width"] / 2 + rules["licon_size"] / 2 + rules["licon_diff_enclosure_end"]
+    shared = site - rules["poly_width"]
+    return {"end": round(end, 4), "shared": round(shared, 4)}
+
+
+def junctions(fingers, lengths):
+    """Source and drain areas and perimeters per finger, as Magic reports them.
+
+    Each row is taken as one diffusion chain: its two ends go to the nets of odd
+    terminal count (or to the row's supply when none is odd), every other terminal
+    gets half of a shared strip between two gates.
+    """
+    supply = {"n": "VGND", "p": "VPWR"}
+    result = {}
+    for row in ("n", "p"):
+        members = [finger for finger in fingers if finger[1] == row]
+        counts = {}
+        for finger in members:
+            for net in (finger[2], finger[4]):
+                counts[net] = counts.get(net, 0) + 1
+        odd = [net for net in counts if counts[net] % 2]
+        ends = {net: 1 for net in odd}
+        if len(odd) < 2 and members:
+            spare = supply[row] if supply[row] in counts else next(iter(counts))
+            ends[spare] = ends.get(spare, 0) + 2 - len(odd)
+        for finger in members:
+            width = finger[6]
+            shapes = []
+            for net in (finger[2], finger[4]):
+                if ends.get(net, 0) > 0:
+                    ends[net] -= 1
+                    shapes.append((width * lengths["end"], 2 * width + 2 * lengths["end"]))
+                else:
+                    shapes.append((width * lengths["shared"] / 2, width + lengths["shared"]))
+            result[finger[0]] = shapes
+    return result
+
+
+def fold(devices, size):
+    fingers = []
+    for device, count in zip(devices, size.fingers):
+        width = size.widths[0 if device.row == "n" else 1]
+        for index in range(count):
+            name = device.name if count == 1 else f"{device.name}_f{index + 1}"
+            fingers.append((name, device.row, device.drain, device.gate, device.source, device.body, width))
+    return fingers
+
+
+def read_wiring(path, nets):
+    """Wire capacitances of an extracted netlist, to be carried over to every candidate."""
+    _, _, lines = read_subckt(path)
+    wiring = []
+    for line in lines:
+        words = line.split()
+        if not words[0].upper().startswith("C"):
+            continue
+        if len(words) != 4 or not set(words[1:3]) <= nets:
+            raise BenchError(f"{path}: cannot carry over {line!r}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise BenchError(f"{path}: cannot read capacitance {words[3]!r}") from None
+        wiring.append((words[1], words[2], value))
+    if not wiring:
+        raise BenchError(f"{path}: no wire capacitances")
+    return wiring
+
+
+def candidate_subckt(name, ports, devices, size, template, lengths, wiring=()):
+    fingers = fold(devices, size)
+    areas = junctions(fingers, lengths)
+    models = {"n": template["devices"]["nfet"], "p": template["devices"]["pfet"]}
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for finger in fingers:
+        (drain_area, drain_perimeter), (source_area, source_perimeter) = areas[finger[0]]
+        lines.append(f"{finger[0]} {finger[2]} {finger[3]} {finger[4]} {finger[5]} {models[finger[1]]} "
+                     f"w={finger[6]:.2f} l={template['devices']['length']} "
+                     f"ad={drain_area:.5f} pd={drain_perimeter:.4f} as={source_area:.5f} ps={source_perimeter:.4f}")
+    for index, (first, second, value) in enumerate(wiring):
+        lines.append(f"Cwire{index} {first} {second} {value:g}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
+# FUNCTION
+def evaluate(function, values):
+    try:
+        return bool(eval(function, {"__builtins__": {}}, dict(values)))
+    except Exception as error:
+        raise BenchError(f"cannot evaluate function {function!r}: {error}") from None
+
+
+def sensitising(function, inputs):
+    """Per input, the first states of the other inputs under which it toggles the output."""
+    result = {}
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for states in itertools.product((0, 1), repeat=len(others)):
+            sides = dict(zip(others, states))
+            low = evaluate(function, {**sides, pin: 0})
+            high = evaluate(function, {**sides, pin: 1})
+            if low != high:
+                result[pin] = (sides, high)
+                break
+        else:
+            raise BenchError(f"input {pin} never changes {function!r}")
+    return result
+
+
+# DECK
+def stage_lines(index, stage, bench):
+    half = bench["supply"] / 2
+    nodes = []
+    for port in stage.ports:
+        if port == stage.pin:
+            nodes.append(f"in{index}")
+        elif port == stage.output:
+            nodes.append(f"out{index}")
+        elif port in SUPPLIES:
+            nodes.append(SUPPLIES[port])
+        elif port in RAISED:
+            nodes.append(f"supply{index}")
+        elif port in stage.sides:
+            nodes.append("vpwr" if stage.sides[port] else "0")
+        else:
+            raise BenchError(f"{stage.cell}: port {port} is neither an input, the output nor a supply")
+    rising_input = "rise" if stage.positive else "fall"
+    falling_input = "fall" if stage.positive else "rise"
+    settle, period = 100e-12, bench["period_ns"] * 1e-9
+    return [
+        f"* STAGE {index}: {stage.cell}, {stage.pin} switching",
+        f"Xdriver{index} source 0 0 vpwr vpwr drive{index} {bench['driver']}",
+        f"Vsense{index} drive{index} in{index} 0",
+        f"Vsupply{index} supply{index} 0 {bench['supply']}",
+        f"Xcell{index} {' '.join(nodes)} {stage.cell}",
+        f"Cload{index} out{index} 0 {bench['load_fF']}f",
+        f".meas tran rise{index} trig v(in{index}) val={half} {rising_input}=1 targ v(out{index}) val={half} rise=1",
+        f".meas tran fall{index} trig v(in{index}) val={half} {falling_input}=1 targ v(out{index}) val={half} fall=1",
+        f".meas tran supply{index} integ i(vsupply{index}) from={settle:g} to={settle + period:g}",
+        f".meas tran input{index} integ i(vsense{index}) from={settle:g} to={settle + period / 2:g}",
+    ]
+
+
+def deck(title, stages, subckts, includes, bench):
+    period_ps = bench["period_ns"] * 1000
+    text = HEAD.read_text().format(
+        title=title, corner=bench["corner"], temperature=bench["temperature"], supply=bench["supply"],
+        includes="\n".join(f".include {path}" for path in includes), ramp=bench["ramp_ps"],
+        width=period_ps / 2 - bench["ramp_ps"], period=period_ps)
+    body = list(subckts)
+    for index, stage in enumerate(stages):
+        body += stage_lines(index, stage, bench)
+    stop = bench["period_ns"] * 1e-9 + 200e-12
+    return text + "\n".join(body) + f"\n.tran 1p {stop:g}\n.end\n"
+
+
+# NGSPICE OUTPUT
+def read_measures(text, count):
+    values = {}
+    for match in re.finditer(r"(?m)^(rise|fall|supply|input)(\d+)\s*=\s*(\S+)", text):
+        key = (match[1], int(match[2]))
+        try:
+            number = float(match[3])
+        except ValueError:
+            raise BenchError(f"ngspice output: {match[1]}{match[2]} = {match[3]!r} is not a number") from None
+        if key in values:
+            raise BenchError(f"ngspice output: {match[1]}{match[2]} is given twice")
+        values[key] = number
+    missing = [f"{kind}{index}" for index in range(count) for kind in ("rise", "fall", "supply", "input")
+               if (kind, index) not in values]
+    if missing:
+        raise BenchError(f"ngspice output: no value for {', '.join(missing[:6])}"
+                         + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
+    return values
+
+
+def figures(values, index, supply):
+    rise, fall = values[("rise", index)], values[("fall", index)]
+    drawn, charged = -values[("supply", index)], values[("input", index)]
+    if not (rise > 0 and fall > 0):
+        raise BenchError(f"stage {index}: delays {rise:g} and {fall:g} s are not both positive")
+    if not (drawn > 0 and charged > 0):
+        raise BenchError(f"stage {index}: charges {drawn:g} and {charged:g} C are not both positive")
+    return Figures(rise * 1e12, fall * 1e12, charged / supply * 1e15, (drawn + charged) * supply * 1e15)
+
+
+def run_deck(text, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{path}: ngspice exited with {done.returncode} (see {name}.log)")
+    return done.stdout
+
+
+def simulate(batches, folder, jobs):
+    """Runs each batch (title, stages, subckts, includes, bench) as one deck; one folder per worker."""
+    slices = [batches[worker::jobs] for worker in range(jobs)]
+
+    def work(worker):
+        results = []
+        for number, batch in enumerate(slices[worker]):
+            title, stages, subckts, includes, bench = batch
+            output = run_deck(deck(title, stages, subckts, includes, bench), folder / f"worker{worker}", f"run{number}")
+            values = read_measures(output, len(stages))
+            results.append([figures(values, index, bench["supply"]) for index in range(len(stages))])
+        return results
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = list(pool.map(work, range(jobs)))
+    ordered = [None] * len(batches)
+    for worker, results in enumerate(done):
+        for number, result in enumerate(results):
+            ordered[worker + number * jobs] = result
+    return ordered
+
+
+# SELECTION
+def admissible(candidate, kit):
+    return all(candidate.inputs[pin].mean_ps <= kit[pin].mean_ps for pin in kit)
+
+
+def choose(candidates, kit, band):
+    """Least energy over the admissible sizes; within the band the smaller worse edge wins (R12, R13)."""
+    allowed = [candidate for candidate in candidates if admissible(candidate, kit)]
+    if not allowed:
+        raise BenchError("no size meets the kit cell's mean delay on every input")
+    least = min(candidate.energy_fJ for candidate in allowed)
+    equal = [candidate for candidate in allowed if candidate.energy_fJ <= least * (1 + band)]
+    return min(equal, key=lambda candidate: (candidate.worse_ps, candidate.energy_fJ,
+                                             candidate.size.widths, candidate.size.fingers))
+
+
+# PLAN
+def patterns(devices, sweep):
+    return list(itertools.product(sweep["fingers"], repeat=len(devices)))
+
+
+def coarse_sizes(drawable, sweep):
+    for fingers in drawable:
+        for n in sweep["coarse_n"]:
+            for p in sweep["coarse_p"]:
+                yield Size((n, p), fingers)
+
+
+def fine_sizes(centre, sweep, limits):
+    reach = round(sweep["fine_reach"] * 100)
+    axes = []
+    for width, (least, most) in zip(centre.widths, limits):
+        first = min(max(round(width * 100) - reach, round(least * 100)), round(most * 100) - 2 * reach)
+        axes.append([(first + step) / 100 for step in range(2 * reach + 1)])
+    for n in axes[0]:
+        for p in axes[1]:
+            yield Size((n, p), centre.fingers)
+
+
+def kit_stages(kit, kit_ports, output, sensitive):
+    return [Stage(kit, kit_ports, pin, sides, output, positive) for pin, (sides, positive) in sensitive.items()]
+
+
+def batch_stages(stages, size):
+    return [stages[start:start + size] for start in range(0, len(stages), size)]
+
+
+def extract(cells, folder, variables=None):
+    if shutil.which("signoff") is None:
+        raise BenchError("signoff is not on PATH")
+    definitions = [word for name, value in (variables or {}).items() for word in ("-D", f"{name}={value}")]
+    done = subprocess.run(["signoff", "extract", SIGNOFF_CONFIG, *definitions, *cells, "--to", str(folder),
+                           "--out", str(folder.parent / f"{folder.name}_log")],
+                          cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    for cell in cells:
+        if done.returncode != 0 or not (folder / f"{cell}.spice").is_file():
+            raise BenchError(f"signoff extract {cell} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return {cell: folder / f"{cell}.spice" for cell in cells}
+
+
+# TRIAL LAYOUTS
+def schematic_text(name, ports, devices, size, template):
+    models = {"n": template["devices"]["nfet"], "p": template["devices"]["pfet"]}
+    lines = [f"* trial layout of the sizing bench: {size.label(devices)}", f".subckt {name} {' '.join(ports)}"]
+    for device, count in zip(devices, size.fingers):
+        width = size.widths[0 if device.row == "n" else 1] * count
+        finger = f" nf={count}" if count > 1 else ""
+        lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.body} {models[device.row]} "
+                     f"w={width:.2f} l={template['devices']['length']}{finger}")
+    return "\n".join(lines + [".ends", ""])
+
+
+def draw_trial(cell, ports, devices, size, template, folder):
+    """Draws, streams and extracts one trial layout. Returns (sites, netlist), or (None, why) when the
+    generator cannot draw it."""
+    cellgen = ROOT / "build" / "tools" / "em12t-cellgen"
+    if not cellgen.is_file():
+        raise BenchError(f"{cellgen} is not built (make tools)")
+    schematics = folder / "schematic"
+    schematics.mkdir(parents=True, exist_ok=True)
+    (schematics / f"{cell}.spice").write_text(schematic_text(cell, ports, devices, size, template))
+    drawn = subprocess.run([str(cellgen), "--tech", str(TEMPLATE), "--out", str(folder), str(schematics / f"{cell}.spice")],
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if drawn.returncode != 0:
+        return None, (drawn.stderr.strip().splitlines() or ["no message"])[-1]
+    sites = re.search(rf"(?m)^{cell}: (\d+) sites", drawn.stdout)
+    if not sites:
+        raise BenchError(f"em12t-cellgen printed no site count for {cell}: {drawn.stdout.strip()[-200:]}")
+    python = os.environ.get("PYTHON_EXE", sys.executable)
+    streamed = subprocess.run([python, str(ROOT / "scripts" / "stream_gds.py"), str(folder / "cells" / f"{cell}.json"),
+                               "--out", str(folder / "gds")], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if streamed.returncode != 0:
+        raise BenchError(f"stream_gds failed on {folder}: {streamed.stderr.strip()[-300:]}")
+    netlist = extract([cell], folder / "extracted", {"layouts": folder / "gds", "schematics": schematics})[cell]
+    return int(sites[1]), netlist
+
+
+def trial_layouts(cell, ports, devices, patterns, widths, template, folder, jobs, nets):
+    """One trial layout per finger pattern, at fixed widths; one folder per worker."""
+    slices = [list(enumerate(patterns))[worker::jobs] for worker in range(jobs)]
+
+    def work(worker):
+        found = {}
+        for index, pattern in slices[worker]:
+            sites, netlist = draw_trial(cell, ports, devices, Size(tuple(widths), pattern), template,
+                                        folder / f"worker{worker}" / f"pattern{index}")
+            found[pattern] = (sites, read_wiring(netlist, nets) if sites is not None else netlist)
+        return found
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        layouts = {}
+        for found in pool.map(work, range(jobs)):
+            layouts.update(found)
+    return {pattern: layouts[pattern] for pattern in patterns}
+
+
+def kit_reference(kit_results, sensitive):
+    return {pin: result for pin, result in zip(sensitive, kit_results)}
+
+
+def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
+    bench, sweep = settings["bench"], settings["sweep"]
+    spec = settings["cell"][cell]
+    schematic = ROOT / "cells" / f"{cell}.spice"
+    name, ports, devices = read_schematic(schematic, template)
+    inputs = [port for port in ports if port not in SUPPLIES and port not in RAISED and port != spec["output"]]
+    sensitive = sensitising(spec["function"], inputs)
+
+    netlists = extract([bench["driver"], spec["kit"]] if bench["driver"] != spec["kit"] else [spec["kit"]],
+                       work / "kit")
+    kit_name, kit_ports, _ = read_subckt(netlists[spec["kit"]])
+    reference = kit_stages(kit_name, kit_ports, spec["output"], sensitive)
+    includes = sorted(str(path.resolve()) for path in netlists.values())
+    lengths = geometry(template)
+    nets = set(ports) | {net for device in devices for net in (device.drain, device.gate, device.source, device.body)}
+    wiring = {}
+    per_run = bench["stages_per_run"]
+
+    def evaluate_sizes(sizes, folder):
+        sizes = list(sizes)
+        stages, subckts = [], {}
+        for number, size in enumerate(sizes):
+            label = f"candidate{number}"
+            subckts[label] = candidate_subckt(label, ports, devices, size, template, lengths, wiring[size.fingers])
+            stages += [Stage(label, ports, pin, sides, spec["output"], positive)
+                       for pin, (sides, positive) in sensitive.items()]
+        groups = batch_stages(stages, per_run - len(reference))
+        batches = []
+        for group in groups:
+            used = sorted({stage.cell for stage in group})
+            batches.append((f"{cell} sweep", reference + group, [subckts[label] for label in used], includes, bench))
+        results = simulate(batches, folder, jobs)
+        kits, measured = [], []
+        for batch, result in zip(batches, results):
+            kits.append(result[:len(reference)])
+            measured += result[len(reference):]
+        kit = kit_reference(kits[0], sensitive)
+        for other in kits[1:]:
+            for pin, figures_here in zip(sensitive, other):
+                if abs(figures_here.mean_ps - kit[pin].mean_ps) > 1e-3 * kit[pin].mean_ps:
+                    raise BenchError(f"kit {pin} mean delay differs between runs: {figures_here.mean_ps:.2f} "
+                                     f"and {kit[pin].mean_ps:.2f} ps")
+        candidates = []
+        for number, size in enumerate(sizes):
+            chunk = measured[number * len(sensitive):(number + 1) * len(sensitive)]
+            candidates.append(Candidate(size, dict(zip(sensitive, chunk))))
+        return candidates, kit, len(batches)
+
+    started = time.monotonic()
+    if confirm_netlist is not None:
+        extracted_name, extracted_ports, _ = read_subckt(confirm_netlist)
+        if extracted_name != cell:
+            raise BenchError(f"{confirm_netlist}: holds {extracted_name}, not {cell}")
+        stages = reference + [Stage(cell, extracted_ports, pin, sides, spec["output"], positive)
+                              for pin, (sides, positive) in sensitive.items()]
+        result = simulate([(f"{cell} confirmation", stages, [], includes + [str(Path(confirm_netlist).resolve())],
+                            bench)], work / "confirm", 1)[0]
+        kit = kit_reference(result[:len(reference)], sensitive)
+        ours = Candidate(None, dict(zip(sensitive, result[len(reference):])))
+        return {"kit": kit, "ours": ours, "runs": 1, "seconds": time.monotonic() - started, "devices": devices}
+
+    limits = [(sweep["least_width"], template["template"]["ndiff_max_width"]),
+              (sweep["least_width"], template["template"]["pdiff_max_width"])]
+    layouts = trial_layouts(cell, ports, devices, patterns(devices, sweep), sweep["layout_widths"], template,
+                            work / "layouts", jobs, nets)
+    drawable = [pattern for pattern, (sites, _) in layouts.items() if sites is not None]
+    if not drawable:
+        raise BenchError(f"{cell}: the generator draws no finger pattern")
+    wiring.update({pattern: layouts[pattern][1] for pattern in drawable})
+    coarse, kit, coarse_runs = evaluate_sizes(coarse_sizes(drawable, sweep), work / "coarse")
+    centre = choose(coarse, kit, bench["band"])
+    fine, _, fine_runs = evaluate_sizes(fine_sizes(centre.size, sweep, limits), work / "fine")
+    chosen = choose(coarse + fine, kit, bench["band"])
+    return {"kit": kit, "ours": chosen, "coarse": coarse, "fine": fine, "centre": centre, "layouts": layouts,
+            "runs": coarse_runs + fine_runs, "seconds": time.monotonic() - started, "devices": devices, "ports": ports}
+
+
+# REPORT
+def table(cell, outcome, kit_name):
+    kit, ours = outcome["kit"], outcome["ours"]
+    rows = []
+    for pin in kit:
+        mine, theirs = ours.inputs[pin], kit[pin]
+        verdict = "met" if mine.mean_ps <= theirs.mean_ps else "OVER the kit's"
+        rows.append(f"{cell} {pin}: rise {mine.rise_ps:.1f} fall {mine.fall_ps:.1f} mean {mine.mean_ps:.1f} ps "
+                    f"(kit {theirs.rise_ps:.1f} {theirs.fall_ps:.1f} {theirs.mean_ps:.1f}, {verdict}), "
+                    f"input {mine.input_fF:.2f} fF (kit {theirs.input_fF:.2f}), "
+                    f"energy {mine.energy_fJ:.2f} fJ (kit {theirs.energy_fJ:.2f}, ratio {mine.energy_fJ / theirs.energy_fJ:.3f})")
+    total_kit = sum(figures.energy_fJ for figures in kit.values())
+    rows.append(f"{cell} energy per cycle, all inputs: {ours.energy_fJ:.2f} fJ, {kit_name} {total_kit:.2f} fJ, "
+                f"ratio {ours.energy_fJ / total_kit:.3f}")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size an em12t cell for least energy at the kit cell's delay.")
+    parser.add_argument("mode", choices=("sweep", "confirm"))
+    parser.add_argument("cell")
+    parser.add_argument("--netlist", type=Path, help="confirm: the netlist signoff extract wrote (build/extracted/CELL.spice)")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "sizing")
+    parser.add_argument("--jobs", type=int, default=1)
+    options = parser.parse_args(argv)
+
+    try:
+        template = tomllib.loads(TEMPLATE.read_text())
+        settings = tomllib.loads(SETTINGS.read_text())
+        if options.cell not in settings["cell"]:
+            raise BenchError(f"{options.cell}: not in {SETTINGS.name}")
+        if shutil.which("ngspice") is None:
+            raise BenchError("ngspice is not on PATH")
+        if options.mode == "confirm" and options.netlist is None:
+            options.netlist = ROOT / "build" / "extracted" / f"{options.cell}.spice"
+        work = options.work / options.cell / options.mode
+        if work.exists():
+            shutil.rmtree(work)
+        outcome = run_plan(options.cell, settings, template, work, max(1, options.jobs),
+                           options.netlist if options.mode == "confirm" else None)
+    except (BenchError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"size_cell: {error}", file=sys.stderr)
+        return 1
+
+    kit_name = settings["cell"][options.cell]["kit"]
+    if options.mode == "sweep":
+        for pattern, (sites, detail) in outcome["layouts"].items():
+            size = Size(tuple(settings["sweep"]["layout_widths"]), pattern)
+            state = f"{sites} sites" if sites is not None else f"not drawn: {detail}"
+            print(f"layout: {size.label(outcome['devices'])}: {state}")
+        print(f"trial layouts = {len(outcome['layouts'])}")
+        print(f"candidates = {len(outcome['coarse'])} coarse + {len(outcome['fine'])} fine")
+        print(f"coarse pick = {outcome['centre'].size.label(outcome['devices'])}")
+        print(f"chosen = {outcome['ours'].size.label(outcome['devices'])}")
+        text = schematic_text(options.cell, outcome["ports"], outcome["devices"], outcome["ours"].size, template)
+        for line in text.splitlines()[1:]:
+            print(f"schematic: {line}")
+    print(f"runs = {outcome['runs']}")
+    print(f"seconds = {outcome['seconds']:.0f}")
+    for row in table(options.cell, outcome, kit_name):
+        print(row)
+    summary = {pin: vars(figures) | {"mean_ps": figures.mean_ps} for pin, figures in outcome["ours"].inputs.items()}
+    kit = {pin: vars(figures) | {"mean_ps": figures.mean_ps} for pin, figures in outcome["kit"].items()}
+    (work / "result.json").write_text(json.dumps({"cell": options.cell, "mode": options.mode, "ours": summary,
+                                                  "kit": kit, "runs": outcome["runs"]}, indent=1) + "\n")
+    if options.mode == "sweep":
+        rows = []
+        for candidate in outcome["coarse"] + outcome["fine"]:
+            edges = " ".join(f"{pin} {figures.rise_ps:.2f} {figures.fall_ps:.2f} {figures.mean_ps:.2f}"
+                             for pin, figures in candidate.inputs.items())
+            mark = "admissible" if admissible(candidate, outcome["kit"]) else "slow"
+            rows.append(f"{candidate.energy_fJ:.3f} fJ  {mark:10}  {edges}  {candidate.size.label(outcome['devices'])}")
+        (work / "candidates.txt").write_text("\n".join(sorted(rows)) + "\n")
+    over = [pin for pin in outcome["kit"] if outcome["ours"].inputs[pin].mean_ps > outcome["kit"][pin].mean_ps]
+    if over:
+        print(f"over the kit's mean delay: {' '.join(over)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,227 @@
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import size_cell  # noqa: E402
+from size_cell import BenchError, Candidate, Figures, Size  # noqa: E402
+
+SECOND_DECK = ROOT / "tests" / "cases" / "sizing_second.sp"
+OXIDE_fF_PER_UM2 = 3.9 * 8.854e-3 / 4.148e-3   # sky130 01v8 toxe 4.148 nm
+HAND_FACTOR = 1.5
+SECOND_TOLERANCE = 0.05
+
+results = []
+
+
+def record(name, passed, detail=""):
+    results.append(passed)
+    print(f"{'pass' if passed else 'FAIL'} {name} {detail}".rstrip())
+
+
+def fails(function, *arguments):
+    try:
+        function(*arguments)
+    except BenchError as error:
+        return str(error)
+    return ""
+
+
+def candidate(energy, rise, fall, mean=None, widths=(0.42, 0.42)):
+    """One input A whose energy and edges are given; mean overrides the edges' mean."""
+    if mean is not None:
+        rise, fall = mean, mean
+    return Candidate(Size(widths, (1, 1)), {"A": Figures(rise, fall, 1.0, energy)})
+
+
+# SELECTION
+def selection_cases():
+    kit = {"A": Figures(80.0, 80.0, 2.0, 40.0)}
+    band = 0.02
+
+    just_over = candidate(30.0, 80.0, 80.02)
+    just_under = candidate(31.0, 80.0, 79.98)
+    record("delay_just_over_is_rejected", not size_cell.admissible(just_over, kit))
+    record("delay_just_under_is_admitted", size_cell.admissible(just_under, kit))
+    picked = size_cell.choose([just_over, just_under], kit, band)
+    record("over_is_never_picked", picked is just_under)
+
+    # Both edges are under the mean bar; only the worse edge differs.
+    cheap_skewed = candidate(30.0, 75.0, 60.0, widths=(0.42, 0.50))
+    inside = candidate(30.0 * 1.0199, 68.0, 67.0, widths=(0.42, 0.60))
+    outside = candidate(30.0 * 1.0201, 68.0, 67.0, widths=(0.42, 0.60))
+    for order, pair in (("forward", [cheap_skewed, inside]), ("reverse", [inside, cheap_skewed])):
+        record(f"inside_band_smaller_worse_edge_{order}", size_cell.choose(pair, kit, band) is inside)
+    for order, pair in (("forward", [cheap_skewed, outside]), ("reverse", [outside, cheap_skewed])):
+        record(f"outside_band_less_energy_{order}", size_cell.choose(pair, kit, band) is cheap_skewed)
+
+    record("none_admissible_fails", bool(fails(size_cell.choose, [just_over], kit, band)))
+
+
+# NGSPICE OUTPUT
+def reader_cases():
+    good = ("rise0               =  7.8e-11 targ=  1e-09 trig=  9e-10\n"
+            "fall0               =  7.7e-11 targ=  2e-10 trig=  1e-10\n"
+            "supply0             =   -1.3e-14 from=  1e-10 to=  2.1e-09\n"
+            "input0              =   2.9e-15 from=  1e-10 to=  1.1e-09\n")
+    values = size_cell.read_measures(good, 1)
+    figures = size_cell.figures(values, 0, 1.8)
+    record("reader_reads", abs(figures.rise_ps - 78.0) < 1e-9 and abs(figures.fall_ps - 77.0) < 1e-9
+           and abs(figures.energy_fJ - (13.0 + 2.9) * 1.8) < 1e-9 and abs(figures.input_fF - 2.9 / 1.8) < 1e-9)
+    missing = "\n".join(line for line in good.splitlines() if not line.startswith("fall0"))
+    garbled = good.replace("7.7e-11", "failed")
+    empty = ""
+    for name, text in (("reader_missing", missing), ("reader_garbled", garbled), ("reader_empty", empty)):
+        error = fails(size_cell.read_measures, text, 1)
+        record(name, bool(error), error)
+    twice = good + "rise0 = 8e-11\n"
+    record("reader_twice", bool(fails(size_cell.read_measures, twice, 1)))
+    wrong_sign = size_cell.read_measures(good.replace("-1.3e-14", "1.3e-14"), 1)
+    record("supply_sense_checked", bool(fails(size_cell.figures, wrong_sign, 0, 1.8)))
+
+    with tempfile.TemporaryDirectory() as folder:
+        broken = "em12t sizing bench, broken deck\n.include no_such_file.spice\nXcell a b no_such_cell\n.end\n"
+        error = fails(lambda: size_cell.read_measures(size_cell.run_deck(broken, Path(folder), "broken"), 1))
+        record("ngspice_broken_deck_fails", bool(error), error)
+
+
+# SCHEMATIC AND PLAN
+def plan_cases(template, settings):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "bad.spice"
+        for name, parameters in (("nf_garbled", "w=0.84 l=0.15 nf=two"), ("nf_zero", "w=0.84 l=0.15 nf=0"),
+                                 ("w_garbled", "w=wide l=0.15")):
+            path.write_text(f".subckt bad A VGND VNB Y\nXn Y A VGND VNB sky130_fd_pr__nfet_01v8 {parameters}\n.ends\n")
+            record(f"schematic_{name}_fails", bool(fails(size_cell.read_schematic, path, template)))
+        record("schematic_missing_fails", bool(fails(size_cell.read_schematic, Path(folder) / "none.spice", template)))
+
+    record("function_never_toggles_fails", bool(fails(size_cell.sensitising, "A or True", ["A", "B"])))
+    record("function_garbled_fails", bool(fails(size_cell.sensitising, "A andd B", ["A", "B"])))
+    states = size_cell.sensitising("not (A and B)", ["A", "B"])
+    record("sensitising_nand", states == {"A": ({"B": 1}, False), "B": ({"A": 1}, False)})
+
+    # Magic's convention for the inverter at 0.49/1.25 um: both terminals are chain ends.
+    _, ports, devices = size_cell.read_schematic(ROOT / "tests" / "cases" / "sizing_inverter.spice", template)
+    areas = size_cell.junctions(size_cell.fold(devices, Size((0.49, 1.25), (1, 1))), size_cell.geometry(template))
+    record("junctions_of_ends", all(abs(a - b) < 1e-9 for a, b in
+                                    zip(areas["Xpull_down"][0] + areas["Xpull_up"][0], (0.147, 1.58, 0.375, 3.1))))
+    two = size_cell.junctions(size_cell.fold(devices, Size((0.42, 0.42), (2, 1))), size_cell.geometry(template))
+    # Two fingers: Y between them (two shared halves), VGND at both ends.
+    record("junctions_of_two_fingers", abs(two["Xpull_down_f1"][0][0] - 0.42 * 0.155) < 1e-9
+           and abs(two["Xpull_down_f1"][1][0] - 0.42 * 0.30) < 1e-9 and abs(two["Xpull_down_f2"][1][0] - 0.42 * 0.30) < 1e-9)
+
+    sweep = settings["sweep"]
+    limits = [(0.42, 1.00), (0.42, 1.25)]
+    counts = {len(list(size_cell.fine_sizes(Size(widths, (1, 1)), sweep, limits)))
+              for widths in ((0.42, 0.42), (1.00, 1.25), (0.70, 0.85))}
+    low_corner = list(size_cell.fine_sizes(Size((0.42, 1.25), (1, 1)), sweep, limits))
+    record("fine_box_fixed_count", counts == {169}, str(counts))
+    record("fine_box_within_limits", min(size.widths[0] for size in low_corner) == 0.42
+           and max(size.widths[1] for size in low_corner) == 1.25)
+
+
+# HAND CALCULATION AND SECOND SIMULATION
+def capacitance_to(netlist, net):
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("C") and net in words[1:3]:
+            total += float(words[3]) * 1e15
+    return total
+
+
+def gate_area(netlist, net):
+    area = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and len(words) > 2 and words[2] == net:
+            values = dict(word.split("=") for word in words if "=" in word)
+            area += float(values["w"]) * float(values["l"])
+    return area
+
+
+def trial_layout_cases(template):
+    _, ports, devices = size_cell.read_schematic(ROOT / "tests" / "cases" / "sizing_inverter.spice", template)
+    nets = {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}
+    with tempfile.TemporaryDirectory() as folder:
+        try:
+            sites, netlist = size_cell.draw_trial("em12t_inv_1", ports, devices, Size((0.55, 0.70), (1, 2)), template,
+                                                  Path(folder) / "drawn")
+            wiring = size_cell.read_wiring(netlist, nets) if sites is not None else []
+            record("trial_layout_two_fingers", sites == 4 and len(wiring) > 0, f"{sites} sites, {len(wiring)} capacitors")
+        except BenchError as error:
+            record("trial_layout_two_fingers", False, str(error))
+        try:
+            sites, why = size_cell.draw_trial("em12t_inv_1", ports, devices, Size((0.30, 0.70), (1, 1)), template,
+                                              Path(folder) / "narrow")
+            record("trial_layout_too_narrow_is_not_drawn", sites is None and "contact" in why, str(why))
+        except BenchError as error:
+            record("trial_layout_too_narrow_is_not_drawn", False, str(error))
+        garbled = Path(folder) / "garbled.spice"
+        garbled.write_text(".subckt em12t_inv_1 A VGND VNB VPB VPWR Y\nCw0 A Y lots\n.ends\n")
+        record("wiring_garbled_fails", bool(fails(size_cell.read_wiring, garbled, nets)))
+        garbled.write_text(".subckt em12t_inv_1 A VGND VNB VPB VPWR Y\nCw0 A elsewhere 1e-16\n.ends\n")
+        record("wiring_foreign_net_fails", bool(fails(size_cell.read_wiring, garbled, nets)))
+
+
+def extracted_cases(template, settings):
+    with tempfile.TemporaryDirectory() as folder:
+        work = Path(folder)
+        try:
+            ours = size_cell.extract(["em12t_inv_1"], work / "ours")["em12t_inv_1"]
+            outcome = size_cell.run_plan("em12t_inv_1", settings, template, work / "bench", 1, ours)
+        except BenchError as error:
+            record("confirmation_runs", False, str(error))
+            return
+        record("confirmation_runs", True, f"{outcome['runs']} run")
+        bench = settings["bench"]
+        volts = bench["supply"]
+        measured = outcome["ours"].inputs["A"]
+
+        gate = gate_area(ours, "A") * OXIDE_fF_PER_UM2
+        hand_input = gate + capacitance_to(ours, "A")
+        hand_energy = volts ** 2 * (bench["load_fF"] + capacitance_to(ours, "Y") + hand_input)
+        ratio = measured.energy_fJ / hand_energy
+        record("energy_against_hand", 1 / HAND_FACTOR < ratio < HAND_FACTOR,
+               f"bench {measured.energy_fJ:.2f} fJ, hand {hand_energy:.2f} fJ")
+        ratio = measured.input_fF / hand_input
+        record("input_capacitance_against_hand", 1 / HAND_FACTOR < ratio < HAND_FACTOR,
+               f"bench {measured.input_fF:.2f} fF, hand {hand_input:.2f} fF")
+
+        # The kit inverter's edges differ by a third, so a swapped edge cannot pass.
+        kit = outcome["kit"]["A"]
+        driver = work / "bench" / "kit" / f"{bench['driver']}.spice"
+        done = subprocess.run(["ngspice", "-b", str(SECOND_DECK)], cwd=work, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1", KIT_INVERTER=str(driver)))
+        found = dict(re.findall(r"(?m)^(rise_ps|fall_ps) = ([-+0-9.eE]+)$", done.stdout))
+        if done.returncode != 0 or len(found) != 2:
+            record("edges_against_second_simulation", False, f"second deck gave {found} (exit {done.returncode})")
+            return
+        rise, fall = float(found["rise_ps"]), float(found["fall_ps"])
+        close = abs(rise / kit.rise_ps - 1) < SECOND_TOLERANCE and abs(fall / kit.fall_ps - 1) < SECOND_TOLERANCE
+        record("edges_against_second_simulation", close,
+               f"bench {kit.rise_ps:.1f}/{kit.fall_ps:.1f} ps, second {rise:.1f}/{fall:.1f} ps")
+
+
+def main():
+    template = tomllib.loads((ROOT / "tech" / "em12t.toml").read_text())
+    settings = tomllib.loads((ROOT / "benches" / "sizing.toml").read_text())
+    selection_cases()
+    reader_cases()
+    plan_cases(template, settings)
+    trial_layout_cases(template)
+    extracted_cases(template, settings)
+    passed = results.count(True)
+    print(f"{passed} passed, {len(results) - passed} failed")
+    return 0 if all(results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
