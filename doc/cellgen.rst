@@ -7,6 +7,23 @@ contact. The track stage then chooses a horizontal trunk for every signal
 net with the placement fixed. The router and the drawer take the result
 from there.
 
+Fingers
+-------
+
+A schematic states a folded device by its total width and finger count
+(``w=1.10 nf=2``), the form netgen reads as one device (the kit's setup
+adds widths of parallel devices and ignores nf). Before placement each row
+gets one width, the least finger width over its devices, and every device
+is split into that many fingers of it, named ``NAME.f1``, ``NAME.f2`` in
+netlist order. A width that is not a whole number of the row's width, or an
+nf other than that number, is an error. The placer then treats each finger
+as a device of its own, and its flips let neighbouring fingers share the
+junction between them (R11).
+
+Note that ngspice does not read ``w=0.84 nf=2`` as two 0.42 um devices: at
+tt the drain current is 9% lower. The sizing bench therefore writes one
+device per finger, and the extracted netlist has one per finger too.
+
 Width stage
 -----------
 

@@ -6,7 +6,7 @@ has a schematic in ``cells/<cell>.spice`` and a functional Verilog model in
 ``cells/<cell>.v``. The schematics are netlists written apart from the layout
 and are never derived from it. Every device is a ``sky130_fd_pr__nfet_01v8`` or a
 ``sky130_fd_pr__pfet_01v8`` with L = 0.15 um, and each device is one line
-with ``w`` and ``l`` only.
+with ``w`` and ``l``, and ``nf`` where it is folded into fingers.
 
 The AND2 is a NAND2 (series nfets, parallel pfets) followed by an inverter.
 The nfet gated by A sits next to ``nand_out`` and the nfet gated by B next to
@@ -33,117 +33,180 @@ carries only the two rail ports.
 Sizing
 ------
 
-The template limits the widths. An N diffusion may be at most 1.00 um wide
-and a P diffusion at most 1.25 um, every W must be at least 0.42 um and a
-multiple of 0.01 um, and devices sharing a diffusion row in a cell use one W.
-The generator does not fold devices yet, so every W stays inside these
-limits.
+The block is for hearing aids, so every cell is sized for the least energy
+at the delay of the nearest sky130_fd_sc_hd cell. The sizing bench
+(``scripts/size_cell.py``, settings in ``benches/sizing.toml``) simulates
+our cell and the kit's cell side by side at tt, 25 C and 1.8 V:
 
-We size in a fanout-of-4 bench at tt, 25 C and 1.8 V:
+* each input switches in turn, driven by the kit's inv_1 from an ideal
+  40 ps ramp with a 2 ns period, while the other inputs sit at the first
+  states that sensitise it (B high for the AND2's A, and the reverse);
+* the output drives a 10 fF capacitor;
+* rise and fall are the output's edges, each timed between the 50 % points
+  of input and output, and the mean is their average;
+* the input capacitance is the charge the input draws from the driver on
+  its rising edge, divided by 1.8 V;
+* the energy per cycle of an input is 1.8 V times the charge drawn from the
+  cell's own supply (VPWR and VPB) over one period plus the charge its
+  input draws from the driver. The cell's energy is the sum over its inputs.
 
-* the cell under test drives four copies of itself;
-* its input comes from a fifth copy, which also drives three side loads, so
-  the input ramp is that of a stage at fanout 4 (an ideal 50 ps pulse drives
-  this stage);
-* delays are taken between the 50 % points (0.9 V) of input and output.
+The kit's cells and the driver are extracted from the kit's GDS by
+``signoff extract`` (Magic) on every run, into ``build/sizing``, and are
+never committed. Every deck carries the kit cell's stages as well, and the
+bench fails if they differ between decks by more than 0.1 %.
 
-Wp is held at the P limit of 1.25 um and Wn is swept over the 0.01 um grid
-from 0.42 to 1.00 um, which is 59 transient runs. The inverter bench and the
-AND2 benches share one netlist, so every run measures all of them.
+The choices are each row's common width, on the 0.01 um grid from 0.42 um to
+the template's limit (1.00 um N, 1.25 um P), and each device's finger count
+(one or two). A size is admissible when every input's mean delay is no
+greater than the kit cell's for the same input (R12). Among the admissible
+sizes within 2 % of the least energy, the one with the smaller worse edge is
+taken (R13).
 
-For the inverter the fall delay drops as Wn grows while the rise delay hardly
-moves, so the two cross once. The bench interpolates the crossing linearly
-between grid points, reports the P/N ratio there and rounds Wn to 0.01 um.
-It fails if there is no crossing in the range or if rise and fall at the
-rounded Wn differ by more than 2 % of their mean.
+The sweep runs on the schematics, with two estimates standing in for the
+layout:
 
-For the AND2 all three nfets share one Wn and all three pfets share one Wp.
-Equal rise and fall cannot be reached with that constraint. A rising X passes
-through the two-nfet stack and the output pfet, while a falling X passes
-through one NAND pfet and the output nfet, and across the whole range the
-rise stays 14 to 28 ps slower than the fall. We therefore keep Wp at 1.25 um
-and take the Wn that gives the fastest slower edge. Rise and fall are each the
-worse of A switching (B high) and B switching (A high), and B switching sets
-both. The minimum is flat, within 0.1 ps of the best value from 0.69 to
-0.76 um.
+* junction areas and perimeters from the template, in Magic's convention: a
+  chain end is 0.30 um long (half a gate pitch less half a gate, plus half a
+  licon and its end enclosure), and a junction between two gates is 0.31 um,
+  split evenly between them. Each row is taken as one chain whose ends are
+  the nets of odd terminal count, or the row's supply;
+* the wire capacitance of a trial layout. For each finger pattern the bench
+  writes a schematic at 0.55/0.70 um, draws it with ``em12t-cellgen``,
+  extracts it with ``signoff extract`` and carries its coupling capacitors
+  over to every candidate of that pattern. A pattern the generator cannot
+  draw is left out of the sweep.
+
+A coarse grid (N 0.42, 0.55, 0.70, 0.85, 1.00 and P 0.42, 0.55, 0.70, 0.85,
+1.00, 1.25, for every drawable pattern) gives a first pick, and a 13 by 13
+box of 0.01 um steps around it, moved inside the limits, the final one. The
+number of ngspice runs is fixed by the number of drawable patterns, and each
+run holds up to 60 stages on one thread.
+
+Only the confirmation counts. The chosen size goes into the schematic,
+``make cells`` draws it, ``signoff extract`` writes its netlist, and the
+bench runs that netlist beside the kit cell.
+
+The wire capacitance matters. A first version of the bench, run before
+this commit without it, chose 0.42/0.88 um for the inverter and 0.42/0.48
+um for the AND2. Both missed the kit's delay once extracted (86.8 against
+81.2 ps, and 177.3 and 188.5 against 165.2 and 175.4 ps), because our nets
+carry about twice the kit's wire capacitance (0.78 against 0.32 fF on the
+inverter's A at 0.42/0.88 um). A second version carried one layout's
+wiring to every finger pattern, and that misleads too: the inverter's
+two-finger pull-up looked cheapest with the one-finger layout's wiring and
+drew 51.60 fJ once extracted, about 4 % above the size finally chosen.
 
 Running the bench
 -----------------
 
-From the repository root, with ``PDK_ROOT`` set (ngspice expands it in the
-``.lib`` line)::
+From the repository root, with ``PDK_ROOT`` set::
 
-   OMP_NUM_THREADS=1 ngspice -b benches/size_inverter.sp
+   make sizing JOBS=8     # the sweep of each cell, printing the chosen schematic lines
+   make confirm           # signoff extract, then the bench on each extracted cell
 
-The run takes about 2.5 minutes. It prints one ``sweep:`` line per grid point
-(Wn, then inverter rise and fall, then AND2 rise and fall, in ps), the results
-as ``name = number`` lines and finally ``bench passed`` with exit status 0 or
-``bench failed`` with exit status 1.
+Each run empties and writes ``build/sizing/CELL/MODE``, one folder per
+worker, with ``result.json`` and, for a sweep, every candidate in
+``candidates.txt``.
 
-Results
--------
+Sizes
+-----
 
-The command above printed these results.
-
-===================  ==========  =================================
-Name                 Value       Meaning
-===================  ==========  =================================
-inv_wn_crossing      0.494737    Wn (um) at equal rise and fall
-inv_ratio            2.5266      Wp / Wn at the crossing
-inv_wn               0.49        inverter Wn (um)
-inv_wp               1.25        inverter Wp (um)
-inv_rise_ps          71.9518     inverter rise delay (ps)
-inv_fall_ps          72.0552     inverter fall delay (ps)
-and2_wn              0.72        AND2 Wn (um)
-and2_wp              1.25        AND2 Wp (um)
-and2_rise_ps         108.542     AND2 rise delay (ps)
-and2_fall_ps         85.6815     AND2 fall delay (ps)
-===================  ==========  =================================
-
-Devices
--------
+``make sizing JOBS=8`` at commit f4aff9f chose these sizes, one finger
+each, and ``make confirm`` at the same commit confirmed them. The sweep ran
+6 ngspice runs and 4 trial layouts for the inverter (23 s) and 38 runs and
+64 trial layouts, 30 of them drawable, for the AND2 (234 s), 4 min 21 s in
+all on eight cores. Its predictions for the chosen sizes were within 0.9 %
+of the confirmed delays and energies.
 
 =============  ===========  =====  ========  ========  ========  ====  ======  ======
 Cell           Device       Type   Drain     Gate      Source    Body  W (um)  L (um)
 =============  ===========  =====  ========  ========  ========  ====  ======  ======
-em12t_inv_1    pull_down    nfet   Y         A         VGND      VNB   0.49    0.15
-em12t_inv_1    pull_up      pfet   Y         A         VPWR      VPB   1.25    0.15
-em12t_and2_1   stack_a      nfet   nand_out  A         stack     VNB   0.72    0.15
-em12t_and2_1   stack_b      nfet   stack     B         VGND      VNB   0.72    0.15
-em12t_and2_1   pull_up_a    pfet   nand_out  A         VPWR      VPB   1.25    0.15
-em12t_and2_1   pull_up_b    pfet   nand_out  B         VPWR      VPB   1.25    0.15
-em12t_and2_1   out_down     nfet   X         nand_out  VGND      VNB   0.72    0.15
-em12t_and2_1   out_up       pfet   X         nand_out  VPWR      VPB   1.25    0.15
+em12t_inv_1    pull_down    nfet   Y         A         VGND      VNB   0.53    0.15
+em12t_inv_1    pull_up      pfet   Y         A         VPWR      VPB   1.05    0.15
+em12t_and2_1   stack_a      nfet   nand_out  A         stack     VNB   0.42    0.15
+em12t_and2_1   stack_b      nfet   stack     B         VGND      VNB   0.42    0.15
+em12t_and2_1   pull_up_a    pfet   nand_out  A         VPWR      VPB   0.73    0.15
+em12t_and2_1   pull_up_b    pfet   nand_out  B         VPWR      VPB   0.73    0.15
+em12t_and2_1   out_down     nfet   X         nand_out  VGND      VNB   0.42    0.15
+em12t_and2_1   out_up       pfet   X         nand_out  VPWR      VPB   0.73    0.15
 =============  ===========  =====  ========  ========  ========  ====  ======  ======
+
+The AND2's N row sits at the narrowest width, and its P row is set by the
+delay: at 0.42 um the rise from A is 227 ps and the mean 188 ps against the
+kit's 165 ps. The least admissible energy was 121.6 fJ at 0.42/0.64 um, and
+0.42/0.73 um is taken within the 2 % band for a worse edge 9.8 ps faster.
+
+Results
+-------
+
+``make confirm`` at commit f4aff9f printed these figures for the extracted
+cells, each beside the extracted kit cell in the same deck. Delays are in ps,
+capacitances in fF and energies per cycle in fJ.
+
+=============  =====  =====  =====  =====  ========  ======  =====  ========  ======  ======  ======
+Cell           Input  Rise   Fall   Mean   Kit mean  Ratio   Cin    Kit Cin   Energy  Kit     Ratio
+=============  =====  =====  =====  =====  ========  ======  =====  ========  ======  ======  ======
+em12t_inv_1    A      76.3   76.3   76.3   81.2      0.940   2.92   2.42      49.65   47.15   1.053
+em12t_and2_1   A      170.4  127.4  148.9  165.2     0.901   2.28   1.63      60.31   58.27   1.035
+em12t_and2_1   B      177.0  137.8  157.4  175.4     0.897   2.68   1.62      63.89   60.00   1.065
+=============  =====  =====  =====  =====  ========  ======  =====  ========  ======  ======  ======
+
+Every mean delay is under the kit cell's. Summed over the inputs, the
+inverter draws 1.053 times the energy of inv_1 and the AND2 124.20 fJ
+against 118.28 fJ, 1.050 times and2_1. The kit's rise and fall at the
+same point are 101.8/60.7 ps (inv_1), 169.3/161.1 ps (and2_1 from A) and
+172.6/178.2 ps (and2_1 from B).
+
+The extra energy is wire capacitance. In the extracted netlists our inputs
+carry 0.71 to 0.91 fF of it against the kit's 0.32 to 0.46 fF, and the
+AND2's inner node 1.26 fF against 0.82 fF. The 4.08 um row puts more poly over field between the
+rows, and the router grows every pin in li1 for the most access points
+(A of the inverter reaches 9 points).
+
+Area
+----
+
+``make cells`` printed these widths. The kit's cells are 2.72 um high, ours
+4.08 um.
+
+==============  =====  ==========  ===========  ==============  ==========  ===========
+Cell            Sites  Width (um)  Area (um2)   Kit cell        Width (um)  Area (um2)
+==============  =====  ==========  ===========  ==============  ==========  ===========
+em12t_inv_1     3      1.38        5.63         inv_1           1.38        3.75
+em12t_and2_1    5      2.30        9.38         and2_1          2.30        6.26
+em12t_tap_1     1      0.46        1.88         tapvpwrvgnd_1   0.46        1.25
+==============  =====  ==========  ===========  ==============  ==========  ===========
+
+Checks of the bench
+-------------------
+
+``tests/test_sizing.py`` (ctest ``sizing_bench``) checks the selection with
+made-up figures, the reader with missing, garbled, doubled and
+wrong-signed ngspice output, and a deck that does not run. It draws one
+trial layout and one too narrow to hold a contact. On the extracted
+inverter it compares two figures with a hand calculation, within a factor
+of 1.5:
+
+* the energy of A against 1.8 V squared times the load, the extracted wire
+  capacitance of A and Y and the gate area of A at 8.32 fF/um2 (toxe
+  4.148 nm). The bench gave 49.65 fJ and the hand calculation 43.0 fJ;
+* the input capacitance against the gate area and the wire capacitance of
+  A: 2.92 against 2.68 fF.
+
+``tests/cases/sizing_second.sp``, written apart from the bench, times the
+kit's inv_1 driving 10 fF with ``meas when`` on a pwl ramp and must agree
+with the bench's kit edges within 5 %. Its 101.8/60.7 ps edges differ by a
+third, so a swapped edge cannot pass.
 
 Caveats
 -------
 
-* The schematics give no source and drain areas, and the kit's device
-  subcircuits default them to zero, so the bench sees no junction
-  capacitance. Delays from extracted netlists will be longer.
-* The nfet model changes bin at W = 0.55 um, which shows as a small step in
-  the sweep between 0.55 and 0.56 um. Neither chosen Wn is at that edge.
-
-Cross-check
------------
-
-``benches/check_inverter.sp`` simulates the committed inverter schematic a
-second way: an ideal 60 ps ramp into four copies of itself. The unit test
-``inverter_sizing_second_simulation`` runs it and requires rise and fall
-within 15 % of each other and each within a factor 1.5 of the sizing bench's
-72 ps. It printed a rise of 57.2 ps and a fall of 53.7 ps.
-
-Widths
-------
-
-``make cells`` (em12t-cellgen) printed these widths. The kit's cells are
-sky130_fd_sc_hd at 2.72 um height, ours are 4.08 um high.
-
-==============  =======  ==========  ========================  ==========
-Cell            Sites    Width (um)  Kit cell                  Width (um)
-==============  =======  ==========  ========================  ==========
-em12t_inv_1     3        1.38        inv_1                     1.38
-em12t_and2_1    5        2.30        and2_1                    2.30
-em12t_tap_1     1        0.46        tapvpwrvgnd_1             0.46
-==============  =======  ==========  ========================  ==========
+* The kit's cells use ``pfet_01v8_hvt``, ours ``pfet_01v8``. The energy per
+  cycle holds no leakage, which the hvt devices cut.
+* The trial layouts are drawn at 0.55/0.70 um. The wire capacitance of the
+  chosen size differs a little from its pattern's.
+* Folding the AND2's output stage costs 6 columns rather than 4 today
+  (``Cells.And2TwoFingerOutputAddsOneColumn``, listed in tests/misses).
+  34 of its 64 finger patterns could not be drawn, and every drawable one
+  with a folded output stage takes 6 to 9 sites against 5.
+* Sizing runs at tt only. The ss corner comes with characterisation.

@@ -6,7 +6,9 @@ shown with a failing case worked from the statement of work, the kit's rule
 decks, tech files and LEFs, and a few small ngspice decks. It gives how the
 plan was changed and what now covers each case. R10 comes from a second
 reading of the plan and the specification, after the first cells were
-drawn. R14 to R17 come from a review of the two-stage placer, which
+drawn. R11 to R13 come from a trial run of the extracted cells against the
+kit's, which found the first sizing method spending energy on speed the
+block does not need. R14 to R17 come from a review of the two-stage placer, which
 replaced one z3 Optimize over integer columns after it exhausted its rlimit
 on the carry half of the mirror adder. A row whose test belongs to a later
 part of the work names that part.
@@ -119,6 +121,43 @@ part of the work names that part.
        ``Access.ForeignMetalAtSpacingPassesAndJustInsideFails`` on the
        router's count. The access script follows the same rule with its
        part, listed in signoff/pending until then.
+   * - R11
+     - stack_b and out_down of em12t_and2_1 at 0.42 and 0.72 share VGND. Their
+       poly edges are 0.31 apart, while the wider device needs 0.25 of
+       diffusion past its gate (poly.7) kept 0.075 from the narrower gate's
+       poly on field (poly.4), 0.325 in all. The kit draws such steps at
+       0.54.
+     - blocks
+     - Devices that share a diffusion keep one width. A schematic states a
+       stronger device as its total width and finger count (``w=1.10
+       nf=2``), and the generator folds it into fingers of the row's width,
+       each a gate column on the shared diffusion.
+     - Unit tests ``Netlist.FoldGivesFingersOfTheRowWidthInNetlistOrder``,
+       ``Netlist.WidthOffTheRowsFingersFails``,
+       ``Netlist.WrongFingerCountFails``,
+       ``Cells.TwoFingerStageAddsOneColumnOnOneDiffusion`` and
+       ``Placer.UnequalWidthsBreakTheChain``; signoff's drc and lvs on every
+       cell. ``Cells.And2TwoFingerOutputAddsOneColumn`` is a listed miss: the
+       folded AND2 takes 6 columns, not 4.
+   * - R12
+     - An AOI21 sized with only A1 switching takes the off B1 nfet to 0.42,
+       and its B1 fall becomes 71.6 ps against the kit a21oi_1's 53.0 ps.
+     - wrong result
+     - Every input's mean delay is held to the kit cell's for the same
+       input, and the energy is summed over the inputs switching in turn.
+     - The sizing bench's tests ``delay_just_over_is_rejected`` and
+       ``delay_just_under_is_admitted``; the per-input tables of
+       doc/cells.rst from ``make confirm``. The AOI21 comes with the
+       remaining cells part.
+   * - R13
+     - The five cheapest admissible inverter sizes lie within 0.9% of each
+       other while their rise and fall split moves from 69.6/71.7 to
+       77.5/65.8 ps, so after extraction the pick would follow layout noise.
+     - low
+     - Sizes within 2% of the least energy count as equal, and the one with
+       the smaller worse edge is taken.
+     - The sizing bench's tests ``inside_band_smaller_worse_edge`` and
+       ``outside_band_less_energy``, each with the two sizes in both orders.
    * - R14
      - The first placer probe put a cut column (the A-gated pfet over the
        H-gated nfet) beside a contacted neighbour at 11 columns. Their poly

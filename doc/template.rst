@@ -86,7 +86,7 @@ P diffusion                top 3.845, width at    poly ends 0.105 from the edge;
                                                   0.185 of psdm (psd.5a, 0.125)
 =========================  =====================  ==========================================
 
-Wider devices must be folded in the schematic. No diffusion, poly or li1
+Wider devices are folded into fingers in the schematic (doc/cellgen.rst). No diffusion, poly or li1
 comes within half its spacing of a left or right side (rails aside), so cells
 abut in any order and flip.
 

@@ -17,9 +17,11 @@ and the tap and end cap `em12t_tap_1`. What is not built yet is listed in
 | command | what it does |
 |---|---|
 | `make` | builds the tools and every view under `build/`: plans, LEF and GDS |
-| `make check` | the test command: builds, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
+| `make check` | the test command: builds the tools and cells, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
 | `make views` | copies the built LEF to `lef/` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
 | `make scaling` | the placer's scaling bench on one core (doc/cellgen.rst); not part of CI |
+| `make sizing JOBS=8` | the sizing bench's sweep of each cell against the kit's (doc/cells.rst), about 4.5 minutes on eight cores; not part of CI |
+| `make confirm` | extracts the drawn cells and runs the sizing bench on them beside the kit's; not part of CI |
 
 `signoff` is a tool this project needs and does not ship: the machine's
 sign-off command (`signoff help`). Only a run whose last line is
@@ -34,9 +36,9 @@ with `tests/misses`.
 | `tech/` | the template: every dimension with the kit rule it comes from |
 | `cells/` | schematics and functional Verilog |
 | `src/cellgen/` | the placer, router and writers of `em12t-cellgen` |
-| `scripts/` | GDS streaming and the own rule bench |
+| `scripts/` | GDS streaming, the own rule bench and the sizing bench |
 | `rules/` | KLayout rules the kit's decks do not code (licon.9) |
-| `benches/` | the sizing testbench |
+| `benches/` | the sizing bench's settings and deck head |
 | `lef/` | committed abstracts, made by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the template, the cells and the design review |
