@@ -209,4 +209,11 @@ Caveats
   (``Cells.And2TwoFingerOutputAddsOneColumn``, listed in tests/misses).
   34 of its 64 finger patterns could not be drawn, and every drawable one
   with a folded output stage takes 6 to 9 sites against 5.
+* Pin growth costs energy. In a probe on a copy of commit f4aff9f with
+  ``growPins`` left out (not committed), every pin still had its 3 access
+  points, the inverter's A wire capacitance fell from 0.71 to 0.51 fF, and
+  ``make confirm`` gave 48.01 fJ for the inverter (1.018 times inv_1) and
+  120.92 fJ for the AND2 (1.022 times and2_1) at the same sizes, with
+  every delay shorter. The plan asks the router for the most access points,
+  so the rule stands until the plan weighs the two.
 * Sizing runs at tt only. The ss corner comes with characterisation.

@@ -54,16 +54,16 @@ with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
 
 ## CI time
 
-One run of `.ci/run` pinned to two cores (`taskset -c 4,5`) with an empty
-HOME, on a clean clone of commit ba09b4e, took 130 s:
+One run of `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty
+HOME, on a clean clone of commit d8e1779, took 82 s:
 
 | stage | wall time |
 |---|---|
-| packages (apt-get, already installed) | 4 s |
-| tools (cmake build) | 43 s |
-| unit tests (ctest) | 54 s |
+| packages (apt-get, already installed) | 2 s |
+| tools (cmake build) | 31 s |
 | cells (generation and GDS) | 1 s |
-| signoff run | 28 s |
+| unit tests (ctest, the sizing bench's tests included) | 33 s |
+| signoff run | 15 s |
 
 Characterisation and the block are not built yet, so this covers the
-drawn checks only.
+drawn checks only. The sizing sweep (`make sizing`) is not part of CI.
