@@ -1,4 +1,6 @@
 #include <iostream>
+#include <utility>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -25,6 +27,14 @@ Cell generateCase(const Template &t, const std::string &name) { return generateC
 
 const char *const logicCells[] = {"em12t_inv_1", "em12t_and2_1"};
 const char *const foldedCases[] = {"inv_two_fingers", "inv_two_finger_pull_down", "and2_two_fingers"};
+
+// The committed cells and the folded test cases, each with its name
+std::vector<std::pair<std::string, Cell>> drawnCells(const Template &t) {
+    std::vector<std::pair<std::string, Cell>> cells;
+    for (const char *name : logicCells) cells.emplace_back(name, generate(t, name));
+    for (const char *name : foldedCases) cells.emplace_back(name, generateCase(t, name));
+    return cells;
+}
 
 }  // namespace
 
@@ -72,8 +82,7 @@ TEST(Spacing, OtherLayersAreNotCompared) {
 // GENERATED CELLS
 TEST(Cells, EveryPairKeepsTheKitSpacing) {
     Template t = tech();
-    for (const char *name : logicCells) {
-        Cell cell = generate(t, name);
+    for (const auto &[name, cell] : drawnCells(t)) {
         auto faults = spacingFaults(cell.shapes, kitSpacing(t));
         EXPECT_TRUE(faults.empty()) << name << ": " << (faults.empty() ? "" : faults.front());
     }
@@ -83,8 +92,7 @@ TEST(Cells, EveryPairKeepsTheKitSpacing) {
 
 TEST(Cells, ShapesKeepClearOfTheSides) {
     Template t = tech();
-    for (const char *name : logicCells) {
-        Cell cell = generate(t, name);
+    for (const auto &[name, cell] : drawnCells(t)) {
         for (const Shape &shape : cell.shapes) {
             Coord margin = -1;
             if (shape.layer == "diff") margin = t.rules.diffSpace / 2;
@@ -105,8 +113,8 @@ TEST(Cells, WidthsMatchTheKit) {
 
 TEST(Cells, EverySignalPinHasThreePoints) {
     Template t = tech();
-    for (const char *name : logicCells)
-        for (const Pin &pin : generate(t, name).pins)
+    for (const auto &[name, cell] : drawnCells(t))
+        for (const Pin &pin : cell.pins)
             if (pin.direction == Direction::Input || pin.direction == Direction::Output)
                 EXPECT_GE(static_cast<int>(pin.access.size()), t.pinMinPoints) << name << " " << pin.name;
 }
@@ -184,18 +192,4 @@ TEST(Cells, ColumnWithOnlyAnNfetKeepsItsPolyOffThePRow) {
         EXPECT_LE(shape.rect.y1, pDiffusion.y0);
     }
     EXPECT_EQ(polys, 2);
-}
-
-TEST(Cells, FoldedCasesKeepTheKitSpacingAndPinAccess) {
-    Template t = tech();
-    for (const char *name : foldedCases) {
-        Cell cell = generateCase(t, name);
-        auto faults = spacingFaults(cell.shapes, kitSpacing(t));
-        EXPECT_TRUE(faults.empty()) << name << ": " << (faults.empty() ? "" : faults.front());
-        for (const Pin &pin : cell.pins) {
-            if (pin.direction == Direction::Input || pin.direction == Direction::Output) {
-                EXPECT_GE(static_cast<int>(pin.access.size()), t.pinMinPoints) << name << " " << pin.name;
-            }
-        }
-    }
 }
