@@ -104,10 +104,48 @@ Key                         Value        Covers
 ``track_rlimit``            5e7          one track stage run
 ``placements_per_width``    8            retries at one width
 ``max_widen``               4            columns added past the least width
+``routing_passes``          200          negotiated passes at one jumper cost
+``jumper_costs``            100, 40, 10  jumper cost in li1 steps, in order
 ``solver_seed``             1            z3's SMT and SAT seeds
 ==========================  ===========  ====================================
 
 Every stage runs on one thread. No limit is a time limit.
+
+Router
+------
+
+The router works on the grid of half columns (x = 0.23 *h*) and the ten
+signal tracks, and holds every li1 shape to li.3 against other nets in the
+square metric. Each net is joined one path at a time by Dijkstra's search
+from its first piece to the nearest other piece.
+
+A net is routed in li1 alone first, each net kept clear of those before it,
+with a failing net moved to the front and every net routed again, up to
+twice the number of nets. The inverter and the AND2 end here, so their
+layouts are the ones that li1 alone gave before jumpers came in.
+
+Where that fails, met1 jumpers are allowed and the nets are negotiated in the
+manner of PathFinder. Every pass rips up each net in turn and routes it
+again, with a clash against another net's li1 or met1 costing more each
+pass (times 1.5) and a history cost building up on the nodes that keep
+clashing. The cell is routed when a pass ends with no clash, and fails after
+``routing_passes`` passes.
+
+A jumper is a straight met1 bar along one track or one half column, at least
+two steps long, between two mcons on li1 nodes of its net. The bar is met1's
+least width (0.14 um) and each landing is 0.29 um along the bar by 0.23 um
+across it (m1.4, m1.5). Landings and bars keep met1 spacing from the rails
+and from other nets, mcons keep ct.2 (0.19 um) from every other mcon, and a
+net's own landings either overlap or keep the spacing too. A path does not
+leave a node it reached by a jumper through another jumper, since the li1
+under that mcon alone would be under li.6's area.
+
+A jumper costs ``jumper_costs`` li1 steps plus its length. The router tries
+the costs in order from the dearest and keeps the first that routes with
+every pin at three access points or more, so met1 is used for the fewest
+joins that give full access. A jumper on a pin's net is part of the pin's
+LEF PORT, and one on an inner net is an OBS, so that the access count on the
+LEF sees the same met1 that the router saw.
 
 Scaling
 -------

@@ -220,35 +220,16 @@ bool drawGates(const Template &tech, const Subcircuit &circuit, const Placement 
     return anyGateContact;
 }
 
-// Nets in routing order, trunked nets last. A net that fails moves to the front and every net is
-// routed again from the fixed li1.
-std::optional<std::vector<std::string>> route(const Placement &placement, Router &router, std::string &why) {
+// Nets in name order; trunked nets route last in each pass.
+std::optional<std::vector<std::string>> route(const Template &tech, const Placement &placement, int jumperCost, Router &router,
+                                              std::string &why) {
     std::set<std::string> netSet;
     for (const Shape &shape : router.shapes()) netSet.insert(shape.net);
     std::vector<std::string> order(netSet.begin(), netSet.end());
     std::stable_sort(order.begin(), order.end(), [&](const std::string &a, const std::string &b) {
         return placement.trunk.count(a) < placement.trunk.count(b);
     });
-    const Router fixed = router;
-    bool routed = false;
-    std::string failure;
-    for (size_t attempt = 0; attempt <= 2 * order.size() && !routed; ++attempt) {
-        router = fixed;
-        routed = true;
-        for (size_t i = 0; i < order.size(); ++i) {
-            const std::string &net = order[i];
-            auto trunk = placement.trunk.find(net);
-            if (!router.connect(net, trunk == placement.trunk.end() ? 0 : trunk->second, failure)) {
-                routed = false;
-                std::rotate(order.begin(), order.begin() + static_cast<long>(i), order.begin() + static_cast<long>(i) + 1);
-                break;
-            }
-        }
-    }
-    if (!routed) {
-        why = failure;
-        return std::nullopt;
-    }
+    if (!router.routeNets(order, placement.trunk, jumperCost, tech.routingPasses, why)) return std::nullopt;
     for (const std::string &net : order) router.fillGaps(net);
     return order;
 }
@@ -269,9 +250,10 @@ bool addPins(const Template &tech, const Subcircuit &circuit, const std::vector<
         if (port == "VGND" || port == "VNB") pin.direction = Direction::Ground;
         else if (port == "VPWR" || port == "VPB") pin.direction = Direction::Power;
         else {
-            bool drives = false;
-            for (const Device &device : circuit.devices) drives = drives || device.drain == port || device.source == port;
-            pin.direction = drives ? Direction::Output : Direction::Input;
+            // A transmission gate's input reaches a drain too, so a pin on any gate is an input.
+            bool gates = false;
+            for (const Device &device : circuit.devices) gates = gates || device.gate == port;
+            pin.direction = gates ? Direction::Input : Direction::Output;
             pin.access = router.accessPoints(port);
             if (pin.access.empty()) {
                 why = "pin " + port + " is not on the li1 grid";
@@ -290,6 +272,11 @@ bool addPins(const Template &tech, const Subcircuit &circuit, const std::vector<
 void drawLi(const std::vector<std::string> &order, const Router &router, Cell &cell) {
     for (const std::string &net : order)
         for (const Rect &rect : mergeRects(router.netRects(net))) add(cell.shapes, "li1", rect, net);
+    for (const Jumper &jumper : router.jumpers()) {
+        for (const Rect &rect : jumper.metal()) add(cell.shapes, "met1", rect, jumper.net);
+        add(cell.shapes, "mcon", jumper.viaFrom, jumper.net);
+        add(cell.shapes, "mcon", jumper.viaTo, jumper.net);
+    }
 }
 
 void drawWellsAndImplants(const Template &tech, bool anyGateContact, Cell &cell) {
@@ -339,8 +326,20 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
     bool anyGateContact = drawGates(tech, circuit, placement, cell, router);
     if (!keepsLiSpacing(router, "fixed", why)) return std::nullopt;
 
-    auto order = route(placement, router, why);
-    if (!order || !addPins(tech, circuit, *order, router, cell, why)) return std::nullopt;
+    // The dearest jumper that routes with full pin access keeps met1 to the fewest joins.
+    const Router fixed = router;
+    const Cell unrouted = cell;
+    std::optional<std::vector<std::string>> order;
+    for (int jumperCost : tech.jumperCosts) {
+        router = fixed;
+        cell = unrouted;
+        std::string failure;
+        order = route(tech, placement, jumperCost, router, failure);
+        if (order && addPins(tech, circuit, *order, router, cell, failure)) break;
+        why = failure + " (jumper cost " + std::to_string(jumperCost) + ")";
+        order.reset();
+    }
+    if (!order) return std::nullopt;
 
     drawLi(*order, router, cell);
     drawRails(tech, cell);

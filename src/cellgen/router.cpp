@@ -1,6 +1,7 @@
 #include "router.h"
 
 #include <algorithm>
+#include <cstdlib>
 #include <functional>
 #include <numeric>
 #include <queue>
@@ -49,114 +50,342 @@ std::vector<Rect> Router::netRects(const std::string &net) const {
     return rects;
 }
 
-std::vector<std::vector<int>> Router::components(const std::string &net) const {
-    std::vector<int> members;
-    for (size_t i = 0; i < shapes_.size(); ++i)
-        if (shapes_[i].net == net) members.push_back(static_cast<int>(i));
-    std::vector<int> parent(members.size());
+namespace {
+
+// Abutting counts as joined; a corner touch does not.
+bool joined(const Rect &a, const Rect &b) { return (gapX(a, b) <= 0 && gapY(a, b) < 0) || (gapX(a, b) < 0 && gapY(a, b) <= 0); }
+bool overlaps(const Rect &a, const Rect &b) { return gapX(a, b) < 0 && gapY(a, b) < 0; }
+
+}  // namespace
+
+// Connected groups of rects, joined by touching or by a jumper landing on both.
+std::vector<std::vector<int>> Router::groupsOf(const std::vector<Rect> &rects, const std::string &net) const {
+    std::vector<int> parent(rects.size());
     std::iota(parent.begin(), parent.end(), 0);
     std::function<int(int)> root = [&](int i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
-    for (size_t i = 0; i < members.size(); ++i)
-        for (size_t j = i + 1; j < members.size(); ++j) {
-            const Rect &a = shapes_[members[i]].rect, &b = shapes_[members[j]].rect;
-            // Abutting counts as joined; a corner touch does not.
-            bool joined = (gapX(a, b) <= 0 && gapY(a, b) < 0) || (gapX(a, b) < 0 && gapY(a, b) <= 0);
-            if (joined) parent[root(static_cast<int>(i))] = root(static_cast<int>(j));
+    for (size_t i = 0; i < rects.size(); ++i)
+        for (size_t j = i + 1; j < rects.size(); ++j)
+            if (joined(rects[i], rects[j])) parent[root(static_cast<int>(i))] = root(static_cast<int>(j));
+    for (const Jumper &jumper : jumpers_) {
+        if (jumper.net != net) continue;
+        int first = -1;
+        for (size_t i = 0; i < rects.size(); ++i) {
+            if (!overlaps(rects[i], jumper.viaFrom) && !overlaps(rects[i], jumper.viaTo)) continue;
+            if (first < 0) first = static_cast<int>(i);
+            else parent[root(static_cast<int>(i))] = root(first);
         }
+    }
     std::map<int, std::vector<int>> groups;
-    for (size_t i = 0; i < members.size(); ++i) groups[root(static_cast<int>(i))].push_back(members[i]);
+    for (size_t i = 0; i < rects.size(); ++i) groups[root(static_cast<int>(i))].push_back(static_cast<int>(i));
     std::vector<std::vector<int>> result;
     for (auto &[key, group] : groups) result.push_back(group);
     std::sort(result.begin(), result.end());
     return result;
 }
 
-bool Router::connect(const std::string &net, int trunk, std::string &why) {
+std::vector<Rect> Router::routedRects(const std::string &net) const {
+    std::vector<Rect> rects = netRects(net);
+    for (const Wire &wire : wires_)
+        if (wire.net == net) rects.push_back(wire.rect);
+    return rects;
+}
+
+// -1 where a fixed shape or the cell side forbids the rect, else the other nets' wires it clashes with
+int Router::liCost(const std::string &net, const Rect &rect) const {
+    if (!legal(net, rect)) return -1;
+    int clashes = 0;
+    for (const Wire &wire : wires_)
+        if (wire.net != net && !spaced(rect, wire.rect, tech().rules.liSpace)) ++clashes;
+    return clashes;
+}
+
+bool Router::metalClear(const std::string &net, const Rect &rect) const {
+    const Coord space = tech().rules.met1Space;
+    if (rect.x0 < space / 2 || rect.x1 > width_ - space / 2) return false;
+    for (const Shape &shape : metal_) {
+        if (shape.net == net && overlaps(shape.rect, rect)) continue;
+        if (!spaced(rect, shape.rect, space)) return false;
+    }
+    return true;
+}
+
+std::optional<Jumper> Router::jumper(const std::string &net, const Node &a, const Node &b) const {
+    const Rules &rules = tech().rules;
+    const bool alongTrack = a.track == b.track;
+    if (!alongTrack && a.half != b.half) return std::nullopt;
+    if (std::abs(a.half - b.half) + std::abs(a.track - b.track) < 2) return std::nullopt;
+
+    // The landing is 0.06 past the mcon along the bar and 0.03 across it (m1.4, m1.5).
+    const Coord along = rules.mconSize / 2 + rules.met1MconEnclosureEnd, across = rules.mconSize / 2 + rules.met1MconEnclosure;
+    auto landing = [&](const Node &node) {
+        Coord x = tech().halfColumnX(node.half), y = tech().trackY(node.track);
+        return alongTrack ? Rect{x - along, y - across, x + along, y + across} : Rect{x - across, y - along, x + across, y + along};
+    };
+    auto via = [&](const Node &node) {
+        return centred(tech().halfColumnX(node.half), tech().trackY(node.track), rules.mconSize, rules.mconSize);
+    };
+    auto wire = [&](const Node &node) {
+        return centred(tech().halfColumnX(node.half), tech().trackY(node.track), rules.met1Width, rules.met1Width);
+    };
+    Jumper result{net, a, b, hull(wire(a), wire(b)), via(a), via(b), landing(a), landing(b)};
+    if (!legal(net, nodeRect(a)) || !legal(net, nodeRect(b))) return std::nullopt;
+    for (const Rect &rect : result.metal())
+        if (!metalClear(net, rect)) return std::nullopt;
+
+    // Vias of one net are laid one path at a time, so their spacing is never negotiated.
+    for (const Jumper &other : jumpers_)
+        if (other.net == net)
+            for (const Rect &placed : {other.viaFrom, other.viaTo})
+                for (const Rect &mine : {result.viaFrom, result.viaTo})
+                    if (!(placed == mine) && !spaced(placed, mine, rules.mconSpace)) return std::nullopt;
+    for (const Jumper &other : jumpers_)
+        if (other.net == net)
+            for (const Rect &placed : other.metal())
+                for (const Rect &mine : result.metal())
+                    if (!overlaps(placed, mine) && !spaced(placed, mine, rules.met1Space)) return std::nullopt;
+    return result;
+}
+
+int Router::jumperClashes(const Jumper &jumper) const {
+    int clashes = 0;
+    for (const Jumper &other : jumpers_) {
+        if (other.net == jumper.net) continue;
+        bool close = false;
+        for (const Rect &placed : other.metal())
+            for (const Rect &mine : jumper.metal()) close = close || (!spaced(placed, mine, tech().rules.met1Space));
+        for (const Rect &placed : {other.viaFrom, other.viaTo})
+            for (const Rect &mine : {jumper.viaFrom, jumper.viaTo}) close = close || !spaced(placed, mine, tech().rules.mconSpace);
+        clashes += close;
+    }
+    return clashes;
+}
+
+// A net's own mcons and met1 must overlap or keep their spacing.
+bool Router::ownJumpersSpaced(const Jumper &jumper) const {
+    std::vector<const Jumper *> others;
+    for (const Jumper &other : jumpers_)
+        if (other.net == jumper.net && &other != &jumper) others.push_back(&other);
+    return spacedFrom(jumper, others);
+}
+
+bool Router::spacedFrom(const Jumper &jumper, const std::vector<const Jumper *> &others) const {
+    const Rules &rules = tech().rules;
+    for (const Jumper *pointer : others) {
+        const Jumper &other = *pointer;
+        for (const Rect &placed : {other.viaFrom, other.viaTo})
+            for (const Rect &mine : {jumper.viaFrom, jumper.viaTo})
+                if (!(placed == mine) && !spaced(placed, mine, rules.mconSpace)) return false;
+        for (const Rect &placed : other.metal())
+            for (const Rect &mine : jumper.metal())
+                if (!overlaps(placed, mine) && !spaced(placed, mine, rules.met1Space)) return false;
+    }
+    return true;
+}
+
+std::vector<Node> Router::barNodes(const Jumper &jumper) const {
+    std::vector<Node> nodes;
+    for (int h = std::min(jumper.from.half, jumper.to.half); h <= std::max(jumper.from.half, jumper.to.half); ++h)
+        for (int t = std::min(jumper.from.track, jumper.to.track); t <= std::max(jumper.from.track, jumper.to.track); ++t)
+            nodes.push_back({h, t});
+    return nodes;
+}
+
+void Router::commitWires() {
+    for (const Wire &wire : wires_) addFixed(wire.net, wire.rect);
+    for (const Jumper &jumper : jumpers_)
+        for (const Rect &rect : jumper.metal()) metal_.push_back({"met1", jumper.net, rect});
+    wires_.clear();
+}
+
+// Negotiated routing: every net is ripped up and routed again while any two nets clash, the cost
+// of a clash growing each pass and a history cost building on the nodes that keep clashing.
+bool Router::routeNets(const std::vector<std::string> &nets, const std::map<std::string, int> &trunks, int jumperCost,
+                       int passes, std::string &why) {
+    Negotiation state;
+    state.jumperCost = jumperCost;
+    auto ripUp = [&](const std::string &net) {
+        wires_.erase(std::remove_if(wires_.begin(), wires_.end(), [&](const Wire &wire) { return wire.net == net; }), wires_.end());
+        jumpers_.erase(std::remove_if(jumpers_.begin(), jumpers_.end(), [&](const Jumper &jumper) { return jumper.net == net; }),
+                       jumpers_.end());
+    };
+    auto routeNet = [&](const std::string &net) {
+        auto trunk = trunks.find(net);
+        for (int path = 0; path <= 64; ++path) {
+            auto rects = routedRects(net);
+            auto groups = groupsOf(rects, net);
+            if (groups.size() <= 1) return true;
+            if (!joinGroups(net, trunk == trunks.end() ? 0 : trunk->second, rects, groups, state)) return false;
+        }
+        return false;
+    };
+
+    // First li1 alone, each net clear of those before it, a failing net moved to the front each time;
+    // most cells end here.
+    state.sequential = true;
+    std::vector<std::string> order = nets;
+    for (size_t attempt = 0; attempt <= 2 * order.size(); ++attempt) {
+        wires_.clear();
+        auto failed = std::find_if(order.begin(), order.end(), [&](const std::string &net) { return !routeNet(net); });
+        if (failed == order.end()) {
+            commitWires();
+            return true;
+        }
+        std::rotate(order.begin(), failed, failed + 1);
+    }
+    wires_.clear();
+    state.sequential = false;
+
+    for (int pass = 0; pass < passes; ++pass) {
+        for (const std::string &net : nets) {
+            ripUp(net);
+            if (!routeNet(net)) {
+                why = "no li1 or met1 path joins net " + net;
+                return false;
+            }
+        }
+
+        // CLASHES
+        bool clean = true;
+        for (size_t i = 0; i < wires_.size(); ++i)
+            for (size_t j = i + 1; j < wires_.size(); ++j)
+                if (wires_[i].net != wires_[j].net && !spaced(wires_[i].rect, wires_[j].rect, tech().rules.liSpace)) {
+                    clean = false;
+                    for (const Wire *wire : {&wires_[i], &wires_[j]})
+                        for (const Node &node : {wire->from, wire->to}) state.liHistory[node] += 1;
+                }
+        for (const Jumper &jumper : jumpers_)
+            if (jumperClashes(jumper) > 0 || !ownJumpersSpaced(jumper)) {
+                clean = false;
+                for (const Node &node : barNodes(jumper)) state.metalHistory[node] += 1;
+            }
+        if (clean) {
+            commitWires();
+            return true;
+        }
+        state.present *= 1.5;
+    }
+    why = "nets still clash after " + std::to_string(passes) + " routing passes";
+    return false;
+}
+
+// Dijkstra from the first group to any other group of the net; one path is laid per call.
+bool Router::joinGroups(const std::string &net, int trunk, const std::vector<Rect> &rects,
+                        const std::vector<std::vector<int>> &groups, const Negotiation &state) {
     const int firstTrack = tech().firstSignalTrack, lastTrack = tech().lastSignalTrack;
-    for (int round = 0;; ++round) {
-        auto groups = components(net);
-        if (groups.size() <= 1) return true;
-        if (round > 64) {
-            why = "net " + net + " did not join after 64 paths";
-            return false;
+
+    std::vector<int> groupOf(rects.size());
+    for (size_t g = 0; g < groups.size(); ++g)
+        for (int i : groups[g]) groupOf[i] = static_cast<int>(g);
+    auto groupAt = [&](const Node &node) {
+        Rect rect = nodeRect(node);
+        int found = -1;
+        for (size_t i = 0; i < rects.size(); ++i)
+            if (overlaps(rects[i], rect)) {
+                if (groupOf[i] == 0) return 0;
+                found = groupOf[i];
+            }
+        return found;
+    };
+    auto history = [](const std::map<Node, double> &table, const Node &node) {
+        auto entry = table.find(node);
+        return entry == table.end() ? 0.0 : entry->second;
+    };
+
+    std::map<Node, double> cost;
+    std::map<Node, Node> previous;
+    std::map<Node, Jumper> jumpedTo;
+    using Entry = std::pair<double, Node>;
+    auto later = [](const Entry &a, const Entry &b) { return a.first != b.first ? a.first > b.first : b.second < a.second; };
+    std::priority_queue<Entry, std::vector<Entry>, decltype(later)> queue(later);
+    for (int h = 1; h < halves_; ++h)
+        for (int t = firstTrack; t <= lastTrack; ++t) {
+            Node node{h, t};
+            int clashes = liCost(net, nodeRect(node));
+            if (groupAt(node) == 0 && clashes >= 0 && !(state.sequential && clashes > 0)) {
+                cost[node] = 0;
+                queue.push({0, node});
+            }
         }
 
-        auto touchesGroup = [&](const Node &node, const std::vector<int> &group) {
-            Rect rect = nodeRect(node);
-            for (int i : group) {
-                const Rect &other = shapes_[i].rect;
-                if (gapX(other, rect) < 0 && gapY(other, rect) < 0) return true;
-            }
-            return false;
-        };
+    auto relax = [&](const Node &from, const Node &next, double total) {
+        auto known = cost.find(next);
+        if (known != cost.end() && total >= known->second) return false;
+        cost[next] = total;
+        previous[next] = from;
+        jumpedTo.erase(next);
+        queue.push({total, next});
+        return true;
+    };
 
-        // Dijkstra from the first group to any other group of the net.
-        std::map<Node, long> cost;
-        std::map<Node, Node> previous;
-        using Entry = std::pair<long, Node>;
-        auto later = [](const Entry &a, const Entry &b) { return a.first != b.first ? a.first > b.first : b.second < a.second; };
-        std::priority_queue<Entry, std::vector<Entry>, decltype(later)> queue(later);
-        for (int h = 1; h < halves_; ++h)
-            for (int t = firstTrack; t <= lastTrack; ++t) {
-                Node node{h, t};
-                if (touchesGroup(node, groups[0]) && legal(net, nodeRect(node))) {
-                    cost[node] = 0;
-                    queue.push({0, node});
-                }
-            }
-        std::set<int> others;
-        for (size_t g = 1; g < groups.size(); ++g) others.insert(static_cast<int>(g));
-        bool found = false;
-        Node end{};
-        std::set<Node> done;
-        while (!queue.empty()) {
-            auto [distance, node] = queue.top();
-            queue.pop();
-            if (done.count(node)) continue;
-            done.insert(node);
-            bool reached = false;
-            for (int g : others) reached = reached || touchesGroup(node, groups[g]);
-            if (reached && distance > 0) {
-                found = true;
-                end = node;
-                break;
-            }
-            if (reached) {
-                // A start node that already meets another group: join with the node alone.
-                found = true;
-                end = node;
-                break;
-            }
-            const Node steps[4] = {{node.half, node.track - 1}, {node.half - 1, node.track}, {node.half + 1, node.track}, {node.half, node.track + 1}};
-            for (const Node &next : steps) {
-                if (next.half < 1 || next.half >= halves_ || next.track < firstTrack || next.track > lastTrack) continue;
+    bool found = false;
+    Node end{};
+    std::set<Node> done;
+    while (!queue.empty()) {
+        auto [distance, node] = queue.top();
+        queue.pop();
+        if (done.count(node)) continue;
+        done.insert(node);
+        if (groupAt(node) > 0) {
+            found = true;
+            end = node;
+            break;
+        }
+
+        const Node steps[4] = {{node.half, node.track - 1}, {node.half - 1, node.track}, {node.half + 1, node.track}, {node.half, node.track + 1}};
+        for (const Node &next : steps) {
+            if (next.half < 1 || next.half >= halves_ || next.track < firstTrack || next.track > lastTrack) continue;
+            if (done.count(next)) continue;
+            int clashes = liCost(net, edgeRect(node, next));
+            if (clashes < 0 || (state.sequential && clashes > 0)) continue;
+            double step = (10 + 10 * history(state.liHistory, next)) * (1 + state.present * clashes);
+            if (next.track == node.track && trunk > 0 && node.track != trunk) step += 4;
+            relax(node, next, distance + step);
+        }
+
+        // A node reached by a jumper keeps only the li1 under its mcon, under li.6's area, so the path
+        // leaves it in li1.
+        if (state.sequential || jumpedTo.count(node)) continue;
+        std::vector<const Jumper *> behind;
+        for (Node step = node; previous.count(step); step = previous[step]) {
+            auto jump = jumpedTo.find(step);
+            if (jump != jumpedTo.end()) behind.push_back(&jump->second);
+        }
+
+        // A longer bar contains a shorter one, so each direction stops at the first bar that the rails block.
+        const int directions[4][2] = {{-1, 0}, {1, 0}, {0, -1}, {0, 1}};
+        for (const auto &direction : directions) {
+            for (int length = 2;; ++length) {
+                Node next{node.half + direction[0] * length, node.track + direction[1] * length};
+                if (next.half < 1 || next.half >= halves_ || next.track < firstTrack || next.track > lastTrack) break;
+                if (!metalClear(net, hull(nodeRect(node), nodeRect(next)))) break;
                 if (done.count(next)) continue;
-                if (!legal(net, edgeRect(node, next))) continue;
-                long step = 10;
-                if (next.track == node.track && trunk > 0 && node.track != trunk) step += 4;
-                long total = distance + step;
-                auto known = cost.find(next);
-                if (known == cost.end() || total < known->second) {
-                    cost[next] = total;
-                    previous[next] = node;
-                    queue.push({total, next});
-                }
+                auto bar = jumper(net, node, next);
+                if (!bar || !spacedFrom(*bar, behind)) continue;
+                int clashes = jumperClashes(*bar) + std::max(0, liCost(net, nodeRect(next)));
+                double metalHistory = 0;
+                for (const Node &covered : barNodes(*bar)) metalHistory += history(state.metalHistory, covered);
+                double step = (10.0 * state.jumperCost + 10 * length + 10 * metalHistory) * (1 + state.present * clashes);
+                if (relax(node, next, distance + step)) jumpedTo.emplace(next, *bar);
             }
-        }
-        if (!found) {
-            why = "no li1 path joins net " + net;
-            return false;
-        }
-
-        // LAY THE PATH
-        Node node = end;
-        addFixed(net, nodeRect(node));
-        while (previous.count(node)) {
-            Node before = previous[node];
-            addFixed(net, edgeRect(before, node));
-            node = before;
         }
     }
+    if (!found) return false;
+
+    // LAY THE PATH
+    Node node = end;
+    wires_.push_back({net, nodeRect(node), node, node});
+    while (previous.count(node)) {
+        Node before = previous[node];
+        auto jump = jumpedTo.find(node);
+        if (jump != jumpedTo.end()) {
+            jumpers_.push_back(jump->second);
+            wires_.push_back({net, nodeRect(before), before, before});
+        } else {
+            wires_.push_back({net, edgeRect(before, node), before, node});
+        }
+        node = before;
+    }
+    return true;
 }
 
 void Router::fillGaps(const std::string &net) {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -14,6 +15,15 @@ struct Node {
     int half = 0, track = 0;
     bool operator<(const Node &other) const { return half != other.half ? half < other.half : track < other.track; }
     bool operator==(const Node &other) const { return half == other.half && track == other.track; }
+};
+
+// A met1 bar between two mcons on one track or one half column, for a join that li1 cannot make.
+struct Jumper {
+    std::string net;
+    Node from, to;
+    Rect bar, viaFrom, viaTo, landingFrom, landingTo;   // bar at met1's least width between the landings
+
+    std::vector<Rect> metal() const { return {bar, landingFrom, landingTo}; }
 };
 
 // li1 router on the grid of half columns (x = 0.23 h) and met1 tracks. Every shape is held to
@@ -32,8 +42,13 @@ public:
     bool legal(const std::string &net, const Rect &rect) const;
     std::vector<std::string> conflicts() const;
 
-    // Joins every piece of the net; trunk is the preferred horizontal track (0 for none).
-    bool connect(const std::string &net, int trunk, std::string &why);
+    // Joins every net in li1, with met1 jumpers at jumperCost li1 steps each where li1 is congested.
+    // Nets that clash are ripped up and routed again, at most passes times.
+    bool routeNets(const std::vector<std::string> &nets, const std::map<std::string, int> &trunks, int jumperCost,
+                   int passes, std::string &why);
+    // A jumper from a to b on one track or one half column, at least two steps long, clear of fixed shapes
+    std::optional<Jumper> jumper(const std::string &net, const Node &a, const Node &b) const;
+    const std::vector<Jumper> &jumpers() const { return jumpers_; }
     void fillGaps(const std::string &net);
 
     // On-grid access points: met2 track x, met1 track y, mcon inside the pin's li1, landing clear of met1.
@@ -48,14 +63,37 @@ private:
     bool overlapsNet(const std::string &net, const Rect &rect) const;
     bool covered(const std::string &net, const Rect &rect) const;
     bool landingClear(const std::string &net, const Node &node) const;
-    std::vector<std::vector<int>> components(const std::string &net) const;
+    struct Wire {
+        std::string net;
+        Rect rect;
+        Node from, to;
+    };
+    struct Negotiation {
+        bool sequential = false;                  // clashes forbidden, li1 only
+        int jumperCost = 1;                       // li1 steps
+        double present = 0.5;
+        std::map<Node, double> liHistory, metalHistory;
+    };
+    std::vector<std::vector<int>> groupsOf(const std::vector<Rect> &rects, const std::string &net) const;
+    std::vector<Rect> routedRects(const std::string &net) const;
+    int liCost(const std::string &net, const Rect &rect) const;
+    void commitWires();
+    bool metalClear(const std::string &net, const Rect &rect) const;
+    int jumperClashes(const Jumper &jumper) const;
+    bool ownJumpersSpaced(const Jumper &jumper) const;
+    bool spacedFrom(const Jumper &jumper, const std::vector<const Jumper *> &others) const;
+    std::vector<Node> barNodes(const Jumper &jumper) const;
+    bool joinGroups(const std::string &net, int trunk, const std::vector<Rect> &rects,
+                    const std::vector<std::vector<int>> &groups, const Negotiation &state);
 
     const Template *techPointer_;
     const Template &tech() const { return *techPointer_; }
     Coord width_;
     int halves_;
     std::vector<Shape> shapes_;
-    std::vector<Shape> metal_;
+    std::vector<Shape> metal_;                     // rails and jumper bars
+    std::vector<Jumper> jumpers_;
+    std::vector<Wire> wires_;                     // li1 paths while routing is negotiated
 };
 
 }  // namespace em12t

@@ -88,6 +88,14 @@ Template loadTemplate(const std::string &path) {
     t.tapPitch = length(table, "template", "tap_pitch");
     t.maxWiden = integer(table, "template", "max_widen");
     t.placementsPerWidth = integer(table, "template", "placements_per_width");
+    t.routingPasses = integer(table, "template", "routing_passes");
+    auto costs = table.at_path("template.jumper_costs").as_array();
+    if (!costs || costs->empty()) throw TemplateError("template: jumper_costs needs at least one cost");
+    for (const auto &cost : *costs) {
+        auto value = cost.value<int64_t>();
+        if (!value || *value <= 0) throw TemplateError("template: jumper_costs must be positive whole numbers");
+        t.jumperCosts.push_back(static_cast<int>(*value));
+    }
     t.widthRlimit = limit(table, "template", "width_rlimit");
     t.objectiveRlimit = limit(table, "template", "objective_rlimit");
     t.trackRlimit = limit(table, "template", "track_rlimit");

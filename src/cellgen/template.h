@@ -3,6 +3,7 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <vector>
 #include <utility>
 
 #include "geometry.h"
@@ -35,7 +36,8 @@ struct Template {
     int lowBandTrack, highBandTrack;
     Coord implantEdge, implantOverhang, nwellBottom, nwellOverhang;
     Coord ndiffBottom, ndiffMaxWidth, pdiffTop, pdiffMaxWidth;
-    int diffBreakColumns, pinMinPoints, maxWiden, placementsPerWidth;
+    int diffBreakColumns, pinMinPoints, maxWiden, placementsPerWidth, routingPasses;
+    std::vector<int> jumperCosts;                 // in li1 steps, tried in order
     Coord tapPitch;
     unsigned widthRlimit, objectiveRlimit, trackRlimit, solverSeed;
     Rules rules;

@@ -128,6 +128,13 @@ std::string cellLef(const Template &tech, const Cell &cell) {
             lef << "      LAYER li1 ;\n";
             for (const Shape &shape : cell.shapes)
                 if (shape.layer == "li1" && shape.net == name) lef << rectLine(shape.rect);
+            std::vector<Rect> jumpers;
+            for (const Shape &shape : cell.shapes)
+                if (shape.layer == "met1" && shape.net == name) jumpers.push_back(shape.rect);
+            if (!jumpers.empty()) {
+                lef << "      LAYER met1 ;\n";
+                for (const Rect &rect : mergeRects(jumpers)) lef << rectLine(rect);
+            }
             pinNets.insert(name);
         }
         lef << "    END\n";
@@ -135,12 +142,18 @@ std::string cellLef(const Template &tech, const Cell &cell) {
     }
 
     // Supply li1 and inner nets are obstructions, as in the kit's own abstracts.
-    std::vector<Rect> obstructions;
-    for (const Shape &shape : cell.shapes)
-        if (shape.layer == "li1" && !pinNets.count(shape.net)) obstructions.push_back(shape.rect);
+    std::map<std::string, std::vector<Rect>> obstructions;
+    for (const Shape &shape : cell.shapes) {
+        bool inner = !pinNets.count(shape.net) && shape.net != "VGND" && shape.net != "VPWR";
+        if (shape.layer == "li1" && !pinNets.count(shape.net)) obstructions["li1"].push_back(shape.rect);
+        if (shape.layer == "met1" && inner) obstructions["met1"].push_back(shape.rect);
+    }
     if (!obstructions.empty()) {
-        lef << "  OBS\n      LAYER li1 ;\n";
-        for (const Rect &rect : mergeRects(obstructions)) lef << rectLine(rect);
+        lef << "  OBS\n";
+        for (const auto &[layer, rects] : obstructions) {
+            lef << "      LAYER " << layer << " ;\n";
+            for (const Rect &rect : mergeRects(rects)) lef << rectLine(rect);
+        }
         lef << "  END\n";
     }
     lef << "END " << cell.name << "\n\nEND LIBRARY\n";

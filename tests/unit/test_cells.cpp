@@ -1,8 +1,12 @@
+#include <fstream>
 #include <iostream>
+#include <set>
+#include <sstream>
 #include <utility>
 #include <vector>
 
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
 
 #include "cell.h"
 #include "misses.h"
@@ -27,12 +31,47 @@ Cell generateCase(const Template &t, const std::string &name) { return generateC
 
 const char *const logicCells[] = {"em12t_inv_1", "em12t_and2_1"};
 const char *const foldedCases[] = {"inv_two_fingers", "inv_two_finger_pull_down", "and2_two_fingers"};
+// Drawn by make cells; a test reads their plans rather than placing them again.
+const char *const adders[] = {"em12t_fatg_1", "em12t_fa_1"};
 
-// The committed cells and the folded test cases, each with its name
+std::string builtFile(const std::string &path) {
+    std::ifstream file(std::string(SOURCE_DIR) + "/build/" + path);
+    if (!file) throw std::runtime_error("build/" + path + " is missing; run make cells");
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// Shapes, size and pin access points of a plan that em12t-cellgen wrote
+Cell builtCell(const Template &t, const std::string &name) {
+    auto plan = nlohmann::json::parse(builtFile("cells/" + name + ".json"));
+    Cell cell;
+    cell.name = plan.at("cell");
+    cell.width = plan.at("width");
+    cell.height = plan.at("height");
+    cell.sites = plan.at("sites");
+    for (const auto &shape : plan.at("shapes")) {
+        const auto &rect = shape.at("rect");
+        cell.shapes.push_back({shape.at("layer"), shape.at("net"), {rect[0], rect[1], rect[2], rect[3]}});
+    }
+    for (const auto &entry : plan.at("pins")) {
+        Pin pin;
+        pin.name = entry.at("name");
+        std::string direction = entry.at("direction");
+        pin.direction = direction == "INPUT" ? Direction::Input : direction == "OUTPUT" ? Direction::Output : Direction::Power;
+        for (const auto &point : entry.at("access"))
+            pin.access.push_back({static_cast<int>(2 * point[0].get<Coord>() / t.siteWidth), 0});
+        cell.pins.push_back(pin);
+    }
+    return cell;
+}
+
+// The committed cells, the folded test cases and the built adders, each with its name
 std::vector<std::pair<std::string, Cell>> drawnCells(const Template &t) {
     std::vector<std::pair<std::string, Cell>> cells;
     for (const char *name : logicCells) cells.emplace_back(name, generate(t, name));
     for (const char *name : foldedCases) cells.emplace_back(name, generateCase(t, name));
+    for (const char *name : adders) cells.emplace_back(name, builtCell(t, name));
     return cells;
 }
 
@@ -128,6 +167,12 @@ TEST(Cells, TwoRunsGiveTheSameLef) {
     }
 }
 
+// The adders take about a minute each, so the second run is the one make cells made.
+TEST(Cells, AdderRunGivesTheBuiltLef) {
+    Template t = tech();
+    for (const char *name : adders) EXPECT_EQ(cellLef(t, generate(t, name)), builtFile("lef/" + std::string(name) + ".lef")) << name;
+}
+
 // FINGERS
 TEST(Cells, TwoFingerStageAddsOneColumnOnOneDiffusion) {
     Template t = tech();
@@ -192,4 +237,74 @@ TEST(Cells, ColumnWithOnlyAnNfetKeepsItsPolyOffThePRow) {
         EXPECT_LE(shape.rect.y1, pDiffusion.y0);
     }
     EXPECT_EQ(polys, 2);
+}
+
+// JUMPERS IN THE LEF
+TEST(Lef, InnerMetOneIsAnObstructionAndPinMetOneIsInItsPort) {
+    Template t = tech();
+    Cell cell;
+    cell.name = "probe";
+    cell.sites = 4;
+    cell.width = 4 * t.siteWidth;
+    cell.height = t.rowHeight;
+    cell.ports = {"A", "VGND", "VPWR", "X"};
+    cell.pins = {{"A", Direction::Input, {}}, {"VGND", Direction::Ground, {}}, {"VPWR", Direction::Power, {}},
+                 {"X", Direction::Output, {}}};
+    cell.shapes = {{"li1", "A", {145, 1445, 315, 2295}},      {"li1", "X", {1525, 500, 1695, 3500}},
+                   {"li1", "inner", {605, 500, 775, 1000}},   {"met1", "X", {1540, 700, 1680, 3000}},
+                   {"met1", "inner", {300, 2600, 1200, 2740}}, {"met1", "VGND", {0, -240, 1840, 240}}};
+    std::string lef = cellLef(t, cell);
+    auto pinX = lef.substr(lef.find("PIN X"), lef.find("END X") - lef.find("PIN X"));
+    auto obstructions = lef.substr(lef.find("OBS"));
+    EXPECT_NE(pinX.find("LAYER met1 ;\n        RECT 1.540 0.700 1.680 3.000 ;"), std::string::npos) << pinX;
+    EXPECT_NE(obstructions.find("LAYER met1 ;\n        RECT 0.300 2.600 1.200 2.740 ;"), std::string::npos) << obstructions;
+    EXPECT_EQ(obstructions.find("1.540 0.700"), std::string::npos) << obstructions;
+    EXPECT_EQ(obstructions.find("-0.240"), std::string::npos) << obstructions;
+    EXPECT_NE(obstructions.find("LAYER li1 ;\n        RECT 0.605 0.500 0.775 1.000 ;"), std::string::npos) << obstructions;
+}
+
+// CUT POLY
+TEST(Cells, CutColumnDrawsTwoGatesWithTheirOwnContacts) {
+    Template t = tech();
+    Subcircuit circuit = readCase(t, "cut_column");
+    PlacementRequest request;
+    request.width = 7;
+    request.fixedColumn = {{0, 4}, {1, 4}, {2, 7}, {3, 1}};
+    std::string why;
+    auto placement = place(t, circuit, request, why);
+    ASSERT_TRUE(placement) << why;
+    auto cell = drawLogicCell(t, circuit, *placement, why);
+    ASSERT_TRUE(cell) << why;
+
+    const Coord x = t.gateX(4);
+    std::vector<Rect> polys;
+    std::set<std::string> contacts;
+    for (const Shape &shape : cell->shapes) {
+        if (shape.rect.x0 > x || shape.rect.x1 < x) continue;
+        if (shape.layer == "poly") polys.push_back(shape.rect);
+        if (shape.layer == "licon" && shape.rect.y0 > t.ndiffBottom + 420 && shape.rect.y1 < t.pdiffTop - 420) contacts.insert(shape.net);
+    }
+    EXPECT_EQ(contacts, (std::set<std::string>{"A", "B"}));
+    Coord nTop = 0, pBottom = t.rowHeight;
+    for (const Rect &poly : polys) {
+        if (poly.y0 < t.ndiffBottom) nTop = std::max(nTop, poly.y1);
+        if (poly.y1 > t.pdiffTop) pBottom = std::min(pBottom, poly.y0);
+    }
+    EXPECT_GE(pBottom - nTop, t.rules.polySpace);
+    auto faults = spacingFaults(cell->shapes, kitSpacing(t));
+    EXPECT_TRUE(faults.empty()) << faults.front();
+}
+
+// The TG adder's A and CIN also reach drains, through its transmission gates.
+TEST(Cells, PinOnAnyGateIsAnInput) {
+    Template t = tech();
+    for (const auto &[name, expected] : std::vector<std::pair<std::string, std::string>>{
+             {"em12t_fatg_1", "A:INPUT B:INPUT CIN:INPUT COUT:OUTPUT SUM:OUTPUT "},
+             {"em12t_and2_1", "A:INPUT B:INPUT X:OUTPUT "}}) {
+        auto plan = nlohmann::json::parse(builtFile("cells/" + name + ".json"));
+        std::string seen;
+        for (const auto &pin : plan.at("pins"))
+            if (pin.at("direction") != "INOUT") seen += pin.at("name").get<std::string>() + ":" + pin.at("direction").get<std::string>() + " ";
+        EXPECT_EQ(seen, expected) << name;
+    }
 }

@@ -69,3 +69,86 @@ TEST(Access, PinOffTheMetTwoTracksHasNoPoints) {
     router.addFixed("Z", router.edgeRect({8, 2}, {8, 8}));
     EXPECT_TRUE(router.accessPoints("Z").empty());
 }
+
+// ROUTING
+namespace {
+
+// Net N in two pieces on track 5, half columns 3 and 9 of a six-site cell.
+Router twoPieces(const Template &t) {
+    Router router(t, 6 * t.siteWidth);
+    router.addMetal("VGND", {0, -t.railWidth / 2, 6 * t.siteWidth, t.railWidth / 2});
+    router.addMetal("VPWR", {0, t.rowHeight - t.railWidth / 2, 6 * t.siteWidth, t.rowHeight + t.railWidth / 2});
+    router.addFixed("N", router.nodeRect({3, 5}));
+    router.addFixed("N", router.nodeRect({9, 5}));
+    return router;
+}
+
+}  // namespace
+
+TEST(Routing, OpenLiPathTakesNoJumper) {
+    Template t = tech();
+    Router router = twoPieces(t);
+    std::string why;
+    ASSERT_TRUE(router.routeNets({"N"}, {}, 10, t.routingPasses, why)) << why;
+    EXPECT_TRUE(router.jumpers().empty());
+}
+
+// A foreign li1 wall across every track at half column 6 leaves met1 as the only way over.
+TEST(Routing, ForeignWallIsCrossedByOneJumper) {
+    Template t = tech();
+    Router router = twoPieces(t);
+    router.addFixed("W", router.edgeRect({6, 1}, {6, 10}));
+    std::string why;
+    ASSERT_TRUE(router.routeNets({"N", "W"}, {}, 10, t.routingPasses, why)) << why;
+    ASSERT_EQ(router.jumpers().size(), 1u);
+    const Jumper &jumper = router.jumpers().front();
+    EXPECT_EQ(jumper.net, "N");
+    EXPECT_EQ(jumper.from.track, jumper.to.track);
+    EXPECT_LE(std::min(jumper.from.half, jumper.to.half), 4);
+    EXPECT_GE(std::max(jumper.from.half, jumper.to.half), 8);
+    EXPECT_TRUE(router.conflicts().empty());
+}
+
+TEST(Routing, JumperIsStraightAndAtLeastTwoStepsLong) {
+    Template t = tech();
+    Router router = twoPieces(t);
+    EXPECT_FALSE(router.jumper("N", {3, 5}, {4, 5}));
+    EXPECT_TRUE(router.jumper("N", {3, 5}, {5, 5}));
+    EXPECT_TRUE(router.jumper("N", {3, 5}, {3, 7}));
+    EXPECT_FALSE(router.jumper("N", {3, 5}, {5, 7}));
+}
+
+// The landing is 0.145 um past the mcon centre along the bar and 0.115 um across it.
+TEST(Routing, JumperKeepsMetOneSpacingToForeignMetal) {
+    Template t = tech();
+    Coord landingTop = t.trackY(5) + t.rules.mconSize / 2 + t.rules.met1MconEnclosure;
+    Router atSpacing = twoPieces(t);
+    atSpacing.addMetal("A", {0, landingTop + t.rules.met1Space, 6 * t.siteWidth, landingTop + t.rules.met1Space + 140});
+    EXPECT_TRUE(atSpacing.jumper("N", {3, 5}, {9, 5}));
+    Router inside = twoPieces(t);
+    inside.addMetal("A", {0, landingTop + t.rules.met1Space - 5, 6 * t.siteWidth, landingTop + t.rules.met1Space + 135});
+    EXPECT_FALSE(inside.jumper("N", {3, 5}, {9, 5}));
+    EXPECT_TRUE(inside.jumper("N", {3, 4}, {9, 4}));
+}
+
+// H runs the whole width on track 5 and V the whole height at half column 6, so one of them jumps.
+TEST(Routing, CrossingNetsAreNegotiated) {
+    Template t = tech();
+    Router router(t, 6 * t.siteWidth);
+    router.addFixed("H", router.nodeRect({1, 5}));
+    router.addFixed("H", router.nodeRect({11, 5}));
+    router.addFixed("V", router.nodeRect({6, 1}));
+    router.addFixed("V", router.nodeRect({6, 10}));
+    std::string why;
+    ASSERT_TRUE(router.routeNets({"H", "V"}, {}, 10, t.routingPasses, why)) << why;
+    EXPECT_EQ(router.jumpers().size(), 1u);
+    EXPECT_TRUE(router.conflicts().empty());
+
+    Router limited(t, 6 * t.siteWidth);
+    limited.addFixed("H", limited.nodeRect({1, 5}));
+    limited.addFixed("H", limited.nodeRect({11, 5}));
+    limited.addFixed("V", limited.nodeRect({6, 1}));
+    limited.addFixed("V", limited.nodeRect({6, 10}));
+    EXPECT_FALSE(limited.routeNets({"H", "V"}, {}, 10, 0, why));
+    EXPECT_NE(why.find("clash after 0 routing passes"), std::string::npos) << why;
+}
