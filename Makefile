@@ -3,10 +3,11 @@ BUILD := build
 TOOLS := $(BUILD)/tools
 JOBS ?= $(shell nproc)
 
-CELLS := em12t_inv_1 em12t_and2_1
+CELLS := em12t_inv_1 em12t_and2_1 em12t_fatg_1 em12t_fa_1
 TAP := em12t_tap_1
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 CELLGEN := $(TOOLS)/em12t-cellgen
+ACCESS := openroad -no_init -no_splash -python scripts/access.py
 
 export PYTHON_EXE
 
@@ -19,9 +20,10 @@ tools:
 	cmake --build $(TOOLS) -j $(JOBS)
 
 cells: tools
-	rm -rf $(BUILD)/cells $(BUILD)/lef $(BUILD)/gds
+	rm -rf $(BUILD)/cells $(BUILD)/lef $(BUILD)/gds $(BUILD)/doc
 	$(CELLGEN) --tech tech/em12t.toml --out $(BUILD) --site --tap $(TAP) $(SCHEMATICS)
 	$(PYTHON_EXE) scripts/stream_gds.py $(BUILD)/cells/*.json --out $(BUILD)/gds
+	$(ACCESS) --report $(BUILD)/doc/access.rst $(BUILD)/lef/em12t_unit.lef $(CELLS:%=$(BUILD)/lef/%.lef) > /dev/null
 
 # The sizing bench's tests extract the built inverter.
 test: cells
@@ -47,6 +49,7 @@ confirm: cells
 # Run after a change to the generator or a schematic; CI only compares.
 views: cells
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/doc/access.rst doc/access.rst
 
 check:
 	@scripts/stage.sh tools $(MAKE) --no-print-directory tools

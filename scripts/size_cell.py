@@ -55,24 +55,23 @@ class Stage:
     ports: list
     pin: str                # switching input
     sides: dict             # other inputs and their states
-    output: str
-    positive: bool          # output rises with the input
+    outputs: list           # every output, each loaded
+    toggled: dict           # output -> rises with the input, for the outputs this stage switches
 
 
 @dataclass
 class Figures:
-    rise_ps: float
-    fall_ps: float
+    edges: dict             # output -> (rise ps, fall ps)
     input_fF: float
     energy_fJ: float
 
-    @property
-    def mean_ps(self):
-        return (self.rise_ps + self.fall_ps) / 2
+    def mean_ps(self, output):
+        rise, fall = self.edges[output]
+        return (rise + fall) / 2
 
     @property
     def worse_ps(self):
-        return max(self.rise_ps, self.fall_ps)
+        return max(max(edges) for edges in self.edges.values())
 
 
 @dataclass
@@ -240,20 +239,25 @@ def evaluate(function, values):
         raise BenchError(f"cannot evaluate function {function!r}: {error}") from None
 
 
-def sensitising(function, inputs):
-    """Per input, the first states of the other inputs under which it toggles the output."""
+def sensitising(functions, inputs):
+    """Per input, the first states of the other inputs under which it toggles the most outputs, and
+    for each toggled output whether it rises with the input."""
     result = {}
     for pin in inputs:
         others = [other for other in inputs if other != pin]
+        best = None
         for states in itertools.product((0, 1), repeat=len(others)):
             sides = dict(zip(others, states))
-            low = evaluate(function, {**sides, pin: 0})
-            high = evaluate(function, {**sides, pin: 1})
-            if low != high:
-                result[pin] = (sides, high)
-                break
-        else:
-            raise BenchError(f"input {pin} never changes {function!r}")
+            toggled = {}
+            for output, function in functions.items():
+                high = evaluate(function, {**sides, pin: 1})
+                if evaluate(function, {**sides, pin: 0}) != high:
+                    toggled[output] = high
+            if toggled and (best is None or len(toggled) > len(best[1])):
+                best = (sides, toggled)
+        if best is None:
+            raise BenchError(f"input {pin} never changes {', '.join(functions.values())}")
+        result[pin] = best
     return result
 
 
@@ -264,8 +268,8 @@ def stage_lines(index, stage, bench):
     for port in stage.ports:
         if port == stage.pin:
             nodes.append(f"in{index}")
-        elif port == stage.output:
-            nodes.append(f"out{index}")
+        elif port in stage.outputs:
+            nodes.append(f"out{index}_{port}")
         elif port in SUPPLIES:
             nodes.append(SUPPLIES[port])
         elif port in RAISED:
@@ -273,22 +277,29 @@ def stage_lines(index, stage, bench):
         elif port in stage.sides:
             nodes.append("vpwr" if stage.sides[port] else "0")
         else:
-            raise BenchError(f"{stage.cell}: port {port} is neither an input, the output nor a supply")
-    rising_input = "rise" if stage.positive else "fall"
-    falling_input = "fall" if stage.positive else "rise"
+            raise BenchError(f"{stage.cell}: port {port} is neither an input, an output nor a supply")
     settle, period = 100e-12, bench["period_ns"] * 1e-9
-    return [
+    lines = [
         f"* STAGE {index}: {stage.cell}, {stage.pin} switching",
         f"Xdriver{index} source 0 0 vpwr vpwr drive{index} {bench['driver']}",
         f"Vsense{index} drive{index} in{index} 0",
         f"Vsupply{index} supply{index} 0 {bench['supply']}",
         f"Xcell{index} {' '.join(nodes)} {stage.cell}",
-        f"Cload{index} out{index} 0 {bench['load_fF']}f",
-        f".meas tran rise{index} trig v(in{index}) val={half} {rising_input}=1 targ v(out{index}) val={half} rise=1",
-        f".meas tran fall{index} trig v(in{index}) val={half} {falling_input}=1 targ v(out{index}) val={half} fall=1",
+    ]
+    lines += [f"Cload{index}_{output} out{index}_{output} 0 {bench['load_fF']}f" for output in stage.outputs]
+    for number, (output, positive) in enumerate(stage.toggled.items()):
+        rising_input = "rise" if positive else "fall"
+        falling_input = "fall" if positive else "rise"
+        node = f"out{index}_{output}"
+        lines += [
+            f".meas tran rise{index}o{number} trig v(in{index}) val={half} {rising_input}=1 targ v({node}) val={half} rise=1",
+            f".meas tran fall{index}o{number} trig v(in{index}) val={half} {falling_input}=1 targ v({node}) val={half} fall=1",
+        ]
+    lines += [
         f".meas tran supply{index} integ i(vsupply{index}) from={settle:g} to={settle + period:g}",
         f".meas tran input{index} integ i(vsense{index}) from={settle:g} to={settle + period / 2:g}",
     ]
+    return lines
 
 
 def deck(title, stages, subckts, includes, bench):
@@ -305,33 +316,40 @@ def deck(title, stages, subckts, includes, bench):
 
 
 # NGSPICE OUTPUT
-def read_measures(text, count):
+def read_measures(text, arcs):
+    """Measures of stages that switch arcs[i] outputs each; keys (kind, stage) and (kind, stage, output)."""
     values = {}
-    for match in re.finditer(r"(?m)^(rise|fall|supply|input)(\d+)\s*=\s*(\S+)", text):
-        key = (match[1], int(match[2]))
+    for match in re.finditer(r"(?m)^(rise|fall|supply|input)(\d+)(?:o(\d+))?\s*=\s*(\S+)", text):
+        key = (match[1], int(match[2])) + ((int(match[3]),) if match[3] is not None else ())
+        name = match[0].split("=")[0].strip()
         try:
-            number = float(match[3])
+            number = float(match[4])
         except ValueError:
-            raise BenchError(f"ngspice output: {match[1]}{match[2]} = {match[3]!r} is not a number") from None
+            raise BenchError(f"ngspice output: {name} = {match[4]!r} is not a number") from None
         if key in values:
-            raise BenchError(f"ngspice output: {match[1]}{match[2]} is given twice")
+            raise BenchError(f"ngspice output: {name} is given twice")
         values[key] = number
-    missing = [f"{kind}{index}" for index in range(count) for kind in ("rise", "fall", "supply", "input")
-               if (kind, index) not in values]
+    expected = [((kind, index), f"{kind}{index}") for index in range(len(arcs)) for kind in ("supply", "input")]
+    expected += [((kind, index, number), f"{kind}{index}o{number}") for index, count in enumerate(arcs)
+                 for number in range(count) for kind in ("rise", "fall")]
+    missing = [name for key, name in expected if key not in values]
     if missing:
         raise BenchError(f"ngspice output: no value for {', '.join(missing[:6])}"
                          + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
     return values
 
 
-def figures(values, index, supply):
-    rise, fall = values[("rise", index)], values[("fall", index)]
+def figures(values, index, outputs, supply):
+    edges = {}
+    for number, output in enumerate(outputs):
+        rise, fall = values[("rise", index, number)], values[("fall", index, number)]
+        if not (rise > 0 and fall > 0):
+            raise BenchError(f"stage {index}: {output} delays {rise:g} and {fall:g} s are not both positive")
+        edges[output] = (rise * 1e12, fall * 1e12)
     drawn, charged = -values[("supply", index)], values[("input", index)]
-    if not (rise > 0 and fall > 0):
-        raise BenchError(f"stage {index}: delays {rise:g} and {fall:g} s are not both positive")
     if not (drawn > 0 and charged > 0):
         raise BenchError(f"stage {index}: charges {drawn:g} and {charged:g} C are not both positive")
-    return Figures(rise * 1e12, fall * 1e12, charged / supply * 1e15, (drawn + charged) * supply * 1e15)
+    return Figures(edges, charged / supply * 1e15, (drawn + charged) * supply * 1e15)
 
 
 def run_deck(text, folder, name):
@@ -356,8 +374,9 @@ def simulate(batches, folder, jobs):
         for number, batch in enumerate(slices[worker]):
             title, stages, subckts, includes, bench = batch
             output = run_deck(deck(title, stages, subckts, includes, bench), folder / f"worker{worker}", f"run{number}")
-            values = read_measures(output, len(stages))
-            results.append([figures(values, index, bench["supply"]) for index in range(len(stages))])
+            values = read_measures(output, [len(stage.toggled) for stage in stages])
+            results.append([figures(values, index, list(stage.toggled), bench["supply"])
+                            for index, stage in enumerate(stages)])
         return results
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -371,7 +390,7 @@ def simulate(batches, folder, jobs):
 
 # SELECTION
 def admissible(candidate, kit):
-    return all(candidate.inputs[pin].mean_ps <= kit[pin].mean_ps for pin in kit)
+    return all(candidate.inputs[pin].mean_ps(output) <= kit[pin].mean_ps(output) for pin in kit for output in kit[pin].edges)
 
 
 def choose(candidates, kit, band):
@@ -408,8 +427,8 @@ def fine_sizes(centre, sweep, limits):
             yield Size((n, p), centre.fingers)
 
 
-def kit_stages(kit, kit_ports, output, sensitive):
-    return [Stage(kit, kit_ports, pin, sides, output, positive) for pin, (sides, positive) in sensitive.items()]
+def cell_stages(name, ports, outputs, sensitive):
+    return [Stage(name, ports, pin, sides, outputs, toggled) for pin, (sides, toggled) in sensitive.items()]
 
 
 def batch_stages(stages, size):
@@ -494,13 +513,14 @@ def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
     spec = settings["cell"][cell]
     schematic = ROOT / "cells" / f"{cell}.spice"
     name, ports, devices = read_schematic(schematic, template)
-    inputs = [port for port in ports if port not in SUPPLIES and port not in RAISED and port != spec["output"]]
-    sensitive = sensitising(spec["function"], inputs)
+    outputs = list(spec["outputs"])
+    inputs = [port for port in ports if port not in SUPPLIES and port not in RAISED and port not in outputs]
+    sensitive = sensitising(spec["outputs"], inputs)
 
     netlists = extract([bench["driver"], spec["kit"]] if bench["driver"] != spec["kit"] else [spec["kit"]],
                        work / "kit")
     kit_name, kit_ports, _ = read_subckt(netlists[spec["kit"]])
-    reference = kit_stages(kit_name, kit_ports, spec["output"], sensitive)
+    reference = cell_stages(kit_name, kit_ports, outputs, sensitive)
     includes = sorted(str(path.resolve()) for path in netlists.values())
     lengths = geometry(template)
     nets = set(ports) | {net for device in devices for net in (device.drain, device.gate, device.source, device.body)}
@@ -513,8 +533,7 @@ def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
         for number, size in enumerate(sizes):
             label = f"candidate{number}"
             subckts[label] = candidate_subckt(label, ports, devices, size, template, lengths, wiring[size.fingers])
-            stages += [Stage(label, ports, pin, sides, spec["output"], positive)
-                       for pin, (sides, positive) in sensitive.items()]
+            stages += cell_stages(label, ports, outputs, sensitive)
         groups = batch_stages(stages, per_run - len(reference))
         batches = []
         for group in groups:
@@ -528,9 +547,10 @@ def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
         kit = kit_reference(kits[0], sensitive)
         for other in kits[1:]:
             for pin, figures_here in zip(sensitive, other):
-                if abs(figures_here.mean_ps - kit[pin].mean_ps) > 1e-3 * kit[pin].mean_ps:
-                    raise BenchError(f"kit {pin} mean delay differs between runs: {figures_here.mean_ps:.2f} "
-                                     f"and {kit[pin].mean_ps:.2f} ps")
+                for output in figures_here.edges:
+                    here, first = figures_here.mean_ps(output), kit[pin].mean_ps(output)
+                    if abs(here - first) > 1e-3 * first:
+                        raise BenchError(f"kit {pin} to {output} mean delay differs between runs: {here:.2f} and {first:.2f} ps")
         candidates = []
         for number, size in enumerate(sizes):
             chunk = measured[number * len(sensitive):(number + 1) * len(sensitive)]
@@ -542,8 +562,7 @@ def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
         extracted_name, extracted_ports, _ = read_subckt(confirm_netlist)
         if extracted_name != cell:
             raise BenchError(f"{confirm_netlist}: holds {extracted_name}, not {cell}")
-        stages = reference + [Stage(cell, extracted_ports, pin, sides, spec["output"], positive)
-                              for pin, (sides, positive) in sensitive.items()]
+        stages = reference + cell_stages(cell, extracted_ports, outputs, sensitive)
         result = simulate([(f"{cell} confirmation", stages, [], includes + [str(Path(confirm_netlist).resolve())],
                             bench)], work / "confirm", 1)[0]
         kit = kit_reference(result[:len(reference)], sensitive)
@@ -552,8 +571,8 @@ def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
 
     limits = [(sweep["least_width"], template["template"]["ndiff_max_width"]),
               (sweep["least_width"], template["template"]["pdiff_max_width"])]
-    layouts = trial_layouts(cell, ports, devices, patterns(devices, sweep), sweep["layout_widths"], template,
-                            work / "layouts", jobs, nets)
+    layouts = trial_layouts(cell, ports, devices, patterns(devices, {"fingers": spec.get("fingers", sweep["fingers"])}),
+                            sweep["layout_widths"], template, work / "layouts", jobs, nets)
     drawable = [pattern for pattern, (sites, _) in layouts.items() if sites is not None]
     if not drawable:
         raise BenchError(f"{cell}: the generator draws no finger pattern")
@@ -572,10 +591,13 @@ def table(cell, outcome, kit_name):
     rows = []
     for pin in kit:
         mine, theirs = ours.inputs[pin], kit[pin]
-        verdict = "met" if mine.mean_ps <= theirs.mean_ps else "OVER the kit's"
-        rows.append(f"{cell} {pin}: rise {mine.rise_ps:.1f} fall {mine.fall_ps:.1f} mean {mine.mean_ps:.1f} ps "
-                    f"(kit {theirs.rise_ps:.1f} {theirs.fall_ps:.1f} {theirs.mean_ps:.1f}, {verdict}), "
-                    f"input {mine.input_fF:.2f} fF (kit {theirs.input_fF:.2f}), "
+        for output in theirs.edges:
+            verdict = "met" if mine.mean_ps(output) <= theirs.mean_ps(output) else "OVER the kit's"
+            rise, fall = mine.edges[output]
+            kit_rise, kit_fall = theirs.edges[output]
+            rows.append(f"{cell} {pin} to {output}: rise {rise:.1f} fall {fall:.1f} mean {mine.mean_ps(output):.1f} ps "
+                        f"(kit {kit_rise:.1f} {kit_fall:.1f} {theirs.mean_ps(output):.1f}, {verdict})")
+        rows.append(f"{cell} {pin}: input {mine.input_fF:.2f} fF (kit {theirs.input_fF:.2f}), "
                     f"energy {mine.energy_fJ:.2f} fJ (kit {theirs.energy_fJ:.2f}, ratio {mine.energy_fJ / theirs.energy_fJ:.3f})")
     total_kit = sum(figures.energy_fJ for figures in kit.values())
     rows.append(f"{cell} energy per cycle, all inputs: {ours.energy_fJ:.2f} fJ, {kit_name} {total_kit:.2f} fJ, "
@@ -627,19 +649,25 @@ def main(argv=None):
     print(f"seconds = {outcome['seconds']:.0f}")
     for row in table(options.cell, outcome, kit_name):
         print(row)
-    summary = {pin: vars(figures) | {"mean_ps": figures.mean_ps} for pin, figures in outcome["ours"].inputs.items()}
-    kit = {pin: vars(figures) | {"mean_ps": figures.mean_ps} for pin, figures in outcome["kit"].items()}
+    def record(figures):
+        edges = {output: {"rise_ps": rise, "fall_ps": fall, "mean_ps": figures.mean_ps(output)}
+                 for output, (rise, fall) in figures.edges.items()}
+        return {"edges": edges, "input_fF": figures.input_fF, "energy_fJ": figures.energy_fJ}
+
+    summary = {pin: record(figures) for pin, figures in outcome["ours"].inputs.items()}
+    kit = {pin: record(figures) for pin, figures in outcome["kit"].items()}
     (work / "result.json").write_text(json.dumps({"cell": options.cell, "mode": options.mode, "ours": summary,
                                                   "kit": kit, "runs": outcome["runs"]}, indent=1) + "\n")
     if options.mode == "sweep":
         rows = []
         for candidate in outcome["coarse"] + outcome["fine"]:
-            edges = " ".join(f"{pin} {figures.rise_ps:.2f} {figures.fall_ps:.2f} {figures.mean_ps:.2f}"
-                             for pin, figures in candidate.inputs.items())
+            edges = " ".join(f"{pin}>{output} {rise:.2f} {fall:.2f} {figures.mean_ps(output):.2f}"
+                             for pin, figures in candidate.inputs.items() for output, (rise, fall) in figures.edges.items())
             mark = "admissible" if admissible(candidate, outcome["kit"]) else "slow"
             rows.append(f"{candidate.energy_fJ:.3f} fJ  {mark:10}  {edges}  {candidate.size.label(outcome['devices'])}")
         (work / "candidates.txt").write_text("\n".join(sorted(rows)) + "\n")
-    over = [pin for pin in outcome["kit"] if outcome["ours"].inputs[pin].mean_ps > outcome["kit"][pin].mean_ps]
+    over = [f"{pin}>{output}" for pin, theirs in outcome["kit"].items() for output in theirs.edges
+            if outcome["ours"].inputs[pin].mean_ps(output) > theirs.mean_ps(output)]
     if over:
         print(f"over the kit's mean delay: {' '.join(over)}")
     return 0

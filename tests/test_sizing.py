@@ -37,12 +37,12 @@ def candidate(energy, rise, fall, mean=None, widths=(0.42, 0.42)):
     """One input A whose energy and edges are given; mean overrides the edges' mean."""
     if mean is not None:
         rise, fall = mean, mean
-    return Candidate(Size(widths, (1, 1)), {"A": Figures(rise, fall, 1.0, energy)})
+    return Candidate(Size(widths, (1, 1)), {"A": Figures({"Y": (rise, fall)}, 1.0, energy)})
 
 
 # SELECTION
 def selection_cases():
-    kit = {"A": Figures(80.0, 80.0, 2.0, 40.0)}
+    kit = {"A": Figures({"Y": (80.0, 80.0)}, 2.0, 40.0)}
     band = 0.02
 
     just_over = candidate(30.0, 80.0, 80.02)
@@ -63,31 +63,44 @@ def selection_cases():
 
     record("none_admissible_fails", bool(fails(size_cell.choose, [just_over], kit, band)))
 
+    # Two outputs: one arc just over the kit's fails the size, whichever output it is.
+    two_kit = {"A": Figures({"SUM": (80.0, 80.0), "COUT": (60.0, 60.0)}, 2.0, 40.0)}
+    for name, edges in (("sum_over", {"SUM": (80.0, 80.02), "COUT": (50.0, 50.0)}),
+                        ("cout_over", {"SUM": (70.0, 70.0), "COUT": (60.0, 60.02)})):
+        over = Candidate(Size((0.42, 0.42), (1, 1)), {"A": Figures(edges, 1.0, 30.0)})
+        record(f"two_outputs_{name}_is_rejected", not size_cell.admissible(over, two_kit))
+    under = Candidate(Size((0.42, 0.42), (1, 1)), {"A": Figures({"SUM": (80.0, 79.98), "COUT": (59.0, 60.0)}, 1.0, 30.0)})
+    record("two_outputs_both_under_is_admitted", size_cell.admissible(under, two_kit))
+
 
 # NGSPICE OUTPUT
 def reader_cases():
-    good = ("rise0               =  7.8e-11 targ=  1e-09 trig=  9e-10\n"
-            "fall0               =  7.7e-11 targ=  2e-10 trig=  1e-10\n"
+    good = ("rise0o0             =  7.8e-11 targ=  1e-09 trig=  9e-10\n"
+            "fall0o0             =  7.7e-11 targ=  2e-10 trig=  1e-10\n"
             "supply0             =   -1.3e-14 from=  1e-10 to=  2.1e-09\n"
             "input0              =   2.9e-15 from=  1e-10 to=  1.1e-09\n")
-    values = size_cell.read_measures(good, 1)
-    figures = size_cell.figures(values, 0, 1.8)
-    record("reader_reads", abs(figures.rise_ps - 78.0) < 1e-9 and abs(figures.fall_ps - 77.0) < 1e-9
+    values = size_cell.read_measures(good, [1])
+    figures = size_cell.figures(values, 0, ["Y"], 1.8)
+    record("reader_reads", figures.edges["Y"] == (78.0, 77.0)
            and abs(figures.energy_fJ - (13.0 + 2.9) * 1.8) < 1e-9 and abs(figures.input_fF - 2.9 / 1.8) < 1e-9)
     missing = "\n".join(line for line in good.splitlines() if not line.startswith("fall0"))
     garbled = good.replace("7.7e-11", "failed")
     empty = ""
     for name, text in (("reader_missing", missing), ("reader_garbled", garbled), ("reader_empty", empty)):
-        error = fails(size_cell.read_measures, text, 1)
+        error = fails(size_cell.read_measures, text, [1])
         record(name, bool(error), error)
-    twice = good + "rise0 = 8e-11\n"
-    record("reader_twice", bool(fails(size_cell.read_measures, twice, 1)))
-    wrong_sign = size_cell.read_measures(good.replace("-1.3e-14", "1.3e-14"), 1)
-    record("supply_sense_checked", bool(fails(size_cell.figures, wrong_sign, 0, 1.8)))
+    second = good + "rise0o1 = 9.1e-11\nfall0o1 = 9.2e-11\n"
+    both = size_cell.figures(size_cell.read_measures(second, [2]), 0, ["SUM", "COUT"], 1.8)
+    record("reader_two_outputs", abs(both.edges["COUT"][0] - 91.0) < 1e-9 and abs(both.edges["SUM"][1] - 77.0) < 1e-9)
+    record("reader_second_output_missing", bool(fails(size_cell.read_measures, good, [2])))
+    twice = good + "rise0o0 = 8e-11\n"
+    record("reader_twice", bool(fails(size_cell.read_measures, twice, [1])))
+    wrong_sign = size_cell.read_measures(good.replace("-1.3e-14", "1.3e-14"), [1])
+    record("supply_sense_checked", bool(fails(size_cell.figures, wrong_sign, 0, ["Y"], 1.8)))
 
     with tempfile.TemporaryDirectory() as folder:
         broken = "em12t sizing bench, broken deck\n.include no_such_file.spice\nXcell a b no_such_cell\n.end\n"
-        error = fails(lambda: size_cell.read_measures(size_cell.run_deck(broken, Path(folder), "broken"), 1))
+        error = fails(lambda: size_cell.read_measures(size_cell.run_deck(broken, Path(folder), "broken"), [1]))
         record("ngspice_broken_deck_fails", bool(error), error)
 
 
@@ -101,10 +114,17 @@ def plan_cases(template, settings):
             record(f"schematic_{name}_fails", bool(fails(size_cell.read_schematic, path, template)))
         record("schematic_missing_fails", bool(fails(size_cell.read_schematic, Path(folder) / "none.spice", template)))
 
-    record("function_never_toggles_fails", bool(fails(size_cell.sensitising, "A or True", ["A", "B"])))
-    record("function_garbled_fails", bool(fails(size_cell.sensitising, "A andd B", ["A", "B"])))
-    states = size_cell.sensitising("not (A and B)", ["A", "B"])
-    record("sensitising_nand", states == {"A": ({"B": 1}, False), "B": ({"A": 1}, False)})
+    record("function_never_toggles_fails", bool(fails(size_cell.sensitising, {"Y": "A or True"}, ["A", "B"])))
+    record("function_garbled_fails", bool(fails(size_cell.sensitising, {"Y": "A andd B"}, ["A", "B"])))
+    states = size_cell.sensitising({"Y": "not (A and B)"}, ["A", "B"])
+    record("sensitising_nand", states == {"A": ({"B": 1}, {"Y": False}), "B": ({"A": 1}, {"Y": False})})
+    # The state that toggles both outputs wins, whether it comes second or first.
+    later = size_cell.sensitising({"X": "A", "Y": "A and B"}, ["A", "B"])["A"]
+    earlier = size_cell.sensitising({"X": "A", "Y": "A and not B"}, ["A", "B"])["A"]
+    record("sensitising_most_outputs_later", later == ({"B": 1}, {"X": True, "Y": True}))
+    record("sensitising_most_outputs_earlier", earlier == ({"B": 0}, {"X": True, "Y": True}))
+    adder = size_cell.sensitising(settings["cell"]["em12t_fa_1"]["outputs"], ["A", "B", "CIN"])
+    record("sensitising_full_adder", adder["A"] == ({"B": 0, "CIN": 1}, {"COUT": True, "SUM": False}), str(adder["A"]))
 
     # Magic's convention for the inverter at 0.49/1.25 um: both terminals are chain ends.
     _, ports, devices = size_cell.read_schematic(ROOT / "tests" / "cases" / "sizing_inverter.spice", template)
@@ -195,7 +215,7 @@ def extracted_cases(template, settings):
                f"bench {measured.input_fF:.2f} fF, hand {hand_input:.2f} fF")
 
         # The kit inverter's edges differ by a third, so a swapped edge cannot pass.
-        kit = outcome["kit"]["A"]
+        kit_rise, kit_fall = outcome["kit"]["A"].edges["Y"]
         driver = work / "bench" / "kit" / f"{bench['driver']}.spice"
         done = subprocess.run(["ngspice", "-b", str(SECOND_DECK)], cwd=work, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True,
@@ -205,9 +225,9 @@ def extracted_cases(template, settings):
             record("edges_against_second_simulation", False, f"second deck gave {found} (exit {done.returncode})")
             return
         rise, fall = float(found["rise_ps"]), float(found["fall_ps"])
-        close = abs(rise / kit.rise_ps - 1) < SECOND_TOLERANCE and abs(fall / kit.fall_ps - 1) < SECOND_TOLERANCE
+        close = abs(rise / kit_rise - 1) < SECOND_TOLERANCE and abs(fall / kit_fall - 1) < SECOND_TOLERANCE
         record("edges_against_second_simulation", close,
-               f"bench {kit.rise_ps:.1f}/{kit.fall_ps:.1f} ps, second {rise:.1f}/{fall:.1f} ps")
+               f"bench {kit_rise:.1f}/{kit_fall:.1f} ps, second {rise:.1f}/{fall:.1f} ps")
 
 
 def main():

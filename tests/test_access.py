@@ -1,0 +1,333 @@
+import json
+import re
+import subprocess
+import sys
+import tempfile
+from collections import namedtuple
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "access.py"
+FIXTURE = ROOT / "tests" / "cases" / "access_pins.lef"
+BUILD = ROOT / "build"
+HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+
+# A failing case whose figure is listed with it in tests/misses does not fail the run.
+Miss = namedtuple("Miss", "seen why")
+
+# Hand counts of the fixture. Points are x = 0.23 + 0.46 k inside the cell by y = 0.17 + 0.34 t,
+# t = 1 to 10. An mcon reaches 0.085 each side of its point, a landing 0.145 along x and 0.115
+# along y. The rails keep 0.155 from the landings on tracks 1 and 10.
+#   em12t_access_pins, 2.76 wide, so x = 0.23 to 2.53:
+#     A    li1 x 0.145-0.315, y 0.425-1.275 holds the mcons at x 0.23 on tracks 1 to 3 edge to edge: 3
+#     B    (no USE) x 0.69 on tracks 1 and 2, track 2 across the seam of two rects at y 0.85;
+#          the rect for track 3 starts at 1.110, 5 nm short: 2
+#     CIN  met1 only: 0
+#     Y    li1 along track 5 (y 1.87, x 0.145-2.615) holds all six x. Its own met1 over the landings
+#          at 0.23 and 0.69 keeps them. The OBS strap at x 1.31-1.45 is 0.015 from the landings at
+#          1.15 and 1.61 and removes both. A's met1 at x 2.46-2.60 crosses the landing at 2.53. A's
+#          met1 from y 2.125 is exactly 0.14 above the landing at 2.07 (top 1.985) and keeps it: 3
+#   em12t_access_two: P at x 0.23 on tracks 1 and 2: 2. Q at x 0.69 on tracks 1 to 4: 4
+#   em12t_access_three: A as in em12t_access_pins: 3
+HAND = {
+    ("em12t_access_pins", "A"): 3, ("em12t_access_pins", "B"): 2, ("em12t_access_pins", "CIN"): 0,
+    ("em12t_access_pins", "Y"): 3,
+    ("em12t_access_two", "P"): 2, ("em12t_access_two", "Q"): 4,
+    ("em12t_access_three", "A"): 3,
+}
+
+OBS_STRAP = "        RECT 1.310 1.500 1.450 2.300 ;\n"
+CROSSING_STRAP = "        RECT 2.460 1.500 2.600 2.300 ;\n"
+SPACED_STRAP = "        RECT 1.980 2.125 2.160 2.265 ;\n"
+OWN_RECT = "        RECT 0.085 1.755 0.835 1.985 ;\n"
+OWN_METAL = "      LAYER met1 ;\n" + OWN_RECT
+CIN_METAL = "        RECT 0.085 2.700 0.835 2.840 ;\n"
+OBS_BLOCK = "  OBS\n      LAYER met1 ;\n" + OBS_STRAP + "  END\n"
+
+
+def access(*arguments):
+    return subprocess.run(["openroad", "-no_init", "-no_splash", "-python", str(SCRIPT), *map(str, arguments)],
+                          cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+
+
+def figures(stdout):
+    counts, least = {}, None
+    for line in stdout.splitlines():
+        if match := re.fullmatch(r"(\S+) (\S+) points = (\d+)", line):
+            counts[(match[1], match[2])] = int(match[3])
+        elif match := re.fullmatch(r"min_points = (\d+)", line):
+            least = int(match[1])
+        else:
+            raise ValueError(f"unexpected line {line!r}")
+    return counts, least
+
+
+def counted(*arguments):
+    done = access(*arguments)
+    if done.returncode != 0:
+        raise RuntimeError(f"exit status {done.returncode}: {done.stderr.strip()}")
+    return figures(done.stdout)
+
+
+def expect_failure(done):
+    if done.returncode == 0:
+        return f"exit status 0, stdout {done.stdout.strip()!r}"
+    if re.search(r"(?m)^min_points = ", done.stdout):
+        return "a min_points line was printed"
+    if not done.stderr.strip():
+        return "no message on stderr"
+    return ""
+
+
+def listed_miss(name, seen):
+    misses = ROOT / "tests" / "misses"
+    for line in misses.read_text().splitlines() if misses.is_file() else []:
+        words = line.split(maxsplit=2)
+        if len(words) >= 2 and words[0] == name and words[1] == seen:
+            return True
+    return False
+
+
+# FIXTURE TEXT
+def macro_block(text, name):
+    match = re.search(rf"(?ms)^MACRO {name}\n.*?^END {name}\n", text)
+    if not match:
+        raise ValueError(f"macro {name} is not in the fixture")
+    return match[0]
+
+
+def pin_block(text, name):
+    match = re.search(rf"(?ms)^  PIN {name}\n.*?^  END {name}\n", text)
+    if not match:
+        raise ValueError(f"pin {name} is not in the macro")
+    return match[0]
+
+
+def edited(text, old, new):
+    if text.count(old) != 1:
+        raise ValueError(f"{old.strip()!r} is in the text {text.count(old)} times")
+    return text.replace(old, new)
+
+
+def write_lef(folder, name, *blocks):
+    path = folder / f"{name}.lef"
+    path.write_text(HEADER + "\n".join(blocks) + "\nEND LIBRARY\n")
+    return path
+
+
+# CASES
+def hand_counts_case(folder):
+    counts, least = counted(FIXTURE)
+    if counts != HAND or least != 0:
+        seen = ",".join(f"{macro}:{pin}:{count}" for (macro, pin), count in sorted(counts.items()))
+        return Miss(seen, f"counts {counts}, least {least}")
+    return ""
+
+
+def check_case(folder):
+    text = FIXTURE.read_text()
+    two = write_lef(folder, "check_two", macro_block(text, "em12t_access_two"))
+    three = write_lef(folder, "check_three", macro_block(text, "em12t_access_three"))
+
+    done = access("--check", two)
+    if done.returncode != 1:
+        return f"two points: exit status {done.returncode}, expected 1"
+    if "em12t_access_two P" not in done.stderr or "em12t_access_two Q" in done.stderr:
+        return f"two points: stderr {done.stderr.strip()!r} does not name P alone"
+    if figures(done.stdout)[1] != 2:
+        return f"two points: stdout {done.stdout.strip()!r}"
+
+    done = access("--check", three)
+    if done.returncode != 0:
+        return f"three points: exit status {done.returncode}: {done.stderr.strip()}"
+    if figures(done.stdout)[1] != 3:
+        return f"three points: stdout {done.stdout.strip()!r}"
+    return ""
+
+
+def order_case(folder):
+    text = FIXTURE.read_text()
+    two, three = macro_block(text, "em12t_access_two"), macro_block(text, "em12t_access_three")
+    first, second = pin_block(two, "P"), pin_block(two, "Q")
+    swapped = edited(two, first + second, second + first)
+    results = []
+    for name, blocks in (("pins_pq", [two]), ("pins_qp", [swapped]),
+                         ("macros_two_three", [two, three]), ("macros_three_two", [three, swapped])):
+        counts, least = counted(write_lef(folder, name, *blocks))
+        results.append((name, least, counts.get(("em12t_access_two", "P")), counts.get(("em12t_access_two", "Q"))))
+    if any(result[1:] != (2, 2, 4) for result in results):
+        return f"least, P and Q by order: {results}"
+    return ""
+
+
+def strap_cases():
+    text = macro_block(FIXTURE.read_text(), "em12t_access_pins")
+    base = {pin: count for (macro, pin), count in HAND.items() if macro == "em12t_access_pins"}
+    return {
+        "obs_strap_removes_two": (edited(text, OBS_BLOCK, ""), {"Y": 5}),
+        "foreign_port_strap_removes_one": (edited(text, CROSSING_STRAP, ""), {"Y": 4}),
+        "obs_strap_as_foreign_port": (edited(edited(text, OBS_BLOCK, ""), CIN_METAL, CIN_METAL + OBS_STRAP),
+                                      {"Y": 3}),
+        "foreign_port_strap_as_obs": (edited(edited(text, CROSSING_STRAP, ""), OBS_STRAP, OBS_STRAP + CROSSING_STRAP),
+                                      {"Y": 3}),
+        "own_met1_removed": (edited(text, OWN_METAL, ""), {"Y": 3}),
+        "own_met1_as_obs": (edited(edited(text, OWN_METAL, ""), OBS_STRAP, OBS_STRAP + OWN_RECT), {"Y": 1}),
+        "foreign_at_space": (text, {"Y": 3}),
+        "foreign_5nm_closer": (edited(text, SPACED_STRAP, "        RECT 1.980 2.120 2.160 2.260 ;\n"), {"Y": 2}),
+        "rail_5nm_closer": (edited(text, "RECT 0.000 -0.240 2.760 0.240", "RECT 0.000 -0.240 2.760 0.260"),
+                            {"A": 2, "B": 1}),
+    }, base
+
+
+def strap_case(folder, name):
+    variants, base = strap_cases()
+    text, changes = variants[name]
+    counts, _ = counted(write_lef(folder, name, text))
+    expected = {("em12t_access_pins", pin): count for pin, count in {**base, **changes}.items()}
+    if counts != expected:
+        return f"counts {counts}, expected {expected}"
+    return ""
+
+
+def kit_excluded_case(folder):
+    text = FIXTURE.read_text()
+    kit = macro_block(text, "em12t_access_two").replace("em12t_access_two", "sky130_fd_sc_hd__access_two")
+    counts, least = counted(write_lef(folder, "kit", kit, macro_block(text, "em12t_access_three")))
+    if least != 3 or counts.get(("sky130_fd_sc_hd__access_two", "P")) != 2:
+        return f"least {least}, counts {counts}"
+    return ""
+
+
+# Under signoff the bench's netlist names the cells, and their LEFs come from --lef-dir.
+def netlist_case(folder):
+    text = FIXTURE.read_text()
+    lefs = folder / "netlist_lefs"
+    lefs.mkdir(exist_ok=True)
+    write_lef(lefs, "em12t_access_two", macro_block(text, "em12t_access_two"))
+    write_lef(lefs, "em12t_access_three", macro_block(text, "em12t_access_three"))
+    netlist = folder / "cells.spice"
+    netlist.write_text(".subckt em12t_access_three A VGND VPWR\n.ends\n.subckt em12t_access_two P Q VGND VPWR\n.ends\n")
+    counts, least = counted("--netlist", netlist, "--lef-dir", lefs)
+    if least != 2 or set(counts) != {("em12t_access_two", "P"), ("em12t_access_two", "Q"), ("em12t_access_three", "A")}:
+        return f"least {least}, counts {counts}"
+    return ""
+
+
+def failure_cases(folder):
+    text = FIXTURE.read_text()
+    three = macro_block(text, "em12t_access_three")
+    kit = macro_block(text, "em12t_access_two").replace("em12t_access_two", "sky130_fd_sc_hd__access_two")
+    garbled = folder / "garbled.lef"
+    garbled.write_text("this is not a LEF file\n")
+    truncated = folder / "truncated.lef"
+    truncated.write_text(text[: len(text) // 2])
+    empty = folder / "empty.lef"
+    empty.write_text("")
+    return {
+        "missing_lef": [folder / "absent.lef"],
+        "garbled_lef": [garbled],
+        "truncated_lef": [truncated],
+        "empty_lef": [empty],
+        "macro_without_size": [write_lef(folder, "no_size", edited(three, "  SIZE 0.920 BY 4.080 ;\n", ""))],
+        "no_own_macro": [write_lef(folder, "kit_only", kit)],
+        "good_then_missing": [FIXTURE, folder / "absent.lef"],
+        "report_without_nearest": ["--report", folder / "fixture.rst", FIXTURE],
+        "netlist_cell_without_lef": ["--netlist", netlist(folder, "em12t_access_nowhere"), "--lef-dir", folder],
+        "netlist_without_subckt": ["--netlist", netlist(folder, None), "--lef-dir", folder],
+        "netlist_missing": ["--netlist", folder / "absent.spice", "--lef-dir", folder],
+    }
+
+
+def netlist(folder, cell):
+    path = folder / f"netlist_{cell}.spice"
+    path.write_text(f".subckt {cell} A VGND VPWR\n.ends\n" if cell else "* no cells\n")
+    return path
+
+
+def failure_case(folder, name):
+    return expect_failure(access(*failure_cases(folder)[name]))
+
+
+def router_case(folder):
+    plans = sorted((BUILD / "cells").glob("*.json"))
+    if not plans:
+        return f"{BUILD / 'cells'} holds no plans; run make cells"
+    expected, lefs = {}, []
+    for path in plans:
+        plan = json.loads(path.read_text())
+        if plan["tap"]:
+            continue
+        lefs.append(BUILD / "lef" / f"{plan['cell']}.lef")
+        for pin in plan["pins"]:
+            if pin["direction"] != "INOUT":
+                expected[(plan["cell"], pin["name"])] = len(pin["access"])
+    if not lefs:
+        return "no plan of a logic cell"
+    counts, _ = counted(*lefs)
+    if counts != expected:
+        keys = sorted(key for key in set(counts) | set(expected) if counts.get(key) != expected.get(key))
+        differences = [f"{cell}:{pin}:{expected.get((cell, pin))}/{counts.get((cell, pin))}" for cell, pin in keys]
+        return Miss(",".join(differences), f"router/access.py differ: {' '.join(differences)}")
+    return ""
+
+
+def report_case(folder):
+    lefs = sorted((BUILD / "lef").glob("*.lef"))
+    if not lefs:
+        return f"{BUILD / 'lef'} holds no LEF; run make cells"
+    texts = []
+    for run in (1, 2):
+        report = folder / f"report_{run}" / "access.rst"
+        counted("--report", report, *lefs)
+        texts.append(report.read_bytes())
+    if texts[0] != texts[1]:
+        return "the two reports differ"
+    text = texts[0].decode()
+    if not text.startswith(".. Generated by scripts/access.py"):
+        return f"first line {text.splitlines()[0]!r}"
+    if str(ROOT) in text or str(folder) in text or "/opt/" in text:
+        return "the report holds an absolute path"
+    for cell in ("em12t_inv_1", "em12t_and2_1"):
+        if f"\n{cell}\n{'-' * len(cell)}\n" not in text:
+            return f"no table for {cell}"
+    return ""
+
+
+def main():
+    results = []
+
+    def record(name, case, *arguments):
+        try:
+            problem = case(*arguments)
+        except Exception as error:
+            problem = f"{type(error).__name__}: {error}"
+        if isinstance(problem, Miss):
+            if listed_miss(f"Access.{name}", problem.seen):
+                print(f"pass {name}: listed miss {problem.seen}")
+                problem = ""
+            else:
+                problem = f"{problem.why}, not listed in tests/misses as {problem.seen}"
+        results.append(not problem)
+        print(f"FAIL {name}: {problem}" if problem else f"pass {name}")
+
+    with tempfile.TemporaryDirectory(prefix="access_") as temporary:
+        folder = Path(temporary)
+        record("hand_counts", hand_counts_case, folder)
+        record("check", check_case, folder)
+        record("order", order_case, folder)
+        for name in strap_cases()[0]:
+            record(name, strap_case, folder, name)
+        record("kit_excluded", kit_excluded_case, folder)
+        record("netlist", netlist_case, folder)
+        for name in failure_cases(folder):
+            record(name, failure_case, folder, name)
+        record("router_counts", router_case, folder)
+        record("report_repeats", report_case, folder)
+
+    passed = results.count(True)
+    print(f"{passed} passed, {len(results) - passed} failed")
+    return 0 if all(results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,9 +8,10 @@ schematic, a netlist written apart from the layout: `em12t-cellgen` (C++17 with 
 the devices, KLayout streams the layout to GDS, and the sign-off command
 `signoff` judges the result.
 
-The first cells are the inverter `em12t_inv_1`, the AND gate `em12t_and2_1`
-and the tap and end cap `em12t_tap_1`. What is not built yet is listed in
-`signoff/pending`.
+The cells so far are the inverter `em12t_inv_1`, the AND gate
+`em12t_and2_1`, the transmission-gate full adder `em12t_fatg_1`, the mirror
+full adder `em12t_fa_1` and the tap and end cap `em12t_tap_1`. What is not
+built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -18,7 +19,7 @@ and the tap and end cap `em12t_tap_1`. What is not built yet is listed in
 |---|---|
 | `make` | builds the tools and every view under `build/`: plans, LEF and GDS |
 | `make check` | the test command: builds the tools and cells, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
-| `make views` | copies the built LEF to `lef/` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
+| `make views` | copies the built LEF to `lef/` and the access table to `doc/access.rst` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
 | `make scaling` | the placer's scaling bench on one core (doc/cellgen.rst); not part of CI |
 | `make sizing JOBS=8` | the sizing bench's sweep of each cell against the kit's (doc/cells.rst), about 4.5 minutes on eight cores; not part of CI |
 | `make confirm` | extracts the drawn cells and runs the sizing bench on them beside the kit's; not part of CI |
@@ -36,13 +37,13 @@ with `tests/misses`.
 | `tech/` | the template: every dimension with the kit rule it comes from |
 | `cells/` | schematics and functional Verilog |
 | `src/cellgen/` | the placer, router and writers of `em12t-cellgen` |
-| `scripts/` | GDS streaming, the own rule bench and the sizing bench |
+| `scripts/` | GDS streaming, the own rule bench, the sizing bench and the pin access count |
 | `rules/` | KLayout rules the kit's decks do not code (licon.9) |
 | `benches/` | the sizing bench's settings and deck head |
 | `lef/` | committed abstracts, made by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the template, the cells and the design review |
-| `tests/` | unit tests; inputs we wrote are in `tests/cases/`, and `tests/misses` lists the cases that fail without failing CI |
+| `tests/` | unit tests; inputs we wrote are in `tests/cases/`, damage scripts of the planted faults in `tests/faults/`, and `tests/misses` lists the cases that fail without failing CI |
 
 ## Packages
 
