@@ -1,8 +1,8 @@
 Cells
 =====
 
-The first em12t cells are an inverter, a two-input AND and a well tap. Each
-has a schematic in ``cells/<cell>.spice`` and a functional Verilog model in
+The em12t cells so far are an inverter, a two-input AND, two full adders
+and a well tap. Each has a schematic in ``cells/<cell>.spice`` and a functional Verilog model in
 ``cells/<cell>.v``. The schematics are netlists written apart from the layout
 and are never derived from it. Every device is a ``sky130_fd_pr__nfet_01v8`` or a
 ``sky130_fd_pr__pfet_01v8`` with L = 0.15 um, and each device is one line
@@ -12,11 +12,26 @@ The AND2 is a NAND2 (series nfets, parallel pfets) followed by an inverter.
 The nfet gated by A sits next to ``nand_out`` and the nfet gated by B next to
 VGND, with ``stack`` between them.
 
+em12t_fatg_1 is the 18-transistor transmission-gate adder of the multiplier's
+tree, every device 0.42/0.15 um. An inverter makes ``a_b``. A transmission
+gate passes B to node ``h`` while A is low, and a pair fed from A and
+``a_b`` and gated by B drives ``h`` while A is high, so ``h`` is A xor B.
+Inverters make ``h_b`` and ``cin_b``. SUM is a transmission-gate
+multiplexer that takes ``cin_b`` when ``h`` is high and CIN when it is low,
+and COUT one that takes CIN when ``h`` is high and A when it is low. SUM and
+COUT are not restored, so A and CIN drive the outputs through the gates.
+
+em12t_fa_1 is the 28-transistor mirror adder of the final ripple adder: the
+24-transistor mirror core makes ``carry_b`` and ``sum_b``, and two
+inverters restore COUT and SUM. ``carry_b`` gates the sum half, so the
+carry path is the shorter one.
+
 Ports
 -----
 
-The port order follows the sky130_fd_sc_hd cells: inputs, then VGND VNB VPB
-VPWR, then outputs. In the Verilog models the four supply ports exist only
+The port order is the LEF's, which lists pins by name: inputs and outputs
+of the adders first, then VGND VNB VPB VPWR (outputs named after V come
+last, as X and Y). In the Verilog models the four supply ports exist only
 when ``USE_POWER_PINS`` is defined.
 
 ================  ===========================  ============
@@ -24,6 +39,10 @@ Cell              Ports, in order              Function
 ================  ===========================  ============
 em12t_inv_1       A VGND VNB VPB VPWR Y        Y = ~A
 em12t_and2_1      A B VGND VNB VPB VPWR X      X = A & B
+em12t_fatg_1      A B CIN COUT SUM VGND VNB    SUM = A ^ B ^ CIN,
+                  VPB VPWR                     COUT = majority
+em12t_fa_1        A B CIN COUT SUM VGND VNB    as em12t_fatg_1
+                  VPB VPWR
 em12t_tap_1       VGND VPWR                    none
 ================  ===========================  ============
 
@@ -136,6 +155,18 @@ delay: at 0.42 um the rise from A is 227 ps and the mean 188 ps against the
 kit's 165 ps. The least admissible energy was 121.6 fJ at 0.42/0.64 um, and
 0.42/0.73 um is taken within the 2 % band for a worse edge 9.8 ps faster.
 
+The mirror adder keeps one finger per device, since its 2 ** 28 finger
+patterns are out of reach, so only the two row widths are swept, with the
+wiring of one trial layout at 0.55/0.70 um (18 sites). With two outputs,
+each input switches under the first states of the others that toggle both
+(B low and CIN high for A), and both edges of both outputs are held to the
+kit fa_1's. ``scripts/size_cell.py sweep em12t_fa_1 --jobs 6`` at commit
+97ff437 ran 11 ngspice runs in 518 s and chose 0.42/0.54 um, every nfet at
+0.42 um and every pfet at 0.54 um. The least admissible energy was 427.6 fJ
+at 0.42/0.49 um, and 0.42/0.54 um is taken within the 2 % band for a worse
+edge of 501 ps against 529 ps. The TG adder is not swept, since the plan
+fixes every device at 0.42/0.15 um.
+
 Results
 -------
 
@@ -157,6 +188,47 @@ against 118.28 fJ, 1.050 times and2_1. The kit's rise and fall at the
 same point are 101.8/60.7 ps (inv_1), 169.3/161.1 ps (and2_1 from A) and
 172.6/178.2 ps (and2_1 from B).
 
+``scripts/size_cell.py confirm`` on the extracted adders at commit 97ff437
+gave these delays against the kit fa_1 in the same deck (ps):
+
+=============  =====  ======  =====  =====  =====  ========  ======
+Cell           Input  Output  Rise   Fall   Mean   Kit mean  Ratio
+=============  =====  ======  =====  =====  =====  ========  ======
+em12t_fa_1     A      COUT    290.4  384.3  337.4  379.6     0.889
+em12t_fa_1     A      SUM     514.2  385.1  449.6  553.3     0.813
+em12t_fa_1     B      COUT    291.1  373.6  332.3  357.9     0.928
+em12t_fa_1     B      SUM     506.3  382.1  444.2  545.5     0.814
+em12t_fa_1     CIN    COUT    280.8  330.9  305.8  339.1     0.902
+em12t_fa_1     CIN    SUM     452.6  372.2  412.4  526.8     0.783
+em12t_fatg_1   A      COUT    127.7  306.5  217.1  379.6     0.572
+em12t_fatg_1   A      SUM     295.0  454.4  374.7  553.2     0.677
+em12t_fatg_1   B      COUT    301.9  257.9  279.9  357.9     0.782
+em12t_fatg_1   B      SUM     264.0  268.9  266.5  545.5     0.489
+em12t_fatg_1   CIN    COUT    108.3  87.2   97.8   339.1     0.288
+em12t_fatg_1   CIN    SUM     329.4  185.8  257.6  526.8     0.489
+=============  =====  ======  =====  =====  =====  ========  ======
+
+and these input capacitances (fF) and energies per cycle (fJ):
+
+=============  =====  =====  ========  ======  ======  ======
+Cell           Input  Cin    Kit Cin   Energy  Kit     Ratio
+=============  =====  =====  ========  ======  ======  ======
+em12t_fa_1     A      8.89   7.59      151.99  144.87  1.049
+em12t_fa_1     B      8.58   6.45      150.20  141.16  1.064
+em12t_fa_1     CIN    6.58   4.72      140.16  135.87  1.032
+em12t_fatg_1   A      19.53  7.59      88.99   144.87  0.614
+em12t_fatg_1   B      10.89  6.45      51.77   141.16  0.367
+em12t_fatg_1   CIN    16.87  4.72      101.18  135.87  0.745
+=============  =====  =====  ========  ======  ======  ======
+
+Summed over the inputs, the mirror adder draws 442.35 fJ against fa_1's
+421.90 fJ (1.048 times) and the TG adder 241.94 fJ (0.573 times). The
+sweep had predicted 1.031 for the mirror adder; the trial layout's wiring
+at 0.55/0.70 um differs from the drawn cell's. The TG adder's input
+capacitance of A and CIN holds the output load that they drive through the
+gates, which is why it is two to four times the kit's, and why it cannot be
+read as a gate load (see the plan's characterisation notes).
+
 The extra energy is wire capacitance. In the extracted netlists our inputs
 carry 0.71 to 0.91 fF of it against the kit's 0.32 to 0.46 fF, and the
 AND2's inner node 1.26 fF against 0.82 fF. The 4.08 um row puts more poly over field between the
@@ -174,8 +246,31 @@ Cell            Sites  Width (um)  Area (um2)   Kit cell        Width (um)  Area
 ==============  =====  ==========  ===========  ==============  ==========  ===========
 em12t_inv_1     3      1.38        5.63         inv_1           1.38        3.75
 em12t_and2_1    5      2.30        9.38         and2_1          2.30        6.26
+em12t_fatg_1    15     6.90        28.15        fa_1            9.20        25.02
+em12t_fa_1      18     8.28        33.78        fa_1            9.20        25.02
 em12t_tap_1     1      0.46        1.88         tapvpwrvgnd_1   0.46        1.25
 ==============  =====  ==========  ===========  ==============  ==========  ===========
+
+The TG adder takes 13 gate columns, 15 sites. Design review R1 gave 13
+sites as the lower bound, and R14 found that 11 and 12 columns cannot hold
+it under the break and contact rules; the width stage proves 12 columns
+unsat, so 15 sites is the least on this template. The mirror adder takes 16
+columns, 18 sites, its Euler bound and R1's lower bound.
+
+Metal 1 in the cells
+--------------------
+
+The router joins a net with a met1 jumper only where li1 alone cannot
+route the cell (doc/cellgen.rst). The inverter and the AND2 need none. The
+TG adder has 18 jumpers, two mcons each: A 3, h_b 3, B 1, CIN 2, SUM 2,
+COUT 1, a_b 2, cin_b 2 and h 2. Its 13 columns hold nine signal nets, most
+of which cross both transmission-gate multiplexers, and li1 keeps one net
+per half column on a track, so no li1 routing of any of the first three
+placements exists within 200 passes at the dearest jumper. The mirror
+adder has 5: carry_b 2, B 1, CIN 1 and p_any 1. Each jumper on a pin's net
+is in the pin's PORT and the others are OBS, so the block's router sees
+them. The access count on the LEFs (doc/access.rst) leaves every pin at 4
+points or more.
 
 Checks of the bench
 -------------------
@@ -197,6 +292,11 @@ of 1.5:
 kit's inv_1 driving 10 fF with ``meas when`` on a pwl ramp and must agree
 with the bench's kit edges within 5 %. Its 101.8/60.7 ps edges differ by a
 third, so a swapped edge cannot pass.
+``tests/cases/sizing_second_adder.sp`` does the same for the two outputs:
+the kit fa_1 driven on A with B low and CIN high, whose COUT follows A and
+whose SUM inverts it. Its four edges (COUT 254.0/505.1 ps, SUM
+639.6/466.9 ps) must agree with the bench's within 5 %, so a swapped output
+or edge cannot pass either.
 
 Caveats
 -------
@@ -205,10 +305,12 @@ Caveats
   cycle holds no leakage, which the hvt devices cut.
 * The trial layouts are drawn at 0.55/0.70 um. The wire capacitance of the
   chosen size differs a little from its pattern's.
-* Folding the AND2's output stage costs 6 columns rather than 4 today
-  (``Cells.And2TwoFingerOutputAddsOneColumn``, listed in tests/misses).
-  34 of its 64 finger patterns could not be drawn, and every drawable one
-  with a folded output stage takes 6 to 9 sites against 5.
+* When the AND2 was swept, folding its output stage cost 6 columns rather
+  than 4, and 34 of its 64 finger patterns could not be drawn in li1. With
+  met1 jumpers the folded output stage now takes 4 columns
+  (``Cells.And2TwoFingerOutputAddsOneColumn`` passes, with a jumper on X),
+  but the AND2 has not been swept again, so its one-finger size stands as
+  chosen.
 * Pin growth costs energy. In a probe on a copy of commit f4aff9f with
   ``growPins`` left out (not committed), every pin still had its 3 access
   points, the inverter's A wire capacitance fell from 0.71 to 0.51 fF, and

@@ -31,8 +31,9 @@ part of the work names that part.
        become 13 sites for the TG adder and 18 for the mirror adder.
      - Unit tests ``Placer.UnrelatedDevicesBreakByTwoColumns`` (gates three
        columns apart) and ``Placer.UnrelatedDevicesOneColumnApartAreRejected``;
-       ``Cells.EveryPairKeepsTheKitSpacing`` on every generated cell;
-       signoff's drc. The adders' drc comes with the adders part.
+       ``Cells.EveryPairKeepsTheKitSpacing`` on every generated cell, the
+       built adders included; signoff's drc and abutment on em12t_fatg_1
+       (15 sites) and em12t_fa_1 (18 sites).
    * - R2
      - With both poly contacts of a NAND2 on one track, 0.27 poly heads are
        0.19 apart (poly.2 0.21). A 0.33 li1 pad leaves a wire one track away
@@ -40,13 +41,17 @@ part of the work names that part.
        (ct.2 0.19).
      - blocks
      - Poly contacts of neighbouring columns alternate between tracks 4 and 6.
-       li1 spacing is taken from pad extents in the router. No mcon is drawn
-       inside a cell, only on the rails.
+       li1 spacing is taken from pad extents in the router. The mcons of a
+       met1 jumper keep ct.2 from every other mcon, and their landings keep
+       met1 spacing.
      - Unit tests ``Placer.ThreeAdjacentContactsOnOneTrackAreRejected`` and
-       ``Placer.StaggeredContactsAreAccepted`` (tracks 4, 6, 4);
-       signoff's drc on em12t_and2_1. NAND2 and AOI21 come with the remaining
-       cells part. A cut poly column barring its neighbours comes with the
-       adders part.
+       ``Placer.StaggeredContactsAreAccepted`` (tracks 4, 6, 4),
+       ``Placer.CutColumnBarsBothNeighbours``,
+       ``Cells.CutColumnDrawsTwoGatesWithTheirOwnContacts``,
+       ``Routing.JumperIsStraightAndAtLeastTwoStepsLong`` and
+       ``Routing.JumperKeepsMetOneSpacingToForeignMetal``; signoff's drc on
+       em12t_and2_1 and on the adders, whose 23 jumpers put 46 mcons inside
+       the cells. NAND2 and AOI21 come with the remaining cells part.
    * - R3
      - psdm from 2.04 puts a poly licon 0.085 from psdm and another inside it.
        licon.9 needs 0.11, and neither kit deck codes it.
@@ -97,8 +102,11 @@ part of the work names that part.
      - A fault counts only when report.json shows the named check failing on
        an item. A shunt option for every simulation is the remedy if floating
        gates stop ngspice.
-     - The faults fatg_xor_cut_lvs and fatg_xor_cut_sim, with the adders and
-       characterisation parts.
+     - The fault fatg_xor_cut_lvs (``tests/faults/fatg_xor_cut.py`` cuts the
+       li1 of ``h`` between the XOR's drains and the gates it drives), which
+       report.json shows failing lvs on the item em12t_fatg_1 (14 nets in
+       the layout, 13 in the schematic). fatg_xor_cut_sim comes with the
+       characterisation part.
    * - R9
      - OpenSTA's longest path on the TG multiplier uses NLDM arcs and gives
        about 4 RC against an Elmore estimate near 10 RC for four chained
@@ -119,8 +127,11 @@ part of the work names that part.
      - Unit tests ``Access.ForeignStrapAcrossThePinBlocksItsTrack``,
        ``Access.StrapOfThePinsOwnNetBlocksNothing`` and
        ``Access.ForeignMetalAtSpacingPassesAndJustInsideFails`` on the
-       router's count. The access script follows the same rule with its
-       part, listed in signoff/pending until then.
+       router's count; ``tests/test_access.py`` (ctest access_count) on
+       scripts/access.py, with a foreign PORT strap and an OBS strap across a
+       pin, the pin's own met1, and foreign met1 at 0.14 um and 5 nm closer;
+       the router's count equal to the script's on every built cell; the
+       fault access_block caught by spec:pin_access.
    * - R11
      - stack_b and out_down of em12t_and2_1 at 0.42 and 0.72 share VGND. Their
        poly edges are 0.31 apart, while the wider device needs 0.25 of
@@ -209,4 +220,5 @@ part of the work names that part.
        placements walked apart from the optimiser) and
        ``Placer.TwoRunsGiveTheSamePlacement``; ``Cells.TwoRunsGiveTheSameLef``.
        The mirror adder's span and tie-break are not proven within the
-       objective rlimit and stand in signoff/pending.
+       objective rlimit. em12t_fa_1 is drawn from the best placement found
+       (span 111), and the row stands in signoff/pending.

@@ -13,6 +13,7 @@ import size_cell  # noqa: E402
 from size_cell import BenchError, Candidate, Figures, Size  # noqa: E402
 
 SECOND_DECK = ROOT / "tests" / "cases" / "sizing_second.sp"
+SECOND_ADDER_DECK = ROOT / "tests" / "cases" / "sizing_second_adder.sp"
 OXIDE_fF_PER_UM2 = 3.9 * 8.854e-3 / 4.148e-3   # sky130 01v8 toxe 4.148 nm
 HAND_FACTOR = 1.5
 SECOND_TOLERANCE = 0.05
@@ -230,6 +231,37 @@ def extracted_cases(template, settings):
                f"bench {kit_rise:.1f}/{kit_fall:.1f} ps, second {rise:.1f}/{fall:.1f} ps")
 
 
+# Two outputs: the kit fa_1's edges from A to COUT and SUM, each against a second deck. COUT
+# follows A and SUM inverts it, so a swapped output or a swapped edge cannot pass.
+def adder_cases(template, settings):
+    with tempfile.TemporaryDirectory() as folder:
+        work = Path(folder)
+        try:
+            ours = size_cell.extract(["em12t_fa_1"], work / "ours")["em12t_fa_1"]
+            outcome = size_cell.run_plan("em12t_fa_1", settings, template, work / "bench", 1, ours)
+        except BenchError as error:
+            record("adder_confirmation_runs", False, str(error))
+            return
+        kit = outcome["kit"]["A"].edges
+        bench = settings["bench"]
+        driver = work / "bench" / "kit" / f"{bench['driver']}.spice"
+        adder = work / "bench" / "kit" / "sky130_fd_sc_hd__fa_1.spice"
+        done = subprocess.run(["ngspice", "-b", str(SECOND_ADDER_DECK)], cwd=work, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1", KIT_INVERTER=str(driver), KIT_ADDER=str(adder)))
+        found = {name: float(value) for name, value in
+                 re.findall(r"(?m)^((?:cout|sum)_(?:rise|fall)_ps) = ([-+0-9.eE]+)$", done.stdout)}
+        if done.returncode != 0 or len(found) != 4:
+            record("adder_edges_against_second_simulation", False, f"second deck gave {found} (exit {done.returncode})")
+            return
+        pairs = [(kit["COUT"][0], found["cout_rise_ps"]), (kit["COUT"][1], found["cout_fall_ps"]),
+                 (kit["SUM"][0], found["sum_rise_ps"]), (kit["SUM"][1], found["sum_fall_ps"])]
+        close = all(abs(second / first - 1) < SECOND_TOLERANCE for first, second in pairs)
+        record("adder_edges_against_second_simulation", close,
+               "bench " + " ".join(f"{first:.1f}" for first, _ in pairs) +
+               " ps, second " + " ".join(f"{second:.1f}" for _, second in pairs) + " ps")
+
+
 def main():
     template = tomllib.loads((ROOT / "tech" / "em12t.toml").read_text())
     settings = tomllib.loads((ROOT / "benches" / "sizing.toml").read_text())
@@ -238,6 +270,7 @@ def main():
     plan_cases(template, settings)
     trial_layout_cases(template)
     extracted_cases(template, settings)
+    adder_cases(template, settings)
     passed = results.count(True)
     print(f"{passed} passed, {len(results) - passed} failed")
     return 0 if all(results) else 1

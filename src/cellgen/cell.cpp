@@ -335,7 +335,10 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
         cell = unrouted;
         std::string failure;
         order = route(tech, placement, jumperCost, router, failure);
-        if (order && addPins(tech, circuit, *order, router, cell, failure)) break;
+        if (order && addPins(tech, circuit, *order, router, cell, failure)) {
+            cell.jumperCost = router.jumpers().empty() ? 0 : jumperCost;
+            break;
+        }
         why = failure + " (jumper cost " + std::to_string(jumperCost) + ")";
         order.reset();
     }

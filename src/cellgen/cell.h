@@ -33,6 +33,7 @@ struct Cell {
     std::optional<Placement> placement;
     int widened = 0;
     int attempts = 0;                             // placements tried, the drawn one included
+    int jumperCost = 0;                           // of the routing drawn; 0 when li1 alone routed it
 };
 
 // Places, routes and draws a logic cell. Returns nothing with why set when routing fails.

@@ -67,7 +67,7 @@ std::string planJson(const Template &tech, const Cell &cell) {
                           {"objective_rlimit_used", report.objectiveRlimit}, {"objective_rlimit", tech.objectiveRlimit},
                           {"objectives_undecided", report.undecided}, {"track_rlimit_used", report.trackRlimit},
                           {"track_rlimit", tech.trackRlimit}, {"seed", tech.solverSeed},
-                          {"attempts", cell.attempts}, {"widened", cell.widened}};
+                          {"attempts", cell.attempts}, {"widened", cell.widened}, {"jumper_cost", cell.jumperCost}};
     }
     ordered_json pins = ordered_json::array();
     for (const Pin &pin : cell.pins) {
