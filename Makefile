@@ -4,6 +4,7 @@ TOOLS := $(BUILD)/tools
 JOBS ?= $(shell nproc)
 
 CELLS := em12t_inv_1 em12t_and2_1 em12t_fatg_1 em12t_fa_1
+SIZED := em12t_inv_1 em12t_and2_1 em12t_fa_1        # the TG adder keeps every device at 0.42/0.15 um
 TAP := em12t_tap_1
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 CELLGEN := $(TOOLS)/em12t-cellgen
@@ -40,7 +41,7 @@ scaling: tools
 
 # Sizing bench: sweep on the schematics, then confirm on the extracted cells.
 sizing: cells
-	for cell in $(CELLS); do $(PYTHON_EXE) scripts/size_cell.py sweep $$cell --jobs $(JOBS) || exit 1; done
+	for cell in $(SIZED); do $(PYTHON_EXE) scripts/size_cell.py sweep $$cell --jobs $(JOBS) || exit 1; done
 
 confirm: cells
 	signoff extract signoff/em12t.toml $(CELLS) --out $(BUILD)/sizing/extract_log

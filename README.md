@@ -21,7 +21,7 @@ built yet is listed in `signoff/pending`.
 | `make check` | the test command: builds the tools and cells, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
 | `make views` | copies the built LEF to `lef/` and the access table to `doc/access.rst` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
 | `make scaling` | the placer's scaling bench on one core (doc/cellgen.rst); not part of CI |
-| `make sizing JOBS=8` | the sizing bench's sweep of each cell against the kit's (doc/cells.rst), about 4.5 minutes on eight cores; not part of CI |
+| `make sizing JOBS=8` | the sizing bench's sweep of each sized cell against the kit's (doc/cells.rst; the run times are given there); not part of CI |
 | `make confirm` | extracts the drawn cells and runs the sizing bench on them beside the kit's; not part of CI |
 
 `signoff` is a tool this project needs and does not ship: the machine's
