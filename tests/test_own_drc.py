@@ -6,6 +6,10 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from case_runner import Cases  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "own_drc.py"
 LAYOUTS = ROOT / "tests" / "cases" / "licon9_layouts.py"
@@ -207,15 +211,8 @@ def layouts_case(folder):
 
 
 def main():
-    results = []
-
-    def record(name, case, *arguments):
-        try:
-            problem = case(*arguments)
-        except Exception as error:
-            problem = f"{type(error).__name__}: {error}"
-        results.append(not problem)
-        print(f"FAIL {name}: {problem}" if problem else f"pass {name}")
+    cases = Cases("OwnDrc")
+    record = cases.record
 
     with tempfile.TemporaryDirectory(prefix="own_drc_") as temporary:
         folder = Path(temporary)
@@ -233,9 +230,7 @@ def main():
         record("netlist_missing_cell", netlist_missing_cell_case, folder)
         record("netlist_garbled", netlist_garbled_case, folder)
 
-    passed = results.count(True)
-    print(f"{passed} passed, {len(results) - passed} failed")
-    return 0 if all(results) else 1
+    return cases.summary()
 
 
 if __name__ == "__main__":

@@ -191,6 +191,16 @@ def trial_layout_cases(template):
         record("wiring_foreign_net_fails", bool(fails(size_cell.read_wiring, garbled, nets)))
 
 
+def second_deck(deck, work, names, **includes):
+    """Runs a deck written apart from the bench; returns its echoed figures, or why it gave none."""
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True, env=dict(os.environ, OMP_NUM_THREADS="1", **{k: str(v) for k, v in includes.items()}))
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", done.stdout)}
+    if done.returncode != 0 or set(names) - set(found):
+        return None, f"second deck gave {found} (exit {done.returncode})"
+    return found, ""
+
+
 def extracted_cases(template, settings):
     with tempfile.TemporaryDirectory() as folder:
         work = Path(folder)
@@ -218,14 +228,11 @@ def extracted_cases(template, settings):
         # The kit inverter's edges differ by a third, so a swapped edge cannot pass.
         kit_rise, kit_fall = outcome["kit"]["A"].edges["Y"]
         driver = work / "bench" / "kit" / f"{bench['driver']}.spice"
-        done = subprocess.run(["ngspice", "-b", str(SECOND_DECK)], cwd=work, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True,
-                              env=dict(os.environ, OMP_NUM_THREADS="1", KIT_INVERTER=str(driver)))
-        found = dict(re.findall(r"(?m)^(rise_ps|fall_ps) = ([-+0-9.eE]+)$", done.stdout))
-        if done.returncode != 0 or len(found) != 2:
-            record("edges_against_second_simulation", False, f"second deck gave {found} (exit {done.returncode})")
+        found, why = second_deck(SECOND_DECK, work, ("rise_ps", "fall_ps"), KIT_INVERTER=driver)
+        if found is None:
+            record("edges_against_second_simulation", False, why)
             return
-        rise, fall = float(found["rise_ps"]), float(found["fall_ps"])
+        rise, fall = found["rise_ps"], found["fall_ps"]
         close = abs(rise / kit_rise - 1) < SECOND_TOLERANCE and abs(fall / kit_fall - 1) < SECOND_TOLERANCE
         record("edges_against_second_simulation", close,
                f"bench {kit_rise:.1f}/{kit_fall:.1f} ps, second {rise:.1f}/{fall:.1f} ps")
@@ -246,13 +253,10 @@ def adder_cases(template, settings):
         bench = settings["bench"]
         driver = work / "bench" / "kit" / f"{bench['driver']}.spice"
         adder = work / "bench" / "kit" / "sky130_fd_sc_hd__fa_1.spice"
-        done = subprocess.run(["ngspice", "-b", str(SECOND_ADDER_DECK)], cwd=work, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True,
-                              env=dict(os.environ, OMP_NUM_THREADS="1", KIT_INVERTER=str(driver), KIT_ADDER=str(adder)))
-        found = {name: float(value) for name, value in
-                 re.findall(r"(?m)^((?:cout|sum)_(?:rise|fall)_ps) = ([-+0-9.eE]+)$", done.stdout)}
-        if done.returncode != 0 or len(found) != 4:
-            record("adder_edges_against_second_simulation", False, f"second deck gave {found} (exit {done.returncode})")
+        names = ("cout_rise_ps", "cout_fall_ps", "sum_rise_ps", "sum_fall_ps")
+        found, why = second_deck(SECOND_ADDER_DECK, work, names, KIT_INVERTER=driver, KIT_ADDER=adder)
+        if found is None:
+            record("adder_edges_against_second_simulation", False, why)
             return
         pairs = [(kit["COUT"][0], found["cout_rise_ps"]), (kit["COUT"][1], found["cout_fall_ps"]),
                  (kit["SUM"][0], found["sum_rise_ps"]), (kit["SUM"][1], found["sum_fall_ps"])]

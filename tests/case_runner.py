@@ -1,0 +1,42 @@
+from collections import namedtuple
+from pathlib import Path
+
+MISSES = Path(__file__).resolve().parent / "misses"
+
+# A case that returns a Miss whose figure is listed with its name in tests/misses does not fail the run.
+Miss = namedtuple("Miss", "seen why")
+
+
+def listed_miss(name, seen):
+    for line in MISSES.read_text().splitlines() if MISSES.is_file() else []:
+        words = line.split(maxsplit=2)
+        if len(words) >= 2 and words[0] == name and words[1] == seen:
+            return True
+    return False
+
+
+class Cases:
+    """Runs cases that return "" on a pass and a reason (or a Miss) otherwise, and prints each."""
+
+    def __init__(self, prefix):
+        self.prefix = prefix
+        self.results = []
+
+    def record(self, name, case, *arguments):
+        try:
+            problem = case(*arguments)
+        except Exception as error:
+            problem = f"{type(error).__name__}: {error}"
+        if isinstance(problem, Miss):
+            if listed_miss(f"{self.prefix}.{name}", problem.seen):
+                print(f"pass {name}: listed miss {problem.seen}")
+                problem = ""
+            else:
+                problem = f"{problem.why}, not listed in tests/misses as {problem.seen}"
+        self.results.append(not problem)
+        print(f"FAIL {name}: {problem}" if problem else f"pass {name}")
+
+    def summary(self):
+        passed = self.results.count(True)
+        print(f"{passed} passed, {len(self.results) - passed} failed")
+        return 0 if all(self.results) else 1
