@@ -132,17 +132,11 @@ std::optional<Jumper> Router::jumper(const std::string &net, const Node &a, cons
     for (const Rect &rect : result.metal())
         if (!metalClear(net, rect)) return std::nullopt;
 
-    // Vias of one net are laid one path at a time, so their spacing is never negotiated.
+    // A net's own jumpers are laid one path at a time, so their spacing is never negotiated.
+    std::vector<const Jumper *> own;
     for (const Jumper &other : jumpers_)
-        if (other.net == net)
-            for (const Rect &placed : {other.viaFrom, other.viaTo})
-                for (const Rect &mine : {result.viaFrom, result.viaTo})
-                    if (!(placed == mine) && !spaced(placed, mine, rules.mconSpace)) return std::nullopt;
-    for (const Jumper &other : jumpers_)
-        if (other.net == net)
-            for (const Rect &placed : other.metal())
-                for (const Rect &mine : result.metal())
-                    if (!overlaps(placed, mine) && !spaced(placed, mine, rules.met1Space)) return std::nullopt;
+        if (other.net == net) own.push_back(&other);
+    if (!spacedFrom(result, own)) return std::nullopt;
     return result;
 }
 
