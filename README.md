@@ -56,15 +56,18 @@ with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
 ## CI time
 
 One run of `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty
-HOME, on a clean clone of commit d8e1779, took 82 s:
+HOME, on a clean clone of commit f1a3db6, took 397 s:
 
 | stage | wall time |
 |---|---|
-| packages (apt-get, already installed) | 2 s |
-| tools (cmake build) | 31 s |
-| cells (generation and GDS) | 1 s |
-| unit tests (ctest, the sizing bench's tests included) | 33 s |
-| signoff run | 15 s |
+| packages (apt-get, already installed) | 3 s |
+| tools (cmake build) | 29 s |
+| cells (generation, GDS and the access table) | 76 s |
+| unit tests (ctest, the sizing bench's and the access count's tests included) | 245 s |
+| signoff run | 44 s |
 
+The two adders take most of the cells stage (about 49 s for em12t_fatg_1
+and 58 s for em12t_fa_1 on one core), and the unit test that draws them
+again and compares the LEFs takes about 105 s of the test stage.
 Characterisation and the block are not built yet, so this covers the
 drawn checks only. The sizing sweep (`make sizing`) is not part of CI.
