@@ -66,8 +66,11 @@ HOME, on a clean clone of commit f1a3db6, took 397 s:
 | unit tests (ctest, the sizing bench's and the access count's tests included) | 245 s |
 | signoff run | 44 s |
 
-The two adders take most of the cells stage (about 49 s for em12t_fatg_1
-and 58 s for em12t_fa_1 on one core), and the unit test that draws them
-again and compares the LEFs takes about 105 s of the test stage.
+The two adders take most of the cells stage. In separate runs on one core
+em12t_fatg_1 took 45 to 49 s and em12t_fa_1 58 to 62 s, and `make cells`
+alone on two cores has taken 76 to 108 s, so stage times move by up to a
+third between runs on this machine. The test stage runs the cells stage
+again (the sizing bench's tests extract a built cell), and the unit test
+that draws both adders again and compares their LEFs takes about 105 s.
 Characterisation and the block are not built yet, so this covers the
 drawn checks only. The sizing sweep (`make sizing`) is not part of CI.
