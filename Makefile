@@ -55,7 +55,7 @@ views: cells
 check:
 	@scripts/stage.sh tools $(MAKE) --no-print-directory tools
 	@scripts/stage.sh cells $(MAKE) --no-print-directory cells
-	@scripts/stage.sh test $(MAKE) --no-print-directory test
+	@scripts/stage.sh test ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS)
 	@scripts/stage.sh signoff signoff run signoff/em12t.toml
 
 clean:

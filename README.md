@@ -69,8 +69,9 @@ HOME, on a clean clone of commit f1a3db6, took 397 s:
 The two adders take most of the cells stage. In separate runs on one core
 em12t_fatg_1 took 45 to 49 s and em12t_fa_1 58 to 62 s, and `make cells`
 alone on two cores has taken 76 to 108 s, so stage times move by up to a
-third between runs on this machine. The test stage runs the cells stage
-again (the sizing bench's tests extract a built cell), and the unit test
-that draws both adders again and compares their LEFs takes about 105 s.
+third between runs on this machine. In that run the test stage still ran
+the cells stage again through `make test`; `make check` now calls ctest
+directly. The unit test that draws both adders again and compares their
+LEFs takes about 105 s.
 Characterisation and the block are not built yet, so this covers the
 drawn checks only. The sizing sweep (`make sizing`) is not part of CI.
