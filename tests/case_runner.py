@@ -1,3 +1,4 @@
+import re
 from collections import namedtuple
 from pathlib import Path
 
@@ -40,3 +41,14 @@ class Cases:
         passed = self.results.count(True)
         print(f"{passed} passed, {len(self.results) - passed} failed")
         return 0 if all(self.results) else 1
+
+
+def expect_failure(done, figure):
+    """A script run that must fail: non-zero exit, a message on stderr and no line for its figure."""
+    if done.returncode == 0:
+        return f"exit status 0, stdout {done.stdout.strip()!r}"
+    if re.search(rf"(?m)^{figure} = ", done.stdout):
+        return f"a {figure} line was printed"
+    if not done.stderr.strip():
+        return "no message on stderr"
+    return ""

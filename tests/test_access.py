@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from case_runner import Cases, Miss  # noqa: E402
+from case_runner import Cases, Miss, expect_failure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "access.py"
@@ -69,16 +69,6 @@ def counted(*arguments):
     if done.returncode != 0:
         raise RuntimeError(f"exit status {done.returncode}: {done.stderr.strip()}")
     return figures(done.stdout)
-
-
-def expect_failure(done):
-    if done.returncode == 0:
-        return f"exit status 0, stdout {done.stdout.strip()!r}"
-    if re.search(r"(?m)^min_points = ", done.stdout):
-        return "a min_points line was printed"
-    if not done.stderr.strip():
-        return "no message on stderr"
-    return ""
 
 
 # FIXTURE TEXT
@@ -238,7 +228,7 @@ def netlist(folder, cell):
 
 
 def failure_case(folder, name):
-    return expect_failure(access(*failure_cases(folder)[name]))
+    return expect_failure(access(*failure_cases(folder)[name]), "min_points")
 
 
 def router_case(folder):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from case_runner import Cases  # noqa: E402
+from case_runner import Cases, expect_failure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "own_drc.py"
@@ -46,16 +46,6 @@ def load_script():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def expect_failure(done):
-    if done.returncode == 0:
-        return f"exit status 0, stdout {done.stdout.strip()!r}"
-    if re.search(r"(?m)^markers = ", done.stdout):
-        return "a markers total was printed"
-    if not done.stderr.strip():
-        return "no message on stderr"
-    return ""
 
 
 def fake_klayout(folder, body):
@@ -98,13 +88,13 @@ def all_layouts_case(folder):
 
 
 def missing_gds_case(folder):
-    return expect_failure(own_drc("--work", folder / "work", folder / "absent.gds"))
+    return expect_failure(own_drc("--work", folder / "work", folder / "absent.gds"), "markers")
 
 
 def garbled_gds_case(folder):
     gds = folder / "garbled.gds"
     gds.write_text("this is not a GDS stream\n")
-    return expect_failure(own_drc("--work", folder / "work", gds))
+    return expect_failure(own_drc("--work", folder / "work", gds), "markers")
 
 
 def garbled_report_case(folder):
@@ -146,7 +136,7 @@ def foreign_report_case(folder):
     environment = fake_klayout(tools, 'for argument; do case $argument in report=*) '
                                       'cp "$(dirname "$0")/foreign.lyrdb" "${argument#report=}";; esac; done\n')
     (tools / "foreign.lyrdb").write_text(texts[1])
-    return expect_failure(own_drc("--work", folder / "work_foreign", gds, environment=environment))
+    return expect_failure(own_drc("--work", folder / "work_foreign", gds, environment=environment), "markers")
 
 
 def stale_report_case(folder):
@@ -168,11 +158,11 @@ def stale_report_case(folder):
     stale.write_text(reference.read_text())
 
     environment = fake_klayout(folder / "silent_klayout", "")
-    return expect_failure(own_drc("--work", folder / "work_stale", gds, environment=environment))
+    return expect_failure(own_drc("--work", folder / "work_stale", gds, environment=environment), "markers")
 
 
 def no_arguments_case(folder):
-    return expect_failure(own_drc("--work", folder / "work"))
+    return expect_failure(own_drc("--work", folder / "work"), "markers")
 
 
 def netlist_case(folder):
@@ -190,13 +180,13 @@ def netlist_case(folder):
 def netlist_missing_cell_case(folder):
     netlist = folder / "absent_cell.spice"
     netlist.write_text(".subckt licon9_space_110 A\n.ends\n.subckt no_such_cell A\n.ends\n")
-    return expect_failure(own_drc("--work", folder / "work", "--netlist", netlist, "--gds-dir", folder / "gds"))
+    return expect_failure(own_drc("--work", folder / "work", "--netlist", netlist, "--gds-dir", folder / "gds"), "markers")
 
 
 def netlist_garbled_case(folder):
     netlist = folder / "garbled.spice"
     netlist.write_text("X1 a b c d nfet\n")
-    return expect_failure(own_drc("--work", folder / "work", "--netlist", netlist, "--gds-dir", folder / "gds"))
+    return expect_failure(own_drc("--work", folder / "work", "--netlist", netlist, "--gds-dir", folder / "gds"), "markers")
 
 
 def layouts_case(folder):
