@@ -133,8 +133,12 @@ clashing. The cell is routed when a pass ends with no clash, and fails after
 
 A jumper is a straight met1 bar along one track or one half column, at least
 two steps long, between two mcons on li1 nodes of its net. The bar is met1's
-least width (0.14 um) and each landing is 0.29 um along the bar by 0.23 um
-across it (m1.4, m1.5). Landings and bars keep met1 spacing from the rails
+least width (0.14 um) and each landing is 0.29 um along the track by 0.23 um
+across it (m1.4, m1.5), whichever way the bar runs. A landing laid across
+the track would come 0.125 um from a block router's wire on each
+neighbouring track, so every met1 shape of a cell lies on the tracks it
+covers and keeps 0.14 um (m1.2) from a wire on any other (design review
+R19). Landings and bars keep met1 spacing from the rails
 and from other nets, mcons keep ct.2 (0.19 um) from every other mcon, and a
 net's own landings either overlap or keep the spacing too. A path does not
 leave a node it reached by a jumper through another jumper, since the li1
@@ -146,6 +150,14 @@ every pin at three access points or more, so met1 is used for the fewest
 joins that give full access. A jumper on a pin's net is part of the pin's
 LEF PORT, and one on an inner net is an OBS, so that the access count on the
 LEF sees the same met1 that the router saw.
+
+A pin's access points are the track crossings that a block router can reach
+by an mcon on the pin's li1 or by a via1 on its met1 (doc/template.rst), each
+crossing once. Once every net is joined, the router grows the pins in li1,
+least-served pin first, by paths of at most two steps to a crossing that
+neither route reaches yet. The plan JSON lists each pin's mcon points, via1
+points and their union. The pin label sits on an mcon point where the pin
+has one, and otherwise on a grid node of its li1.
 
 Scaling
 -------

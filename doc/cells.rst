@@ -262,15 +262,18 @@ Metal 1 in the cells
 
 The router joins a net with a met1 jumper only where li1 alone cannot
 route the cell (doc/cellgen.rst). The inverter and the AND2 need none. The
-TG adder has 18 jumpers, two mcons each: A 3, h_b 3, B 1, CIN 2, SUM 2,
-COUT 1, a_b 2, cin_b 2 and h 2. Its 13 columns hold nine signal nets, most
+TG adder has 17 jumpers, two mcons each: B 3, A 2, CIN 2, COUT 2, a_b 2,
+cin_b 2, h_b 2, SUM 1 and h 1. Its 13 columns hold nine signal nets, most
 of which cross both transmission-gate multiplexers, and li1 keeps one net
-per half column on a track, so no li1 routing of any of the first three
-placements exists within 200 passes at the dearest jumper. The mirror
-adder has 5: carry_b 2, B 1, CIN 1 and p_any 1. Each jumper on a pin's net
-is in the pin's PORT and the others are OBS, so the block's router sees
-them. The access count on the LEFs (doc/access.rst) leaves every pin at 4
-points or more.
+per half column on a track. Since every landing lies along its track
+(design review R19), the first placement at 13 columns left COUT or SUM
+with two access points or fewer at every jumper cost, and the second routed
+at the cheapest (10 li1 steps). The mirror adder has 5: carry_b 2, B 1,
+CIN 1 and p_any 1. Each jumper on a pin's net is in the pin's PORT and the
+others are OBS, so the block's router sees them. Several pins of the TG
+adder are reached mostly through their jumpers, by via1 (SUM has no mcon
+point and 4 via1 points), and the least union over every cell is 4 points
+(doc/access.rst).
 
 Checks of the bench
 -------------------

@@ -10,8 +10,11 @@ drawn. R11 to R13 come from a trial run of the extracted cells against the
 kit's, which found the first sizing method spending energy on speed the
 block does not need. R14 to R17 come from a review of the two-stage placer, which
 replaced one z3 Optimize over integer columns after it exhausted its rlimit
-on the carry half of the mirror adder. A row whose test belongs to a later
-part of the work names that part.
+on the carry half of the mirror adder. R19, R20 and R26 come from a routing
+trial of an 8x8 Dadda tree in our cells and a review of the access count
+that followed it. The other rows of that trial and review (R18 and R21 to
+R25) join the table with the parts that cover them. A row whose test
+belongs to a later part of the work names that part.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +53,7 @@ part of the work names that part.
        ``Cells.CutColumnDrawsTwoGatesWithTheirOwnContacts``,
        ``Routing.JumperIsStraightAndAtLeastTwoStepsLong`` and
        ``Routing.JumperKeepsMetOneSpacingToForeignMetal``; signoff's drc on
-       em12t_and2_1 and on the adders, whose 23 jumpers put 46 mcons inside
+       em12t_and2_1 and on the adders, whose 22 jumpers put 44 mcons inside
        the cells. NAND2 and AOI21 come with the remaining cells part.
    * - R3
      - psdm from 2.04 puts a poly licon 0.085 from psdm and another inside it.
@@ -222,3 +225,50 @@ part of the work names that part.
        The mirror adder's span and tie-break are not proven within the
        objective rlimit. em12t_fa_1 is drawn from the best placement found
        (span 111), and the row stands in signoff/pending.
+   * - R19
+     - The mcon landings at the ends of em12t_fatg_1's met1 bars along a
+       half column were 0.23 wide and 0.29 tall, centred on a track (y 0.705
+       to 0.995). A 0.14 wire on the tracks at 0.51 and 1.19 passes 0.125
+       from them (m1.2 0.14). In the routing trial 24 of 51 and 28 of 53
+       detailed-route violations after iterations 1 and 2 were against these
+       landings.
+     - routing
+     - Every landing is laid along the track, 0.29 by 0.23, whichever way
+       its bar runs, so every met1 shape keeps 0.14 from a wire on any track
+       it does not cover. The TG adder was placed and routed again and
+       stays at 15 sites.
+     - ctest ``met1_tracks`` (``scripts/met1_tracks.py``) on every built
+       LEF: each met1 shape of a pin or of the OBS spoils only the tracks it
+       covers, and the rails only tracks 0 and 11. Its cases put a pad
+       0.14 (passes) and 0.135 (fails) from the wires on both sides of its
+       track, lay one landing across the track, widen a rail by 5 nm and
+       read a garbled LEF. Unit test
+       ``Routing.UprightJumperLandsAlongTheTracks``.
+   * - R20
+     - fa_1's A and B are met1 straps on the tracks at y 1.19 and 1.53 with
+       no li1, under a dozen met2 tracks, and the access count gave them
+       zero.
+     - unfair comparison
+     - A crossing also counts when a via1 with the kit's met1 enclosure
+       (0.32 along the track by 0.26 across, via.4a and via.5a) lies on the
+       pin's met1, or joins it along an edge or more and keeps 0.14 from the
+       met1 of every other net. fa_1's A and B now count 6 and 7.
+     - ``tests/test_access.py`` cases: a strap on track 3 and a pad beside
+       it counted by hand (``em12t_access_strap``), a strap 0.12 off
+       track 8 and one midway between tracks 7 and 8, and a foreign post at
+       0.14 and 5 nm closer to a via1 landing. Unit test
+       ``Access.ViaLandingKeepsSpacingOnBothSides``.
+   * - R26
+     - Every signal pin of em12t_fatg_1, and B and CIN of em12t_fa_1, carry
+       met1 in their ports, so counting via1 on met1-only pins would give
+       the kit's pins a route that ours are denied.
+     - unfair comparison
+     - Both routes are counted on our cells and the kit's alike, each
+       crossing once. doc/access.rst gives the mcon count, the via1 count
+       and their union per pin, the generator grows pins for the most
+       points of the union, and pin_access binds the least union.
+     - ``tests/test_access.py`` case ``hand_counts`` (pin Y of
+       ``em12t_access_pins``, mcon 3, via1 2, union 3) and
+       ``router_counts``, which holds the generator's three counts to the
+       script's on every built cell; unit test
+       ``Access.CrossingReachedBothWaysCountsOnce``; signoff's access bench.

@@ -26,17 +26,28 @@ rails                    met1 0.48, centred on   flipped rows share them; li1 0.
                          the cell edges          each rail, one mcon per site at
                                                  x = 0.23 + 0.46 k
 pin layer                li1                     as in sky130_fd_sc_hd; a pin is reached by
-                                                 an mcon on a met2 and a met1 track
+                                                 an mcon, or a via1 on its met1 jumpers,
+                                                 on a met2 and a met1 track
 =======================  ======================  ==========================================
 
-An access point is a (met2 track, met1 track) crossing where a 0.17 mcon
-lies wholly inside the pin's li1 and the met1 landing keeps m1.2 (0.14) from
-every met1 of the cell that is not on the pin's own net. That includes the
-rails and the met1 of other pins, which a LEF lists under their PORT rather
-than under OBS. The landing is the L1M1 landing laid
-along the track, 0.29 x 0.23 (m1.4 0.03, m1.5 0.06). On tracks 1 and 10 it
-ends 0.155 from a rail, while a landing laid across the track would be 0.125
-away and fail. Every signal pin must have at least 3 points.
+An access point is a (met2 track, met1 track) crossing where a block router
+can reach the pin. It is reached by an mcon where a 0.17 mcon lies wholly
+inside the pin's li1 and the met1 landing keeps m1.2 (0.14) from every met1
+of the cell that is not on the pin's own net. That includes the rails and
+the met1 of other pins, which a LEF lists under their PORT rather than under
+OBS. The landing is the L1M1 landing laid along the track, 0.29 x 0.23
+(m1.4 0.03, m1.5 0.06). On tracks 1 and 10 it ends 0.155 from a rail, while
+a landing laid across the track would be 0.125 away and fail. A pin with
+met1 in its port is also reached by a via1 from met2 where the M1M2 landing,
+0.32 x 0.26 along the track (via.4a 0.055, via.5a 0.085), lies on the pin's
+met1 or joins it along an edge or more and keeps m1.2 from every other
+net's met1. Each crossing counts once, whichever way it is reached, and
+every signal pin must have at least 3 points.
+
+Every met1 shape of a cell, rails included, lies on the tracks it covers
+and keeps m1.2 from a 0.14 wire centred on any other track, so a block
+router can use every track a cell leaves free. The rails cover tracks 0
+and 11 and end 0.20 from a wire on tracks 1 and 10.
 
 Columns and contacts
 --------------------

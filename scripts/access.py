@@ -32,6 +32,9 @@ class Grid:
     cut: int
     end: int                    # met1 past the mcon along the track
     side: int                   # met1 past the mcon across the track
+    via: int
+    via_end: int                # met1 past the via1 along the track
+    via_side: int               # met1 past the via1 across the track
     space: int
     min_points: int
 
@@ -68,7 +71,9 @@ def read_grid(dbu):
                 track_pitch=scaled(template["track_pitch"]), track_offset=scaled(template["track_offset"]),
                 first_track=template["first_signal_track"], cut=scaled(rules["mcon_size"]),
                 end=scaled(rules["met1_mcon_enclosure_end"]), side=scaled(rules["met1_mcon_enclosure"]),
-                space=scaled(rules["met1_space"]), min_points=template["pin_min_points"])
+                via=scaled(rules["via1_size"]), via_end=scaled(rules["met1_via1_enclosure_end"]),
+                via_side=scaled(rules["met1_via1_enclosure"]), space=scaled(rules["met1_space"]),
+                min_points=template["pin_min_points"])
 
 
 # READING
@@ -186,25 +191,50 @@ def signal_tracks(macro, grid):
     return range(grid.first_track, tracks - grid.first_track)
 
 
+# Abutting counts as joined; a corner touch does not.
+def joined(a, b):
+    gap_x = max(a[0] - b[2], b[0] - a[2])
+    gap_y = max(a[1] - b[3], b[1] - a[3])
+    return (gap_x <= 0 and gap_y < 0) or (gap_x < 0 and gap_y <= 0)
+
+
+@dataclass(frozen=True)
+class Counts:
+    mcon: int
+    via1: int
+    union: int
+
+
 def access_points(macro, pin, grid):
-    if not pin.li:
-        return []
+    """Track crossings reached by an mcon on the pin's li1 and by a via1 on its met1, as two sets."""
     foreign = macro.obstructions + [rect for other in macro.pins if other is not pin for rect in other.metal]
     tracks = signal_tracks(macro, grid)
-    half = grid.cut // 2
-    points = []
+    half, via_half = grid.cut // 2, grid.via // 2
+    mcon, via1 = set(), set()
     for x in range(grid.met2_offset, macro.width, grid.met2_pitch):
         for track in tracks:
             y = grid.track_offset + track * grid.track_pitch
             cut = (x - half, y - half, x + half, y + half)
             landing = (x - half - grid.end, y - half - grid.side, x + half + grid.end, y + half + grid.side)
-            if covered(cut, pin.li) and all(spaced(landing, rect, grid.space) for rect in foreign):
-                points.append((x, y))
-    return points
+            if pin.li and covered(cut, pin.li) and all(spaced(landing, rect, grid.space) for rect in foreign):
+                mcon.add((x, y))
+
+            # A via1 landing on the pin's met1, or joined to it and clear of every other net's met1
+            landing = (x - via_half - grid.via_end, y - via_half - grid.via_side,
+                       x + via_half + grid.via_end, y + via_half + grid.via_side)
+            if pin.metal and (covered(landing, pin.metal) or (any(joined(landing, rect) for rect in pin.metal) and
+                                                              all(spaced(landing, rect, grid.space) for rect in foreign))):
+                via1.add((x, y))
+    return mcon, via1
 
 
 def count_macro(macro, grid):
-    return {pin.name: len(access_points(macro, pin, grid)) for pin in macro.pins if pin.signal}
+    counts = {}
+    for pin in macro.pins:
+        if pin.signal:
+            mcon, via1 = access_points(macro, pin, grid)
+            counts[pin.name] = Counts(len(mcon), len(via1), len(mcon | via1))
+    return counts
 
 
 # REPORT
@@ -212,11 +242,32 @@ def figure(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
 
 
-def table(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(rows[0], widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows[1:]]
+def table(groups, rows):
+    """An RST simple table whose first header row names a group of columns over each second-row heading."""
+    columns = [heading for _, headings in groups for heading in headings]
+    widths = [max(len(row[column]) for row in [columns] + rows) for column in range(len(columns))]
+    position = 0
+    for label, headings in groups:
+        span = range(position, position + len(headings))
+        short = len(label) - (sum(widths[column] for column in span) + 2 * (len(headings) - 1))
+        if short > 0:
+            widths[span[-1]] += short
+        position += len(headings)
+
+    def line(texts, spans):
+        cells, column = [], 0
+        for text, span in zip(texts, spans):
+            width = sum(widths[column:column + span]) + 2 * (span - 1)
+            cells.append(text.ljust(width))
+            column += span
+        return "  ".join(cells).rstrip()
+
+    spans = [len(headings) for _, headings in groups]
+    rule = line(["=" * width for width in widths], [1] * len(widths))
+    over = line(["-" * (sum(widths[sum(spans[:index]):sum(spans[:index + 1])]) + 2 * (span - 1))
+                 for index, span in enumerate(spans)], spans)
+    lines = [rule, line([label for label, _ in groups], spans), over, line(columns, [1] * len(columns)), rule]
+    lines += [line(row, [1] * len(row)) for row in rows]
     return lines + [rule]
 
 
@@ -229,24 +280,32 @@ def report(own, kit_macros, grid, dbu):
 
     lines = [".. Generated by scripts/access.py; make views copies it to doc/access.rst.", "",
              "Pin access", "==========", ""]
-    least = min(count for macro, counts in own for count in counts.values())
+    least = min(count.union for macro, counts in own for count in counts.values())
 
     # Formulas are kept on one line: their spaces are held as NUL while the paragraph is wrapped.
     def formula(text):
         return text.replace(" ", "\0")
 
-    paragraph = (
+    def wrapped(paragraph):
+        return [line.replace("\0", " ") for line in textwrap.wrap(paragraph, 79)]
+
+    lines += wrapped(
         "We count the on-grid access points of every signal pin, the same way the generator does when it "
         f"grows the pins. A point lies on a met2 track "
         f"({formula(f'x = {um(grid.met2_offset)} + {um(grid.met2_pitch)} k um')}) and on a signal met1 track "
         f"({formula(f'y = {um(grid.track_offset)} + {um(grid.track_pitch)} t um')}), the tracks under the "
-        f"rails left out. It counts when a {um(grid.cut)} um mcon centred on it lies inside the pin's li1 and "
-        f"its met1 landing, {um(grid.cut + 2 * grid.end)} um along the track by {um(grid.cut + 2 * grid.side)} "
+        "rails left out. A block router reaches the pin there by an mcon from its li1 or by a via1 from met2 "
+        "onto its met1, and each crossing counts once (the union).")
+    lines.append("")
+    lines += wrapped(
+        f"An mcon counts when a {um(grid.cut)} um mcon centred on the point lies inside the pin's li1 and its "
+        f"met1 landing, {um(grid.cut + 2 * grid.end)} um along the track by {um(grid.cut + 2 * grid.side)} "
         f"um across it, keeps {um(grid.space)} um from every met1 of another net, the rails and obstructions "
-        "included. The kit's cells are counted the same way on their own rows, and a pin with no li1 counts "
-        "zero.")
-    lines += [line.replace("\0", " ") for line in textwrap.wrap(paragraph, 79)]
-    lines += ["", f"The least over our cells is {least} points, and signoff asks for {grid.min_points}."]
+        f"included. A via1 counts when its met1 landing, {um(grid.via + 2 * grid.via_end)} um along the track "
+        f"by {um(grid.via + 2 * grid.via_side)} um across it, lies on the pin's met1, or joins it along an edge "
+        f"or more and keeps the same {um(grid.space)} um. The kit's cells are counted the same way on their own "
+        "rows.")
+    lines += ["", f"The least union over our cells is {least} points, and signoff asks for {grid.min_points}."]
     for macro, counts in sorted(own, key=lambda entry: entry[0].name):
         if not counts:
             lines.append(f"{macro.name} has no signal pins and no table.")
@@ -264,20 +323,18 @@ def report(own, kit_macros, grid, dbu):
         if not kit_counts:
             raise AccessError(f"{kit.name} (nearest to {macro.name}) has no signal pins")
 
-        rows = [["Pin", macro.name, kit.name]]
-        for name in sorted(set(counts) | set(kit_counts)):
-            rows.append([name, str(counts.get(name, "-")), str(kit_counts.get(name, "-"))])
-        rows.append(["least", str(min(counts.values())), str(min(kit_counts.values()))])
-        rows.append(["median", figure(statistics.median(counts.values())),
-                     figure(statistics.median(kit_counts.values()))])
-        lines += [macro.name, "-" * len(macro.name), ""] + table(rows) + [""]
+        def cells(count):
+            return [str(count.mcon), str(count.via1), str(count.union)] if count else ["-", "-", "-"]
 
-        for cell in (macro, kit):
-            bare = [pin.name for pin in cell.pins if pin.signal and not pin.li]
-            if len(bare) == 1:
-                lines += [f"{bare[0]} of {cell.name} has no li1 and counts zero.", ""]
-            elif bare:
-                lines += [f"{', '.join(bare[:-1])} and {bare[-1]} of {cell.name} have no li1 and count zero.", ""]
+        def summary(label, pick):
+            return [label] + [figure(pick([getattr(count, kind) for count in side.values()]))
+                              for side in (counts, kit_counts) for kind in ("mcon", "via1", "union")]
+
+        rows = [[name] + cells(counts.get(name)) + cells(kit_counts.get(name))
+                for name in sorted(set(counts) | set(kit_counts))]
+        rows += [summary("least", min), summary("median", statistics.median)]
+        groups = [("Cell", ["Pin"]), (macro.name, ["mcon", "via1", "union"]), (kit.name, ["mcon", "via1", "union"])]
+        lines += [macro.name, "-" * len(macro.name), ""] + table(groups, rows) + [""]
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -353,15 +410,17 @@ def main(argv=None):
 
     for macro, counts in counted:
         for name, count in counts.items():
-            print(f"{macro.name} {name} points = {count}")
-    print(f"min_points = {min(count for macro, counts in signal for count in counts.values())}")
+            print(f"{macro.name} {name} mcon = {count.mcon}")
+            print(f"{macro.name} {name} via1 = {count.via1}")
+            print(f"{macro.name} {name} points = {count.union}")
+    print(f"min_points = {min(count.union for macro, counts in signal for count in counts.values())}")
 
     if text is not None:
         arguments.report.parent.mkdir(parents=True, exist_ok=True)
         arguments.report.write_text(text)
 
-    short = [f"{macro.name} {name} ({count})" for macro, counts in signal for name, count in counts.items()
-             if count < grid.min_points]
+    short = [f"{macro.name} {name} ({count.union})" for macro, counts in signal for name, count in counts.items()
+             if count.union < grid.min_points]
     if arguments.check and short:
         print(f"access: under {grid.min_points} points: {', '.join(short)}", file=sys.stderr)
         return 1

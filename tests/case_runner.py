@@ -43,12 +43,15 @@ class Cases:
         return 0 if all(self.results) else 1
 
 
-def expect_failure(done, figure):
-    """A script run that must fail: non-zero exit, a message on stderr and no line for its figure."""
-    if done.returncode == 0:
-        return f"exit status 0, stdout {done.stdout.strip()!r}"
+def expect_failure(done, figure, status, message):
+    """A script run that must fail with this exit status and this message on stderr, no traceback and no
+    line for its figure."""
+    if done.returncode != status:
+        return f"exit status {done.returncode}, expected {status}; stderr {done.stderr.strip()[-300:]!r}"
     if re.search(rf"(?m)^{figure} = ", done.stdout):
         return f"a {figure} line was printed"
-    if not done.stderr.strip():
-        return "no message on stderr"
+    if "Traceback" in done.stderr:
+        return f"a traceback: {done.stderr.strip()[-300:]!r}"
+    if message not in done.stderr:
+        return f"stderr {done.stderr.strip()[-300:]!r} does not say {message!r}"
     return ""

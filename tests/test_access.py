@@ -17,25 +17,37 @@ BUILD = ROOT / "build"
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
 
 
-# Hand counts of the fixture. Points are x = 0.23 + 0.46 k inside the cell by y = 0.17 + 0.34 t,
-# t = 1 to 10. An mcon reaches 0.085 each side of its point, a landing 0.145 along x and 0.115
-# along y. The rails keep 0.155 from the landings on tracks 1 and 10.
+# Hand counts of the fixture as (mcon, via1, union). Points are x = 0.23 + 0.46 k inside the cell by
+# y = 0.17 + 0.34 t, t = 1 to 10. An mcon reaches 0.085 each side of its point, its landing 0.145
+# along x and 0.115 along y; a via1 landing reaches 0.16 along x and 0.13 along y. The rails keep
+# 0.155 from the mcon landings on tracks 1 and 10.
 #   em12t_access_pins, 2.76 wide, so x = 0.23 to 2.53:
-#     A    li1 x 0.145-0.315, y 0.425-1.275 holds the mcons at x 0.23 on tracks 1 to 3 edge to edge: 3
+#     A    li1 x 0.145-0.315, y 0.425-1.275 holds the mcons at x 0.23 on tracks 1 to 3 edge to edge: 3.
+#          Its met1 at x 1.98-2.16, y 2.125-2.265 joins the via1 landing at (2.07, 2.21), and its met1
+#          at x 2.46-2.60, y 1.50-2.30 those at x 2.53 on tracks 4 to 6: 4. Union 7
 #     B    (no USE) x 0.69 on tracks 1 and 2, track 2 across the seam of two rects at y 0.85;
-#          the rect for track 3 starts at 1.110, 5 nm short: 2
-#     CIN  met1 only: 0
+#          the rect for track 3 starts at 1.110, 5 nm short: 2, no met1
+#     CIN  met1 only, a strap at y 2.70-2.84, 0.12 below track 8: the landings at x 0.23 and 0.69 on
+#          track 8 overlap it and those on track 7 end 0.02 short: 0, 2, 2
 #     Y    li1 along track 5 (y 1.87, x 0.145-2.615) holds all six x. Its own met1 over the landings
 #          at 0.23 and 0.69 keeps them. The OBS strap at x 1.31-1.45 is 0.015 from the landings at
 #          1.15 and 1.61 and removes both. A's met1 at x 2.46-2.60 crosses the landing at 2.53. A's
-#          met1 from y 2.125 is exactly 0.14 above the landing at 2.07 (top 1.985) and keeps it: 3
+#          met1 from y 2.125 is exactly 0.14 above the landing at 2.07 (top 1.985) and keeps it: 3.
+#          Its met1 joins the via1 landings at 0.23 and 0.69 on track 5, both crossings already
+#          counted: 3, 2, 3
 #   em12t_access_two: P at x 0.23 on tracks 1 and 2: 2. Q at x 0.69 on tracks 1 to 4: 4
 #   em12t_access_three: A as in em12t_access_pins: 3
+#   em12t_access_strap, 2.76 wide:
+#     S    a met1 strap on track 3 (y 1.12-1.26, x 0.145-2.615) joins the via1 landings at all six
+#          x. T's pad at x 1.01-1.30 from y 1.415 is 0.095 above the landing at 1.15 and removes it;
+#          the landings at 0.69 and 1.61 keep 0.16 and 0.15 from it in x: 0, 5, 5
+#     T    its pad joins the landing at (1.15, 1.53), which keeps exactly 0.14 above the strap: 0, 1, 1
 HAND = {
-    ("em12t_access_pins", "A"): 3, ("em12t_access_pins", "B"): 2, ("em12t_access_pins", "CIN"): 0,
-    ("em12t_access_pins", "Y"): 3,
-    ("em12t_access_two", "P"): 2, ("em12t_access_two", "Q"): 4,
-    ("em12t_access_three", "A"): 3,
+    ("em12t_access_pins", "A"): (3, 4, 7), ("em12t_access_pins", "B"): (2, 0, 2),
+    ("em12t_access_pins", "CIN"): (0, 2, 2), ("em12t_access_pins", "Y"): (3, 2, 3),
+    ("em12t_access_two", "P"): (2, 0, 2), ("em12t_access_two", "Q"): (4, 0, 4),
+    ("em12t_access_three", "A"): (3, 0, 3),
+    ("em12t_access_strap", "S"): (0, 5, 5), ("em12t_access_strap", "T"): (0, 1, 1),
 }
 
 OBS_STRAP = "        RECT 1.310 1.500 1.450 2.300 ;\n"
@@ -53,14 +65,19 @@ def access(*arguments):
 
 
 def figures(stdout):
-    counts, least = {}, None
+    """Each pin's (mcon, via1, union) and the least union."""
+    found, least = {}, None
+    kinds = {"mcon": 0, "via1": 1, "points": 2}
     for line in stdout.splitlines():
-        if match := re.fullmatch(r"(\S+) (\S+) points = (\d+)", line):
-            counts[(match[1], match[2])] = int(match[3])
+        if match := re.fullmatch(r"(\S+) (\S+) (mcon|via1|points) = (\d+)", line):
+            found.setdefault((match[1], match[2]), [None] * 3)[kinds[match[3]]] = int(match[4])
         elif match := re.fullmatch(r"min_points = (\d+)", line):
             least = int(match[1])
         else:
             raise ValueError(f"unexpected line {line!r}")
+    counts = {key: tuple(values) for key, values in found.items()}
+    if any(None in values for values in counts.values()):
+        raise ValueError(f"a pin lacks one of its three counts: {counts}")
     return counts, least
 
 
@@ -101,8 +118,8 @@ def write_lef(folder, name, *blocks):
 # CASES
 def hand_counts_case(folder):
     counts, least = counted(FIXTURE)
-    if counts != HAND or least != 0:
-        seen = ",".join(f"{macro}:{pin}:{count}" for (macro, pin), count in sorted(counts.items()))
+    if counts != HAND or least != 1:
+        seen = ",".join(f"{macro}:{pin}:{'/'.join(map(str, count))}" for (macro, pin), count in sorted(counts.items()))
         return Miss(seen, f"counts {counts}, least {least}")
     return ""
 
@@ -137,28 +154,39 @@ def order_case(folder):
     for name, blocks in (("pins_pq", [two]), ("pins_qp", [swapped]),
                          ("macros_two_three", [two, three]), ("macros_three_two", [three, swapped])):
         counts, least = counted(write_lef(folder, name, *blocks))
-        results.append((name, least, counts.get(("em12t_access_two", "P")), counts.get(("em12t_access_two", "Q"))))
+        results.append((name, least, counts.get(("em12t_access_two", "P"))[2], counts.get(("em12t_access_two", "Q"))[2]))
     if any(result[1:] != (2, 2, 4) for result in results):
         return f"least, P and Q by order: {results}"
     return ""
+
+
+NEAR_CIN = "        RECT 0.990 2.700 1.130 3.000 ;\n"
 
 
 def strap_cases():
     text = macro_block(FIXTURE.read_text(), "em12t_access_pins")
     base = {pin: count for (macro, pin), count in HAND.items() if macro == "em12t_access_pins"}
     return {
-        "obs_strap_removes_two": (edited(text, OBS_BLOCK, ""), {"Y": 5}),
-        "foreign_port_strap_removes_one": (edited(text, CROSSING_STRAP, ""), {"Y": 4}),
+        "obs_strap_removes_two": (edited(text, OBS_BLOCK, ""), {"Y": (5, 2, 5)}),
+        "foreign_port_strap_removes_one": (edited(text, CROSSING_STRAP, ""), {"Y": (4, 2, 4), "A": (3, 1, 4)}),
+        # The strap as CIN's met1 also joins the via1 landings at x 1.15 and 1.61 that abut it, on tracks 4 to 6.
         "obs_strap_as_foreign_port": (edited(edited(text, OBS_BLOCK, ""), CIN_METAL, CIN_METAL + OBS_STRAP),
-                                      {"Y": 3}),
+                                      {"Y": (3, 2, 3), "CIN": (0, 8, 8)}),
         "foreign_port_strap_as_obs": (edited(edited(text, CROSSING_STRAP, ""), OBS_STRAP, OBS_STRAP + CROSSING_STRAP),
-                                      {"Y": 3}),
-        "own_met1_removed": (edited(text, OWN_METAL, ""), {"Y": 3}),
-        "own_met1_as_obs": (edited(edited(text, OWN_METAL, ""), OBS_STRAP, OBS_STRAP + OWN_RECT), {"Y": 1}),
-        "foreign_at_space": (text, {"Y": 3}),
-        "foreign_5nm_closer": (edited(text, SPACED_STRAP, "        RECT 1.980 2.120 2.160 2.260 ;\n"), {"Y": 2}),
+                                      {"Y": (3, 2, 3), "A": (3, 1, 4)}),
+        "own_met1_removed": (edited(text, OWN_METAL, ""), {"Y": (3, 0, 3)}),
+        "own_met1_as_obs": (edited(edited(text, OWN_METAL, ""), OBS_STRAP, OBS_STRAP + OWN_RECT), {"Y": (1, 0, 1)}),
+        "foreign_at_space": (text, {}),
+        "foreign_5nm_closer": (edited(text, SPACED_STRAP, "        RECT 1.980 2.120 2.160 2.260 ;\n"), {"Y": (2, 2, 2)}),
         "rail_5nm_closer": (edited(text, "RECT 0.000 -0.240 2.760 0.240", "RECT 0.000 -0.240 2.760 0.260"),
-                            {"A": 2, "B": 1}),
+                            {"A": (2, 4, 6), "B": (1, 0, 1)}),
+        # An OBS post 0.14 right of CIN's via1 landing at (0.69, 2.89), then 5 nm closer
+        "via1_foreign_at_space": (edited(text, OBS_STRAP, OBS_STRAP + NEAR_CIN), {}),
+        "via1_foreign_5nm_closer": (edited(text, OBS_STRAP, OBS_STRAP + NEAR_CIN.replace("0.990", "0.985")
+                                           .replace("1.130", "1.125")), {"CIN": (0, 1, 1)}),
+        # CIN's strap midway between tracks 7 and 8 joins the landings on both.
+        "strap_between_tracks": (edited(text, CIN_METAL, "        RECT 0.085 2.650 0.835 2.790 ;\n"),
+                                 {"CIN": (0, 4, 4)}),
     }, base
 
 
@@ -176,7 +204,7 @@ def kit_excluded_case(folder):
     text = FIXTURE.read_text()
     kit = macro_block(text, "em12t_access_two").replace("em12t_access_two", "sky130_fd_sc_hd__access_two")
     counts, least = counted(write_lef(folder, "kit", kit, macro_block(text, "em12t_access_three")))
-    if least != 3 or counts.get(("sky130_fd_sc_hd__access_two", "P")) != 2:
+    if least != 3 or counts.get(("sky130_fd_sc_hd__access_two", "P")) != (2, 0, 2):
         return f"least {least}, counts {counts}"
     return ""
 
@@ -196,10 +224,12 @@ def netlist_case(folder):
     return ""
 
 
+# Each failing run: its arguments, its exit status and what its message must say
 def failure_cases(folder):
     text = FIXTURE.read_text()
     three = macro_block(text, "em12t_access_three")
     kit = macro_block(text, "em12t_access_two").replace("em12t_access_two", "sky130_fd_sc_hd__access_two")
+    supplies_only = re.sub(r"(?ms)^  PIN A\n.*?^  END A\n", "", three).replace("em12t_access_three", "em12t_access_rails")
     garbled = folder / "garbled.lef"
     garbled.write_text("this is not a LEF file\n")
     truncated = folder / "truncated.lef"
@@ -207,17 +237,23 @@ def failure_cases(folder):
     empty = folder / "empty.lef"
     empty.write_text("")
     return {
-        "missing_lef": [folder / "absent.lef"],
-        "garbled_lef": [garbled],
-        "truncated_lef": [truncated],
-        "empty_lef": [empty],
-        "macro_without_size": [write_lef(folder, "no_size", edited(three, "  SIZE 0.920 BY 4.080 ;\n", ""))],
-        "no_own_macro": [write_lef(folder, "kit_only", kit)],
-        "good_then_missing": [FIXTURE, folder / "absent.lef"],
-        "report_without_nearest": ["--report", folder / "fixture.rst", FIXTURE],
-        "netlist_cell_without_lef": ["--netlist", netlist(folder, "em12t_access_nowhere"), "--lef-dir", folder],
-        "netlist_without_subckt": ["--netlist", netlist(folder, None), "--lef-dir", folder],
-        "netlist_missing": ["--netlist", folder / "absent.spice", "--lef-dir", folder],
+        "missing_lef": ([folder / "absent.lef"], 2, "absent.lef: no such file"),
+        "garbled_lef": ([garbled], 2, "garbled.lef: OpenDB cannot read it"),
+        "truncated_lef": ([truncated], 2, "truncated.lef: OpenDB cannot read it"),
+        "empty_lef": ([empty], 2, "empty.lef: OpenDB read nothing from it"),
+        "macro_without_size": ([write_lef(folder, "no_size", edited(three, "  SIZE 0.920 BY 4.080 ;\n", ""))], 2,
+                               "macro em12t_access_three has no SIZE"),
+        "no_own_macro": ([write_lef(folder, "kit_only", kit)], 2, "no macro of our own"),
+        "no_signal_pin": ([write_lef(folder, "rails_only", supplies_only)], 2, "our macros have no signal pins"),
+        "good_then_missing": ([FIXTURE, folder / "absent.lef"], 2, "absent.lef: no such file"),
+        "report_without_nearest": (["--report", folder / "fixture.rst", FIXTURE], 2,
+                                   "no nearest kit cell for em12t_access_pins"),
+        "netlist_cell_without_lef": (["--netlist", netlist(folder, "em12t_access_nowhere"), "--lef-dir", folder], 2,
+                                     "em12t_access_nowhere.lef: no such file"),
+        "netlist_without_subckt": (["--netlist", netlist(folder, None), "--lef-dir", folder], 2,
+                                   "the netlist names no .subckt"),
+        "netlist_missing": (["--netlist", folder / "absent.spice", "--lef-dir", folder], 2,
+                            "absent.spice: no such netlist"),
     }
 
 
@@ -228,7 +264,8 @@ def netlist(folder, cell):
 
 
 def failure_case(folder, name):
-    return expect_failure(access(*failure_cases(folder)[name]), "min_points")
+    arguments, status, message = failure_cases(folder)[name]
+    return expect_failure(access(*arguments), "min_points", status, message)
 
 
 def router_case(folder):
@@ -243,13 +280,15 @@ def router_case(folder):
         lefs.append(BUILD / "lef" / f"{plan['cell']}.lef")
         for pin in plan["pins"]:
             if pin["direction"] != "INOUT":
-                expected[(plan["cell"], pin["name"])] = len(pin["access"])
+                expected[(plan["cell"], pin["name"])] = (len(pin["mcon"]), len(pin["via1"]), len(pin["access"]))
     if not lefs:
         return "no plan of a logic cell"
     counts, _ = counted(*lefs)
     if counts != expected:
         keys = sorted(key for key in set(counts) | set(expected) if counts.get(key) != expected.get(key))
-        differences = [f"{cell}:{pin}:{expected.get((cell, pin))}/{counts.get((cell, pin))}" for cell, pin in keys]
+        def text(count):
+            return "-".join(map(str, count)) if count else "none"
+        differences = [f"{cell}:{pin}:{text(expected.get((cell, pin)))}/{text(counts.get((cell, pin)))}" for cell, pin in keys]
         return Miss(",".join(differences), f"router/access.py differ: {' '.join(differences)}")
     return ""
 

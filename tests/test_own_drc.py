@@ -88,13 +88,13 @@ def all_layouts_case(folder):
 
 
 def missing_gds_case(folder):
-    return expect_failure(own_drc("--work", folder / "work", folder / "absent.gds"), "markers")
+    return expect_failure(own_drc("--work", folder / "work", folder / "absent.gds"), "markers", 1, "absent.gds: no such GDS")
 
 
 def garbled_gds_case(folder):
     gds = folder / "garbled.gds"
     gds.write_text("this is not a GDS stream\n")
-    return expect_failure(own_drc("--work", folder / "work", gds), "markers")
+    return expect_failure(own_drc("--work", folder / "work", gds), "markers", 1, "garbled: klayout exited with")
 
 
 def garbled_report_case(folder):
@@ -136,7 +136,8 @@ def foreign_report_case(folder):
     environment = fake_klayout(tools, 'for argument; do case $argument in report=*) '
                                       'cp "$(dirname "$0")/foreign.lyrdb" "${argument#report=}";; esac; done\n')
     (tools / "foreign.lyrdb").write_text(texts[1])
-    return expect_failure(own_drc("--work", folder / "work_foreign", gds, environment=environment), "markers")
+    return expect_failure(own_drc("--work", folder / "work_foreign", gds, environment=environment), "markers", 1,
+                          "not a KLayout report database")
 
 
 def stale_report_case(folder):
@@ -158,11 +159,12 @@ def stale_report_case(folder):
     stale.write_text(reference.read_text())
 
     environment = fake_klayout(folder / "silent_klayout", "")
-    return expect_failure(own_drc("--work", folder / "work_stale", gds, environment=environment), "markers")
+    return expect_failure(own_drc("--work", folder / "work_stale", gds, environment=environment), "markers", 1,
+                          "no report was written")
 
 
 def no_arguments_case(folder):
-    return expect_failure(own_drc("--work", folder / "work"), "markers")
+    return expect_failure(own_drc("--work", folder / "work"), "markers", 1, "no GDS given")
 
 
 def netlist_case(folder):
@@ -180,13 +182,15 @@ def netlist_case(folder):
 def netlist_missing_cell_case(folder):
     netlist = folder / "absent_cell.spice"
     netlist.write_text(".subckt licon9_space_110 A\n.ends\n.subckt no_such_cell A\n.ends\n")
-    return expect_failure(own_drc("--work", folder / "work", "--netlist", netlist, "--gds-dir", folder / "gds"), "markers")
+    return expect_failure(own_drc("--work", folder / "work", "--netlist", netlist, "--gds-dir", folder / "gds"), "markers",
+                          1, "no_such_cell.gds: no such GDS")
 
 
 def netlist_garbled_case(folder):
     netlist = folder / "garbled.spice"
     netlist.write_text("X1 a b c d nfet\n")
-    return expect_failure(own_drc("--work", folder / "work", "--netlist", netlist, "--gds-dir", folder / "gds"), "markers")
+    return expect_failure(own_drc("--work", folder / "work", "--netlist", netlist, "--gds-dir", folder / "gds"), "markers",
+                          1, "the netlist names no .subckt")
 
 
 def layouts_case(folder):

@@ -254,11 +254,17 @@ bool addPins(const Template &tech, const Subcircuit &circuit, const std::vector<
             bool gates = false;
             for (const Device &device : circuit.devices) gates = gates || device.gate == port;
             pin.direction = gates ? Direction::Input : Direction::Output;
+            pin.mcon = router.mconPoints(port);
+            pin.via1 = router.via1Points(port);
             pin.access = router.accessPoints(port);
-            if (pin.access.empty()) {
+
+            // The label sits on an mcon point where there is one, else on any grid node of the pin's li1.
+            std::vector<Node> nodes = pin.mcon.empty() ? router.liNodes(port) : pin.mcon;
+            if (nodes.empty()) {
                 why = "pin " + port + " is not on the li1 grid";
                 return false;
             }
+            pin.label = nodes[nodes.size() / 2];
             if (static_cast<int>(pin.access.size()) < tech.pinMinPoints) {
                 why = "pin " + port + " has " + std::to_string(pin.access.size()) + " access points";
                 return false;
@@ -298,7 +304,7 @@ void drawLabels(const Template &tech, const Subcircuit &circuit, Cell &cell) {
     const Coord width = cell.width, height = cell.height;
     for (const Pin &pin : cell.pins) {
         if (pin.direction == Direction::Input || pin.direction == Direction::Output) {
-            const Node &node = pin.access[pin.access.size() / 2];
+            const Node &node = pin.label;
             Coord x = tech.halfColumnX(node.half), y = tech.trackY(node.track);
             cell.labels.push_back({"li1_label", pin.name, x, y});
             add(cell.shapes, "li1_pin", centred(x, y, rules.mconSize, rules.mconSize), pin.name);

@@ -18,7 +18,9 @@ enum class Direction { Input, Output, Power, Ground };
 struct Pin {
     std::string name;
     Direction direction = Direction::Input;
-    std::vector<Node> access;
+    std::vector<Node> access;                     // the union of mcon and via1
+    std::vector<Node> mcon, via1;
+    Node label;                                   // on the pin's li1
 };
 
 struct Cell {

@@ -56,6 +56,17 @@ namespace {
 bool joined(const Rect &a, const Rect &b) { return (gapX(a, b) <= 0 && gapY(a, b) < 0) || (gapX(a, b) < 0 && gapY(a, b) <= 0); }
 bool overlaps(const Rect &a, const Rect &b) { return gapX(a, b) < 0 && gapY(a, b) < 0; }
 
+bool coveredBy(const Rect &rect, const std::vector<Rect> &rects) {
+    std::vector<Rect> clipped;
+    for (const Rect &other : rects) {
+        Rect part{std::max(rect.x0, other.x0), std::max(rect.y0, other.y0), std::min(rect.x1, other.x1), std::min(rect.y1, other.y1)};
+        if (!part.empty()) clipped.push_back(part);
+    }
+    Coord area = 0;
+    for (const Rect &part : mergeRects(clipped)) area += part.width() * part.height();
+    return area == rect.width() * rect.height();
+}
+
 }  // namespace
 
 // Connected groups of rects, joined by touching or by a jumper landing on both.
@@ -111,23 +122,18 @@ bool Router::metalClear(const std::string &net, const Rect &rect) const {
 
 std::optional<Jumper> Router::jumper(const std::string &net, const Node &a, const Node &b) const {
     const Rules &rules = tech().rules;
-    const bool alongTrack = a.track == b.track;
-    if (!alongTrack && a.half != b.half) return std::nullopt;
+    if (a.track != b.track && a.half != b.half) return std::nullopt;
     if (std::abs(a.half - b.half) + std::abs(a.track - b.track) < 2) return std::nullopt;
 
-    // The landing is 0.06 past the mcon along the bar and 0.03 across it (m1.4, m1.5).
-    const Coord along = rules.mconSize / 2 + rules.met1MconEnclosureEnd, across = rules.mconSize / 2 + rules.met1MconEnclosure;
-    auto landing = [&](const Node &node) {
-        Coord x = tech().halfColumnX(node.half), y = tech().trackY(node.track);
-        return alongTrack ? Rect{x - along, y - across, x + along, y + across} : Rect{x - across, y - along, x + across, y + along};
-    };
+    // Landings lie along the track whichever way the bar runs. Laid across it, a landing comes
+    // 0.125 um from wires on both neighbouring tracks (m1.2), which a block router cannot see.
     auto via = [&](const Node &node) {
         return centred(tech().halfColumnX(node.half), tech().trackY(node.track), rules.mconSize, rules.mconSize);
     };
     auto wire = [&](const Node &node) {
         return centred(tech().halfColumnX(node.half), tech().trackY(node.track), rules.met1Width, rules.met1Width);
     };
-    Jumper result{net, a, b, hull(wire(a), wire(b)), via(a), via(b), landing(a), landing(b)};
+    Jumper result{net, a, b, hull(wire(a), wire(b)), via(a), via(b), mconLanding(a), mconLanding(b)};
     if (!legal(net, nodeRect(a)) || !legal(net, nodeRect(b))) return std::nullopt;
     for (const Rect &rect : result.metal())
         if (!metalClear(net, rect)) return std::nullopt;
@@ -406,37 +412,71 @@ void Router::fillGaps(const std::string &net) {
     }
 }
 
-bool Router::covered(const std::string &net, const Rect &rect) const {
-    std::vector<Rect> clipped;
-    for (const Shape &shape : shapes_) {
-        if (shape.net != net) continue;
-        Rect part{std::max(rect.x0, shape.rect.x0), std::max(rect.y0, shape.rect.y0), std::min(rect.x1, shape.rect.x1),
-                  std::min(rect.y1, shape.rect.y1)};
-        if (!part.empty()) clipped.push_back(part);
-    }
-    Coord area = 0;
-    for (const Rect &part : mergeRects(clipped)) area += part.width() * part.height();
-    return area == rect.width() * rect.height();
+bool Router::covered(const std::string &net, const Rect &rect) const { return coveredBy(rect, netRects(net)); }
+
+// The kit's L1M1 and M1M2 landings, laid along the track
+Rect Router::mconLanding(const Node &node) const {
+    const Rules &rules = tech().rules;
+    return centred(tech().halfColumnX(node.half), tech().trackY(node.track), rules.mconSize + 2 * rules.met1MconEnclosureEnd,
+                   rules.mconSize + 2 * rules.met1MconEnclosure);
 }
 
-bool Router::landingClear(const std::string &net, const Node &node) const {
+Rect Router::via1Landing(const Node &node) const {
     const Rules &rules = tech().rules;
-    Coord x = tech().halfColumnX(node.half), y = tech().trackY(node.track);
-    Rect landing{x - rules.mconSize / 2 - rules.met1MconEnclosureEnd, y - rules.mconSize / 2 - rules.met1MconEnclosure,
-                 x + rules.mconSize / 2 + rules.met1MconEnclosureEnd, y + rules.mconSize / 2 + rules.met1MconEnclosure};
+    return centred(tech().halfColumnX(node.half), tech().trackY(node.track), rules.via1Size + 2 * rules.met1Via1EnclosureEnd,
+                   rules.via1Size + 2 * rules.met1Via1Enclosure);
+}
+
+bool Router::landingClear(const std::string &net, const Rect &landing) const {
     for (const Shape &shape : metal_)
-        if (shape.net != net && !spaced(landing, shape.rect, rules.met1Space)) return false;
+        if (shape.net != net && !spaced(landing, shape.rect, tech().rules.met1Space)) return false;
     return true;
 }
 
-std::vector<Node> Router::accessPoints(const std::string &net) const {
+std::vector<Node> Router::mconPoints(const std::string &net) const {
     std::vector<Node> points;
     for (int h = 1; h < halves_; h += 2)
         for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack; ++t) {
             Node node{h, t};
             Rect cut = centred(tech().halfColumnX(h), tech().trackY(t), tech().rules.mconSize, tech().rules.mconSize);
-            if (covered(net, cut) && landingClear(net, node)) points.push_back(node);
+            if (covered(net, cut) && landingClear(net, mconLanding(node))) points.push_back(node);
         }
+    return points;
+}
+
+// A via1 from met2 counts where its landing lies on the pin's met1, or joins it and keeps m1.2
+// from the met1 of every other net.
+std::vector<Node> Router::via1Points(const std::string &net) const {
+    std::vector<Rect> metal;
+    for (const Shape &shape : metal_)
+        if (shape.net == net) metal.push_back(shape.rect);
+    std::vector<Node> points;
+    if (metal.empty()) return points;
+    for (int h = 1; h < halves_; h += 2)
+        for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack; ++t) {
+            Node node{h, t};
+            Rect landing = via1Landing(node);
+            bool onPin = coveredBy(landing, metal);
+            bool joinsPin = std::any_of(metal.begin(), metal.end(), [&](const Rect &rect) { return joined(rect, landing); });
+            if (onPin || (joinsPin && landingClear(net, landing))) points.push_back(node);
+        }
+    return points;
+}
+
+std::vector<Node> Router::liNodes(const std::string &net) const {
+    std::vector<Node> nodes;
+    for (int h = 1; h < halves_; ++h)
+        for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack; ++t)
+            if (covered(net, nodeRect({h, t}))) nodes.push_back({h, t});
+    return nodes;
+}
+
+// Each track crossing once, whichever way it is reached
+std::vector<Node> Router::accessPoints(const std::string &net) const {
+    std::vector<Node> points = mconPoints(net), more = via1Points(net);
+    points.insert(points.end(), more.begin(), more.end());
+    std::sort(points.begin(), points.end());
+    points.erase(std::unique(points.begin(), points.end()), points.end());
     return points;
 }
 
@@ -479,7 +519,7 @@ void Router::growPins(const std::vector<std::string> &pins, int maxSteps) {
                 if (depth.count(next) || !legal(pin, edgeRect(node, next))) continue;
                 depth[next] = depth[node] + 1;
                 previous[next] = node;
-                if (next.half % 2 == 1 && !have.count(next) && landingClear(pin, next)) {
+                if (next.half % 2 == 1 && !have.count(next) && landingClear(pin, mconLanding(next))) {
                     for (Node step = next; previous.count(step); step = previous[step]) addFixed(pin, edgeRect(previous[step], step));
                     fillGaps(pin);
                     grown = true;

@@ -51,8 +51,15 @@ public:
     const std::vector<Jumper> &jumpers() const { return jumpers_; }
     void fillGaps(const std::string &net);
 
-    // On-grid access points: met2 track x, met1 track y, mcon inside the pin's li1, landing clear of met1.
+    // On-grid access points, each a met2 track x and a met1 track y: an mcon inside the pin's li1 or a
+    // via1 on its met1, each with a landing clear of other nets' met1. accessPoints is their union.
+    std::vector<Node> mconPoints(const std::string &net) const;
+    std::vector<Node> via1Points(const std::string &net) const;
     std::vector<Node> accessPoints(const std::string &net) const;
+    // Grid nodes whose li1 square lies inside the net's li1
+    std::vector<Node> liNodes(const std::string &net) const;
+    Rect mconLanding(const Node &node) const;
+    Rect via1Landing(const Node &node) const;
     // Grows pins one path at a time, least-served pin first, paths of at most maxSteps new nodes.
     void growPins(const std::vector<std::string> &pins, int maxSteps);
 
@@ -62,7 +69,7 @@ public:
 private:
     bool overlapsNet(const std::string &net, const Rect &rect) const;
     bool covered(const std::string &net, const Rect &rect) const;
-    bool landingClear(const std::string &net, const Node &node) const;
+    bool landingClear(const std::string &net, const Rect &landing) const;
     struct Wire {
         std::string net;
         Rect rect;

@@ -134,6 +134,9 @@ Template loadTemplate(const std::string &path) {
     r.met1Space = length(table, "rules", "met1_space");
     r.met1MconEnclosure = length(table, "rules", "met1_mcon_enclosure");
     r.met1MconEnclosureEnd = length(table, "rules", "met1_mcon_enclosure_end");
+    r.via1Size = length(table, "rules", "via1_size");
+    r.met1Via1Enclosure = length(table, "rules", "met1_via1_enclosure");
+    r.met1Via1EnclosureEnd = length(table, "rules", "met1_via1_enclosure_end");
     r.nwellPdiffEnclosure = length(table, "rules", "nwell_pdiff_enclosure");
     r.nwellNdiffSpace = length(table, "rules", "nwell_ndiff_space");
     r.nwellNtapEnclosure = length(table, "rules", "nwell_ntap_enclosure");

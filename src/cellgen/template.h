@@ -23,6 +23,7 @@ struct Rules {
     Coord liWidth, liSpace, liLiconEnclosureEnd;
     double liArea;
     Coord mconSize, mconSpace, met1Width, met1Space, met1MconEnclosure, met1MconEnclosureEnd;
+    Coord via1Size, met1Via1Enclosure, met1Via1EnclosureEnd;
     Coord nwellPdiffEnclosure, nwellNdiffSpace, nwellNtapEnclosure;
     Coord implantDiffEnclosure, implantWidth, tapWidth;
     double tapArea;

@@ -71,9 +71,13 @@ std::string planJson(const Template &tech, const Cell &cell) {
     }
     ordered_json pins = ordered_json::array();
     for (const Pin &pin : cell.pins) {
-        ordered_json access = ordered_json::array();
-        for (const Node &node : pin.access) access.push_back({tech.halfColumnX(node.half), tech.trackY(node.track)});
-        pins.push_back({{"name", pin.name}, {"direction", directionName(pin.direction)}, {"access", access}});
+        auto points = [&](const std::vector<Node> &nodes) {
+            ordered_json list = ordered_json::array();
+            for (const Node &node : nodes) list.push_back({tech.halfColumnX(node.half), tech.trackY(node.track)});
+            return list;
+        };
+        pins.push_back({{"name", pin.name}, {"direction", directionName(pin.direction)}, {"access", points(pin.access)},
+                        {"mcon", points(pin.mcon)}, {"via1", points(pin.via1)}});
     }
     plan["pins"] = pins;
     ordered_json layers = ordered_json::object();

@@ -149,4 +149,47 @@ MACRO em12t_access_three
   END VPWR
 END em12t_access_three
 
+MACRO em12t_access_strap
+  CLASS CORE ;
+  FOREIGN em12t_access_strap ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.760 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE em12t_unit ;
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.145 1.120 2.615 1.260 ;
+    END
+  END S
+  PIN T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 1.010 1.415 1.300 1.645 ;
+    END
+  END T
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.760 4.320 ;
+    END
+  END VPWR
+END em12t_access_strap
+
 END LIBRARY

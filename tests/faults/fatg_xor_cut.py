@@ -1,5 +1,6 @@
 # Deliberate test bug: cuts the li1 of node h (the XOR output H) in the built em12t_fatg_1 layout,
 # so that the XOR's drains no longer reach the gates that h drives. Applied by signoff to a copy.
+import itertools
 import sys
 from pathlib import Path
 
@@ -22,11 +23,14 @@ def components(pieces, joins):
     return [root(index) for index in range(len(pieces))]
 
 
-def split_by(plan, window):
-    """True when removing window from the net's li1 leaves its drain contacts apart from its gate contacts."""
+def split_by(plan, windows):
+    """True when removing the windows from the net's li1 leaves its drain contacts apart from its gate contacts."""
     shapes = [shape for shape in plan["shapes"] if shape["net"] == NET]
     box = lambda rect: db.Box(*rect)
-    li = (db.Region([box(shape["rect"]) for shape in shapes if shape["layer"] == "li1"]) - db.Region(window)).merged()
+    cut = db.Region()
+    for window in windows:
+        cut.insert(window)
+    li = (db.Region([box(shape["rect"]) for shape in shapes if shape["layer"] == "li1"]) - cut).merged()
     metal = db.Region([box(shape["rect"]) for shape in shapes if shape["layer"] == "met1"]).merged()
     pieces = [("li1", polygon) for polygon in li.each()] + [("met1", polygon) for polygon in metal.each()]
     joins = []
@@ -70,19 +74,24 @@ def main(plan_path, gds_path):
         else:
             middle = (y0 + y1) // 2
             windows.append(db.Box(x0 - 5, middle - width // 2, x1 + 5, middle + width // 2))
-    cut = next((window for window in windows if split_by(plan, window)), None)
-    if cut is None:
-        sys.exit(f"fatg_xor_cut: no single cut of {NET}'s li1 parts its drains from its gates")
+    # One cut where the drains meet the gates in a tree; where met1 closes a loop, two.
+    choices = [[window] for window in windows] + [list(pair) for pair in itertools.combinations(windows, 2)]
+    cuts = next((choice for choice in choices if split_by(plan, choice)), None)
+    if cuts is None:
+        sys.exit(f"fatg_xor_cut: no cut of {NET}'s li1 in one or two places parts its drains from its gates")
 
     layout = db.Layout()
     layout.read(gds_path)
     layer = layout.layer(*plan["layers"]["li1"])
     top = layout.top_cell()
-    kept = db.Region(top.begin_shapes_rec(layer)) - db.Region(cut.enlarged(0, 0))
+    removed = db.Region()
+    for cut in cuts:
+        removed.insert(cut)
+    kept = db.Region(top.begin_shapes_rec(layer)) - removed
     top.shapes(layer).clear()
     top.shapes(layer).insert(kept)
     layout.write(gds_path)
-    print(f"fatg_xor_cut: removed li1 under {cut} (nm) from {gds_path}")
+    print(f"fatg_xor_cut: removed li1 under {' and '.join(map(str, cuts))} (nm) from {gds_path}")
 
 
 if __name__ == "__main__":

@@ -42,7 +42,57 @@ TEST(Access, StrapOfThePinsOwnNetBlocksNothing) {
     Router router = pinInBand(t);
     Coord y = t.trackY(5);
     router.addMetal("B", {0, y - 70, 6 * t.siteWidth, y + 70});
-    EXPECT_EQ(router.accessPoints("B").size(), 3u);
+    EXPECT_EQ(router.mconPoints("B").size(), 3u);
+}
+
+// The strap on track 5 takes a via1 at all six met2 tracks; x = 1.15 on track 5 has an mcon too.
+TEST(Access, CrossingReachedBothWaysCountsOnce) {
+    Template t = tech();
+    Router router = pinInBand(t);
+    Coord y = t.trackY(5);
+    router.addMetal("B", {0, y - 70, 6 * t.siteWidth, y + 70});
+    EXPECT_EQ(router.via1Points("B").size(), 6u);
+    EXPECT_EQ(router.accessPoints("B").size(), 8u);
+}
+
+// A via1 landing is 0.16 um along the track and 0.13 um across it from the crossing.
+TEST(Access, ViaLandingKeepsSpacingOnBothSides) {
+    Template t = tech();
+    const Coord y = t.trackY(5), x = t.halfColumnX(5);
+    const Coord along = t.rules.via1Size / 2 + t.rules.met1Via1EnclosureEnd;
+    const Coord across = t.rules.via1Size / 2 + t.rules.met1Via1Enclosure;
+    const Coord space = t.rules.met1Space;
+    auto points = [&](const Rect &foreign) {
+        Router router(t, 6 * t.siteWidth);
+        router.addMetal("B", centred(x, y, 140, 140));
+        router.addMetal("A", foreign);
+        return router.via1Points("B").size();
+    };
+    EXPECT_EQ(points({x + along + space, 0, x + along + space + 140, t.rowHeight}), 1u);
+    EXPECT_EQ(points({x + along + space - 5, 0, x + along + space + 135, t.rowHeight}), 0u);
+    EXPECT_EQ(points({x - along - space - 140, 0, x - along - space, t.rowHeight}), 1u);
+    EXPECT_EQ(points({x - along - space - 135, 0, x - along - space + 5, t.rowHeight}), 0u);
+    EXPECT_EQ(points({0, y + across + space, 6 * t.siteWidth, y + across + space + 140}), 1u);
+    EXPECT_EQ(points({0, y + across + space - 5, 6 * t.siteWidth, y + across + space + 135}), 0u);
+    EXPECT_EQ(points({0, y - across - space - 140, 6 * t.siteWidth, y - across - space}), 1u);
+    EXPECT_EQ(points({0, y - across - space - 135, 6 * t.siteWidth, y - across - space + 5}), 0u);
+}
+
+// The label of a pin reached by via1 alone goes on one of these nodes.
+TEST(Access, LiNodesAreTheGridNodesInsideThePinsLi) {
+    Template t = tech();
+    auto nodes = pinInBand(t).liNodes("B");
+    ASSERT_EQ(nodes.size(), 3u);
+    for (int i = 0; i < 3; ++i) {
+        EXPECT_EQ(nodes[i].half, 5);
+        EXPECT_EQ(nodes[i].track, 4 + i);
+    }
+    EXPECT_TRUE(pinInBand(t).liNodes("Z").empty());
+}
+
+TEST(Access, PinWithoutMetOneHasNoViaPoints) {
+    Template t = tech();
+    EXPECT_TRUE(pinInBand(t).via1Points("B").empty());
 }
 
 TEST(Access, ForeignMetalAtSpacingPassesAndJustInsideFails) {
@@ -118,7 +168,24 @@ TEST(Routing, JumperIsStraightAndAtLeastTwoStepsLong) {
     EXPECT_FALSE(router.jumper("N", {3, 5}, {5, 7}));
 }
 
-// The landing is 0.145 um past the mcon centre along the bar and 0.115 um across it.
+// A bar along a half column still lands along the tracks, so its metal stays 0.14 um clear of wires
+// on the tracks it does not cover (R19).
+TEST(Routing, UprightJumperLandsAlongTheTracks) {
+    Template t = tech();
+    Router router = twoPieces(t);
+    auto jumper = router.jumper("N", {3, 5}, {3, 7});
+    ASSERT_TRUE(jumper);
+    for (const Rect &landing : {jumper->landingFrom, jumper->landingTo}) {
+        EXPECT_EQ(landing.width(), t.rules.mconSize + 2 * t.rules.met1MconEnclosureEnd);
+        EXPECT_EQ(landing.height(), t.rules.mconSize + 2 * t.rules.met1MconEnclosure);
+    }
+    for (int track : {4, 8}) {
+        Rect wire = centred(0, t.trackY(track), 2 * 6 * t.siteWidth, t.rules.met1Width);
+        for (const Rect &metal : jumper->metal()) EXPECT_GE(std::max(gapY(metal, wire), gapX(metal, wire)), t.rules.met1Space);
+    }
+}
+
+// The landing is 0.145 um past the mcon centre along the track and 0.115 um across it.
 TEST(Routing, JumperKeepsMetOneSpacingToForeignMetal) {
     Template t = tech();
     Coord landingTop = t.trackY(5) + t.rules.mconSize / 2 + t.rules.met1MconEnclosure;

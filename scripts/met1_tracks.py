@@ -1,0 +1,98 @@
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from access import AccessError, Library, Parser, covered, kit_path, leave  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "tech" / "em12t.toml"
+
+
+@dataclass(frozen=True)
+class Tracks:
+    pitch: int
+    offset: int
+    wire: int                   # a block router's met1 wire, centred on its track
+    space: int
+
+
+def read_tracks(dbu):
+    settings = tomllib.loads(TEMPLATE.read_text())
+    template, rules = settings["template"], settings["rules"]
+    return Tracks(pitch=round(template["track_pitch"] * dbu), offset=round(template["track_offset"] * dbu),
+                  wire=round(rules["met1_width"] * dbu), space=round(rules["met1_space"] * dbu))
+
+
+def groups(macro):
+    """The met1 of each pin and of the obstructions, by name."""
+    found = [(pin.name, pin.metal) for pin in macro.pins if pin.metal]
+    if macro.obstructions:
+        found.append(("OBS", macro.obstructions))
+    return found
+
+
+def spoiled(rect, track, tracks):
+    """True where a wire centred on the track comes closer than met1 spacing to the rect."""
+    y = tracks.offset + track * tracks.pitch
+    low, high = y - tracks.wire // 2, y + tracks.wire // 2
+    return rect[1] < high + tracks.space and rect[3] > low - tracks.space
+
+
+def faults(macro, tracks):
+    """Each rect that spoils a track whose centre line its own group does not cover along the rect."""
+    if macro.height % tracks.pitch:
+        raise AccessError(f"macro {macro.name}: height {macro.height} is not a whole number of met1 tracks")
+    found = []
+    for name, rects in groups(macro):
+        for rect in rects:
+            for track in range(macro.height // tracks.pitch):
+                y = tracks.offset + track * tracks.pitch
+                if spoiled(rect, track, tracks) and not covered((rect[0], y - 1, rect[2], y + 1), rects):
+                    found.append((name, rect, track))
+    return found
+
+
+def rail_tracks(macro, tracks):
+    """The tracks that the supply pins' met1 spoils."""
+    return sorted({track for pin in macro.pins if not pin.signal for rect in pin.metal
+                   for track in range(macro.height // tracks.pitch) if spoiled(rect, track, tracks)})
+
+
+def main(argv=None):
+    parser = Parser(description="Check that every met1 shape of a cell spoils only the met1 tracks it covers.")
+    parser.add_argument("lef", nargs="+", type=Path, help="cell LEFs, read after the technology LEF")
+    parser.add_argument("--tech-lef", type=Path, help="technology LEF (default: the kit's nominal one)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        library = Library(arguments.tech_lef or kit_path(Path("techlef") / "sky130_fd_sc_hd__nom.tlef"))
+        tracks = read_tracks(library.dbu)
+        macros = [macro for path in arguments.lef for macro in library.read(path)]
+        results = [(macro, faults(macro, tracks), rail_tracks(macro, tracks)) for macro in macros]
+    except AccessError as error:
+        print(f"met1_tracks: {error}", file=sys.stderr)
+        return 2
+
+    def um(value):
+        return f"{value / library.dbu:.3f}"
+
+    total = 0
+    for macro, found, rails in results:
+        for name, rect, track in found:
+            print(f"{macro.name} {name} met1 {' '.join(map(um, rect))} spoils track {track} "
+                  f"(y {um(tracks.offset + track * tracks.pitch)}) without covering it")
+        print(f"{macro.name} faults = {len(found)}")
+        print(f"{macro.name} rail tracks = {' '.join(map(str, rails)) or 'none'}")
+        total += len(found)
+    print(f"faults = {total}")
+    return 1 if total else 0
+
+
+if __name__ == "__main__":
+    status = main()
+    if status:
+        leave(status)

@@ -37,7 +37,7 @@ with `tests/misses`.
 | `tech/` | the template: every dimension with the kit rule it comes from |
 | `cells/` | schematics and functional Verilog |
 | `src/cellgen/` | the placer, router and writers of `em12t-cellgen` |
-| `scripts/` | GDS streaming, the own rule bench, the sizing bench and the pin access count |
+| `scripts/` | GDS streaming, the own rule bench, the sizing bench, the pin access count and the met1 track check |
 | `rules/` | KLayout rules the kit's decks do not code (licon.9) |
 | `benches/` | the sizing bench's settings and deck head |
 | `lef/` | committed abstracts, made by `make views` |
