@@ -188,24 +188,27 @@ against 118.28 fJ, 1.050 times and2_1. The kit's rise and fall at the
 same point are 101.8/60.7 ps (inv_1), 169.3/161.1 ps (and2_1 from A) and
 172.6/178.2 ps (and2_1 from B).
 
-``scripts/size_cell.py confirm`` on the extracted adders at commit 97ff437
-gave these delays against the kit fa_1 in the same deck (ps):
+``scripts/size_cell.py confirm`` on the extracted adders at commit dd95fe8,
+after both were drawn again with every met1 landing along its track (design
+review R19), gave these delays against the kit fa_1 in the same deck (ps).
+At commit 97ff437, on the layouts before that change, every delay was
+within 8.1 ps of these and every energy within 0.8 %.
 
 =============  =====  ======  =====  =====  =====  ========  ======
 Cell           Input  Output  Rise   Fall   Mean   Kit mean  Ratio
 =============  =====  ======  =====  =====  =====  ========  ======
 em12t_fa_1     A      COUT    290.4  384.3  337.4  379.6     0.889
-em12t_fa_1     A      SUM     514.2  385.1  449.6  553.3     0.813
-em12t_fa_1     B      COUT    291.1  373.6  332.3  357.9     0.928
-em12t_fa_1     B      SUM     506.3  382.1  444.2  545.5     0.814
-em12t_fa_1     CIN    COUT    280.8  330.9  305.8  339.1     0.902
-em12t_fa_1     CIN    SUM     452.6  372.2  412.4  526.8     0.783
-em12t_fatg_1   A      COUT    127.7  306.5  217.1  379.6     0.572
-em12t_fatg_1   A      SUM     295.0  454.4  374.7  553.2     0.677
-em12t_fatg_1   B      COUT    301.9  257.9  279.9  357.9     0.782
-em12t_fatg_1   B      SUM     264.0  268.9  266.5  545.5     0.489
-em12t_fatg_1   CIN    COUT    108.3  87.2   97.8   339.1     0.288
-em12t_fatg_1   CIN    SUM     329.4  185.8  257.6  526.8     0.489
+em12t_fa_1     A      SUM     514.2  385.2  449.7  553.3     0.813
+em12t_fa_1     B      COUT    290.4  372.4  331.4  357.9     0.926
+em12t_fa_1     B      SUM     505.1  381.5  443.3  545.5     0.813
+em12t_fa_1     CIN    COUT    280.6  330.6  305.6  339.1     0.901
+em12t_fa_1     CIN    SUM     452.3  372.1  412.2  526.8     0.782
+em12t_fatg_1   A      COUT    131.2  312.1  221.6  379.6     0.584
+em12t_fatg_1   A      SUM     292.8  449.9  371.4  553.2     0.671
+em12t_fatg_1   B      COUT    300.9  258.6  279.7  357.9     0.782
+em12t_fatg_1   B      SUM     256.9  260.8  258.9  545.5     0.475
+em12t_fatg_1   CIN    COUT    107.0  89.2   98.1   339.1     0.289
+em12t_fatg_1   CIN    SUM     322.5  180.1  251.3  526.8     0.477
 =============  =====  ======  =====  =====  =====  ========  ======
 
 and these input capacitances (fF) and energies per cycle (fJ):
@@ -213,21 +216,26 @@ and these input capacitances (fF) and energies per cycle (fJ):
 =============  =====  =====  ========  ======  ======  ======
 Cell           Input  Cin    Kit Cin   Energy  Kit     Ratio
 =============  =====  =====  ========  ======  ======  ======
-em12t_fa_1     A      8.89   7.59      151.99  144.87  1.049
-em12t_fa_1     B      8.58   6.45      150.20  141.16  1.064
-em12t_fa_1     CIN    6.58   4.72      140.16  135.87  1.032
-em12t_fatg_1   A      19.53  7.59      88.99   144.87  0.614
-em12t_fatg_1   B      10.89  6.45      51.77   141.16  0.367
-em12t_fatg_1   CIN    16.87  4.72      101.18  135.87  0.745
+em12t_fa_1     A      8.91   7.59      152.04  144.87  1.049
+em12t_fa_1     B      8.51   6.45      149.91  141.16  1.062
+em12t_fa_1     CIN    6.58   4.72      140.14  135.87  1.031
+em12t_fatg_1   A      19.38  7.59      89.60   144.87  0.619
+em12t_fatg_1   B      10.77  6.45      52.11   141.16  0.369
+em12t_fatg_1   CIN    16.97  4.72      100.45  135.87  0.739
 =============  =====  =====  ========  ======  ======  ======
 
-Summed over the inputs, the mirror adder draws 442.35 fJ against fa_1's
-421.90 fJ (1.048 times) and the TG adder 241.94 fJ (0.573 times). The
-sweep had predicted 1.031 for the mirror adder; the trial layout's wiring
-at 0.55/0.70 um differs from the drawn cell's. The TG adder's input
-capacitance of A and CIN holds the output load that they drive through the
-gates, which is why it is two to four times the kit's, and why it cannot be
-read as a gate load (see the plan's characterisation notes).
+Summed over the inputs, the mirror adder draws 442.08 fJ against fa_1's
+421.90 fJ (1.048 times) and the TG adder 242.16 fJ (0.574 times). These
+energies count the cell's own supply and the switching input's driver, while
+the still inputs sit on ideal sources whose charge is not counted. The TG
+adder's pass inputs (A and CIN) charge its outputs through the gates from
+those sources, so its figure leaves that energy out (design review R18) and
+is not comparable with one that counts every driver. The sweep had predicted
+1.031 for the mirror adder; the trial layout's wiring at 0.55/0.70 um
+differs from the drawn cell's. The TG adder's input capacitance of A and CIN
+holds the output load that they drive through the gates, which is why it is
+two to four times the kit's, and why it cannot be read as a gate load (see
+the plan's characterisation notes).
 
 The extra energy is wire capacitance. In the extracted netlists our inputs
 carry 0.71 to 0.91 fF of it against the kit's 0.32 to 0.46 fF, and the

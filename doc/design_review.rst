@@ -254,7 +254,8 @@ belongs to a later part of the work names that part.
        pin's met1, or joins it along an edge or more and keeps 0.14 from the
        met1 of every other net. fa_1's A and B now count 6 and 7.
      - ``tests/test_access.py`` cases: a strap on track 3 and a pad beside
-       it counted by hand (``em12t_access_strap``), a strap 0.12 off
+       it (``em12t_access_strap``), whose counts the test works out from the
+       geometry in its comments, a strap 0.12 off
        track 8 and one midway between tracks 7 and 8, and a foreign post at
        0.14 and 5 nm closer to a via1 landing. Unit test
        ``Access.ViaLandingKeepsSpacingOnBothSides``.

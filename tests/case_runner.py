@@ -1,8 +1,10 @@
 import re
+import subprocess
 from collections import namedtuple
 from pathlib import Path
 
-MISSES = Path(__file__).resolve().parent / "misses"
+ROOT = Path(__file__).resolve().parent.parent
+MISSES = ROOT / "tests" / "misses"
 
 # A case that returns a Miss whose figure is listed with its name in tests/misses does not fail the run.
 Miss = namedtuple("Miss", "seen why")
@@ -55,3 +57,9 @@ def expect_failure(done, figure, status, message):
     if message not in done.stderr:
         return f"stderr {done.stderr.strip()[-300:]!r} does not say {message!r}"
     return ""
+
+
+def openroad_python(script, *arguments):
+    """Runs a script under openroad -python from the project root."""
+    return subprocess.run(["openroad", "-no_init", "-no_splash", "-python", str(script), *map(str, arguments)],
+                          cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)

@@ -1,14 +1,13 @@
 import json
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from case_runner import Cases, Miss, expect_failure  # noqa: E402
+from case_runner import Cases, Miss, expect_failure, openroad_python  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "access.py"
@@ -60,8 +59,7 @@ OBS_BLOCK = "  OBS\n      LAYER met1 ;\n" + OBS_STRAP + "  END\n"
 
 
 def access(*arguments):
-    return subprocess.run(["openroad", "-no_init", "-no_splash", "-python", str(SCRIPT), *map(str, arguments)],
-                          cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return openroad_python(SCRIPT, *arguments)
 
 
 def figures(stdout):

@@ -1,12 +1,11 @@
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from case_runner import Cases, expect_failure  # noqa: E402
+from case_runner import Cases, expect_failure, openroad_python  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "met1_tracks.py"
@@ -22,8 +21,7 @@ VGND_RAIL = "RECT 0.000 -0.240 1.380 0.240"
 
 
 def met1_tracks(*arguments):
-    return subprocess.run(["openroad", "-no_init", "-no_splash", "-python", str(SCRIPT), *map(str, arguments)],
-                          cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return openroad_python(SCRIPT, *arguments)
 
 
 def results(stdout):

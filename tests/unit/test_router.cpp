@@ -37,20 +37,14 @@ TEST(Access, ForeignStrapAcrossThePinBlocksItsTrack) {
     EXPECT_EQ(points[1].track, 6);
 }
 
-TEST(Access, StrapOfThePinsOwnNetBlocksNothing) {
-    Template t = tech();
-    Router router = pinInBand(t);
-    Coord y = t.trackY(5);
-    router.addMetal("B", {0, y - 70, 6 * t.siteWidth, y + 70});
-    EXPECT_EQ(router.mconPoints("B").size(), 3u);
-}
-
-// The strap on track 5 takes a via1 at all six met2 tracks; x = 1.15 on track 5 has an mcon too.
+// The pin's own strap on track 5 blocks none of its mcons and takes a via1 at all six met2 tracks.
+// x = 1.15 on track 5 is reached both ways and counts once.
 TEST(Access, CrossingReachedBothWaysCountsOnce) {
     Template t = tech();
     Router router = pinInBand(t);
     Coord y = t.trackY(5);
     router.addMetal("B", {0, y - 70, 6 * t.siteWidth, y + 70});
+    EXPECT_EQ(router.mconPoints("B").size(), 3u);
     EXPECT_EQ(router.via1Points("B").size(), 6u);
     EXPECT_EQ(router.accessPoints("B").size(), 8u);
 }
