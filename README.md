@@ -56,20 +56,21 @@ with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
 ## CI time
 
 One run of `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty
-HOME, on a clean clone of commit d0c2d60, took 309 s:
+HOME, on a clean clone of commit 2329865, took 269 s:
 
 | stage | wall time |
 |---|---|
 | packages (apt-get, already installed) | 3 s |
 | tools (cmake build) | 39 s |
-| cells (generation, GDS and the access table) | 104 s |
-| unit tests (ctest, the sizing bench's and the access count's tests included) | 128 s |
-| signoff run | 34 s |
+| cells (generation, GDS and the access table) | 63 s |
+| unit tests (ctest, the sizing bench's, access count's and met1 track tests included) | 121 s |
+| signoff run | 43 s |
 
-The two adders take most of the cells stage. In separate runs on one core
-em12t_fatg_1 took 45 to 49 s and em12t_fa_1 58 to 62 s, and `make cells`
-alone on two cores has taken 76 to 108 s, so stage times move by up to a
-third between runs on this machine. The unit test that draws both adders
-again and compares their LEFs takes about 105 s of the test stage.
-Characterisation and the block are not built yet, so this covers the
-drawn checks only. The sizing sweep (`make sizing`) is not part of CI.
+The two adders take most of the cells stage. In separate runs on one core,
+beside that CI run on two other cores, em12t_fatg_1 took 16 and 20 s and
+em12t_fa_1 50 and 55 s. A run of commit dd95fe8 the same way took 280 s,
+with 83 s for the cells stage, so stage times move by up to a third between
+runs on this machine. The unit test that draws both adders again and
+compares their LEFs took 78 s of the test stage. Characterisation and the
+block are not built yet, so this covers the drawn checks only. The sizing
+sweep (`make sizing`) is not part of CI.
