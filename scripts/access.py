@@ -35,6 +35,7 @@ class Grid:
     via: int
     via_end: int                # met1 past the via1 along the track
     via_side: int               # met1 past the via1 across the track
+    wire: int                   # met1 least width, a block router's wire
     space: int
     min_points: int
 
@@ -72,8 +73,8 @@ def read_grid(dbu):
                 first_track=template["first_signal_track"], cut=scaled(rules["mcon_size"]),
                 end=scaled(rules["met1_mcon_enclosure_end"]), side=scaled(rules["met1_mcon_enclosure"]),
                 via=scaled(rules["via1_size"]), via_end=scaled(rules["met1_via1_enclosure_end"]),
-                via_side=scaled(rules["met1_via1_enclosure"]), space=scaled(rules["met1_space"]),
-                min_points=template["pin_min_points"])
+                via_side=scaled(rules["met1_via1_enclosure"]), wire=scaled(rules["met1_width"]),
+                space=scaled(rules["met1_space"]), min_points=template["pin_min_points"])
 
 
 # READING

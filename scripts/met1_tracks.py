@@ -1,30 +1,9 @@
-import argparse
 import sys
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from access import AccessError, Library, Parser, covered, kit_path, leave  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE = ROOT / "tech" / "em12t.toml"
-
-
-@dataclass(frozen=True)
-class Tracks:
-    pitch: int
-    offset: int
-    wire: int                   # a block router's met1 wire, centred on its track
-    space: int
-
-
-def read_tracks(dbu):
-    settings = tomllib.loads(TEMPLATE.read_text())
-    template, rules = settings["template"], settings["rules"]
-    return Tracks(pitch=round(template["track_pitch"] * dbu), offset=round(template["track_offset"] * dbu),
-                  wire=round(rules["met1_width"] * dbu), space=round(rules["met1_space"] * dbu))
+from access import AccessError, Library, Parser, covered, kit_path, leave, read_grid  # noqa: E402
 
 
 def groups(macro):
@@ -35,31 +14,34 @@ def groups(macro):
     return found
 
 
-def spoiled(rect, track, tracks):
+def track_y(track, grid):
+    return grid.track_offset + track * grid.track_pitch
+
+
+def spoiled(rect, track, grid):
     """True where a wire centred on the track comes closer than met1 spacing to the rect."""
-    y = tracks.offset + track * tracks.pitch
-    low, high = y - tracks.wire // 2, y + tracks.wire // 2
-    return rect[1] < high + tracks.space and rect[3] > low - tracks.space
+    low, high = track_y(track, grid) - grid.wire // 2, track_y(track, grid) + grid.wire // 2
+    return rect[1] < high + grid.space and rect[3] > low - grid.space
 
 
-def faults(macro, tracks):
+def faults(macro, grid):
     """Each rect that spoils a track whose centre line its own group does not cover along the rect."""
-    if macro.height % tracks.pitch:
+    if macro.height % grid.track_pitch:
         raise AccessError(f"macro {macro.name}: height {macro.height} is not a whole number of met1 tracks")
     found = []
     for name, rects in groups(macro):
         for rect in rects:
-            for track in range(macro.height // tracks.pitch):
-                y = tracks.offset + track * tracks.pitch
-                if spoiled(rect, track, tracks) and not covered((rect[0], y - 1, rect[2], y + 1), rects):
+            for track in range(macro.height // grid.track_pitch):
+                y = track_y(track, grid)
+                if spoiled(rect, track, grid) and not covered((rect[0], y - 1, rect[2], y + 1), rects):
                     found.append((name, rect, track))
     return found
 
 
-def rail_tracks(macro, tracks):
+def rail_tracks(macro, grid):
     """The tracks that the supply pins' met1 spoils."""
     return sorted({track for pin in macro.pins if not pin.signal for rect in pin.metal
-                   for track in range(macro.height // tracks.pitch) if spoiled(rect, track, tracks)})
+                   for track in range(macro.height // grid.track_pitch) if spoiled(rect, track, grid)})
 
 
 def main(argv=None):
@@ -70,9 +52,9 @@ def main(argv=None):
 
     try:
         library = Library(arguments.tech_lef or kit_path(Path("techlef") / "sky130_fd_sc_hd__nom.tlef"))
-        tracks = read_tracks(library.dbu)
+        grid = read_grid(library.dbu)
         macros = [macro for path in arguments.lef for macro in library.read(path)]
-        results = [(macro, faults(macro, tracks), rail_tracks(macro, tracks)) for macro in macros]
+        results = [(macro, faults(macro, grid), rail_tracks(macro, grid)) for macro in macros]
     except AccessError as error:
         print(f"met1_tracks: {error}", file=sys.stderr)
         return 2
@@ -84,7 +66,7 @@ def main(argv=None):
     for macro, found, rails in results:
         for name, rect, track in found:
             print(f"{macro.name} {name} met1 {' '.join(map(um, rect))} spoils track {track} "
-                  f"(y {um(tracks.offset + track * tracks.pitch)}) without covering it")
+                  f"(y {um(track_y(track, grid))}) without covering it")
         print(f"{macro.name} faults = {len(found)}")
         print(f"{macro.name} rail tracks = {' '.join(map(str, rails)) or 'none'}")
         total += len(found)

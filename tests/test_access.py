@@ -7,9 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from case_runner import Cases, Miss, expect_failure, openroad_python  # noqa: E402
+from case_runner import ROOT, Cases, Miss, expect_failure, openroad_python  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "access.py"
 FIXTURE = ROOT / "tests" / "cases" / "access_pins.lef"
 BUILD = ROOT / "build"

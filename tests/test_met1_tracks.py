@@ -5,9 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from case_runner import Cases, expect_failure, openroad_python  # noqa: E402
+from case_runner import ROOT, Cases, expect_failure, openroad_python  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "met1_tracks.py"
 FIXTURE = ROOT / "tests" / "cases" / "met1_tracks.lef"
 BUILD = ROOT / "build"
