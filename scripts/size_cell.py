@@ -57,13 +57,17 @@ class Stage:
     sides: dict             # other inputs and their states
     outputs: list           # every output, each loaded
     toggled: dict           # output -> rises with the input, for the outputs this stage switches
+    inputs: list = field(default_factory=list)  # every input, each on its own driver
 
 
 @dataclass
 class Figures:
-    edges: dict             # output -> (rise ps, fall ps)
+    """One input switching under one state of the others."""
+    edges: dict             # output -> (rise ps, fall ps), for the outputs it toggles
     input_fF: float
-    energy_fJ: float
+    energy_fJ: float        # the cell's supply and every driver's supply, over one cycle
+    slews: dict = field(default_factory=dict)   # output -> (rise ps, fall ps)
+    sides: dict = field(default_factory=dict)
 
     def mean_ps(self, output):
         rise, fall = self.edges[output]
@@ -75,13 +79,77 @@ class Figures:
 
 
 @dataclass
+class Input:
+    """One input over every side state that toggles an output; arcs are averaged over the states
+    that toggle their output."""
+    states: list            # Figures, one per side state
+
+    def _arcs(self, attribute, pick):
+        outputs = []
+        for figures in self.states:
+            outputs += [output for output in getattr(figures, attribute) if output not in outputs]
+        result = {}
+        for output in outputs:
+            pairs = [getattr(figures, attribute)[output] for figures in self.states
+                     if output in getattr(figures, attribute)]
+            result[output] = (pick([rise for rise, _ in pairs]), pick([fall for _, fall in pairs]))
+        return result
+
+    @property
+    def edges(self):
+        return self._arcs("edges", mean)
+
+    @property
+    def worst_edges(self):
+        return self._arcs("edges", max)
+
+    @property
+    def slews(self):
+        return self._arcs("slews", mean)
+
+    @property
+    def worst_slews(self):
+        return self._arcs("slews", max)
+
+    def mean_ps(self, output):
+        rise, fall = self.edges[output]
+        return (rise + fall) / 2
+
+    @property
+    def worse_ps(self):
+        return max(max(edges) for edges in self.edges.values())
+
+    @property
+    def energy_fJ(self):
+        return mean([figures.energy_fJ for figures in self.states])
+
+    @property
+    def worst_energy_fJ(self):
+        return max(figures.energy_fJ for figures in self.states)
+
+    @property
+    def input_fF(self):
+        return mean([figures.input_fF for figures in self.states])
+
+
+def mean(values):
+    if not values:
+        raise BenchError("no values to average")
+    return sum(values) / len(values)
+
+
+@dataclass
 class Candidate:
     size: Size
-    inputs: dict = field(default_factory=dict)  # pin -> Figures
+    inputs: dict = field(default_factory=dict)  # pin -> Input
 
     @property
     def energy_fJ(self):
         return sum(figures.energy_fJ for figures in self.inputs.values())
+
+    @property
+    def worst_energy_fJ(self):
+        return sum(figures.worst_energy_fJ for figures in self.inputs.values())
 
     @property
     def worse_ps(self):
@@ -239,13 +307,13 @@ def evaluate(function, values):
         raise BenchError(f"cannot evaluate function {function!r}: {error}") from None
 
 
-def sensitising(functions, inputs):
-    """Per input, the first states of the other inputs under which it toggles the most outputs, and
-    for each toggled output whether it rises with the input."""
+def side_states(functions, inputs):
+    """Per input, every state of the other inputs under which it toggles an output, each with the
+    outputs it toggles and whether they rise with the input."""
     result = {}
     for pin in inputs:
         others = [other for other in inputs if other != pin]
-        best = None
+        found = []
         for states in itertools.product((0, 1), repeat=len(others)):
             sides = dict(zip(others, states))
             toggled = {}
@@ -253,39 +321,53 @@ def sensitising(functions, inputs):
                 high = evaluate(function, {**sides, pin: 1})
                 if evaluate(function, {**sides, pin: 0}) != high:
                     toggled[output] = high
-            if toggled and (best is None or len(toggled) > len(best[1])):
-                best = (sides, toggled)
-        if best is None:
+            if toggled:
+                found.append((sides, toggled))
+        if not found:
             raise BenchError(f"input {pin} never changes {', '.join(functions.values())}")
-        result[pin] = best
+        result[pin] = found
     return result
 
 
 # DECK
 def stage_lines(index, stage, bench):
+    """The stage's netlist and measures. Every input has its own kit inverter on its own supply;
+    a still input's inverter takes the rail that gives the input its state."""
     half = bench["supply"] / 2
+    low, high = (bench["supply"] * fraction for fraction in bench["slew_points"])
+    settle, period = 100e-12, bench["period_ns"] * 1e-9
+    lines = [f"* STAGE {index}: {stage.cell}, {stage.pin} switching"
+             + "".join(f", {pin}={state}" for pin, state in stage.sides.items())]
+    names = []
+    inputs = {}
+    for number, pin in enumerate(stage.inputs):
+        if pin == stage.pin:
+            source, inputs[pin] = "source", f"in{index}"
+            lines.append(f"Vsense{index} drive{index}_{number} in{index} 0")
+        elif pin in stage.sides:
+            source, inputs[pin] = ("0" if stage.sides[pin] else "vpwr"), f"drive{index}_{number}"
+        else:
+            raise BenchError(f"{stage.cell}: input {pin} has no state")
+        lines += [f"Vdrive{index}_{number} dsupply{index}_{number} 0 {bench['supply']}",
+                  f"Xdriver{index}_{number} {source} 0 0 dsupply{index}_{number} dsupply{index}_{number} "
+                  f"drive{index}_{number} {bench['driver']}",
+                  f".meas tran drive{index}d{number} integ i(vdrive{index}_{number}) from={settle:g} "
+                  f"to={settle + period:g}"]
+        names.append(f"drive{index}d{number}")
     nodes = []
     for port in stage.ports:
-        if port == stage.pin:
-            nodes.append(f"in{index}")
+        if port in inputs:
+            nodes.append(inputs[port])
         elif port in stage.outputs:
             nodes.append(f"out{index}_{port}")
         elif port in SUPPLIES:
             nodes.append(SUPPLIES[port])
         elif port in RAISED:
             nodes.append(f"supply{index}")
-        elif port in stage.sides:
-            nodes.append("vpwr" if stage.sides[port] else "0")
         else:
             raise BenchError(f"{stage.cell}: port {port} is neither an input, an output nor a supply")
-    settle, period = 100e-12, bench["period_ns"] * 1e-9
-    lines = [
-        f"* STAGE {index}: {stage.cell}, {stage.pin} switching",
-        f"Xdriver{index} source 0 0 vpwr vpwr drive{index} {bench['driver']}",
-        f"Vsense{index} drive{index} in{index} 0",
-        f"Vsupply{index} supply{index} 0 {bench['supply']}",
-        f"Xcell{index} {' '.join(nodes)} {stage.cell}",
-    ]
+    lines += [f"Vsupply{index} supply{index} 0 {bench['supply']}",
+              f"Xcell{index} {' '.join(nodes)} {stage.cell}"]
     lines += [f"Cload{index}_{output} out{index}_{output} 0 {bench['load_fF']}f" for output in stage.outputs]
     for number, (output, positive) in enumerate(stage.toggled.items()):
         rising_input = "rise" if positive else "fall"
@@ -294,12 +376,16 @@ def stage_lines(index, stage, bench):
         lines += [
             f".meas tran rise{index}o{number} trig v(in{index}) val={half} {rising_input}=1 targ v({node}) val={half} rise=1",
             f".meas tran fall{index}o{number} trig v(in{index}) val={half} {falling_input}=1 targ v({node}) val={half} fall=1",
+            f".meas tran rslew{index}o{number} trig v({node}) val={low:g} rise=1 targ v({node}) val={high:g} rise=1",
+            f".meas tran fslew{index}o{number} trig v({node}) val={high:g} fall=1 targ v({node}) val={low:g} fall=1",
         ]
+        names += [f"{kind}{index}o{number}" for kind in ("rise", "fall", "rslew", "fslew")]
     lines += [
         f".meas tran supply{index} integ i(vsupply{index}) from={settle:g} to={settle + period:g}",
         f".meas tran input{index} integ i(vsense{index}) from={settle:g} to={settle + period / 2:g}",
     ]
-    return lines
+    names += [f"supply{index}", f"input{index}"]
+    return lines, names
 
 
 def deck(title, stages, subckts, includes, bench):
@@ -310,46 +396,46 @@ def deck(title, stages, subckts, includes, bench):
         width=period_ps / 2 - bench["ramp_ps"], period=period_ps)
     body = list(subckts)
     for index, stage in enumerate(stages):
-        body += stage_lines(index, stage, bench)
+        body += stage_lines(index, stage, bench)[0]
     stop = bench["period_ns"] * 1e-9 + 200e-12
     return text + "\n".join(body) + f"\n.tran 1p {stop:g}\n.end\n"
 
 
 # NGSPICE OUTPUT
-def read_measures(text, arcs):
-    """Measures of stages that switch arcs[i] outputs each; keys (kind, stage) and (kind, stage, output)."""
+def read_measures(text, names):
+    """The named measures from ngspice's output; a missing, doubled or garbled one fails."""
     values = {}
-    for match in re.finditer(r"(?m)^(rise|fall|supply|input)(\d+)(?:o(\d+))?\s*=\s*(\S+)", text):
-        key = (match[1], int(match[2])) + ((int(match[3]),) if match[3] is not None else ())
-        name = match[0].split("=")[0].strip()
+    for match in re.finditer(r"(?m)^((?:rise|fall|rslew|fslew|supply|input|drive)\d+(?:[od]\d+)?)\s*=\s*(\S+)", text):
+        name = match[1]
         try:
-            number = float(match[4])
+            number = float(match[2])
         except ValueError:
-            raise BenchError(f"ngspice output: {name} = {match[4]!r} is not a number") from None
-        if key in values:
+            raise BenchError(f"ngspice output: {name} = {match[2]!r} is not a number") from None
+        if name in values:
             raise BenchError(f"ngspice output: {name} is given twice")
-        values[key] = number
-    expected = [((kind, index), f"{kind}{index}") for index in range(len(arcs)) for kind in ("supply", "input")]
-    expected += [((kind, index, number), f"{kind}{index}o{number}") for index, count in enumerate(arcs)
-                 for number in range(count) for kind in ("rise", "fall")]
-    missing = [name for key, name in expected if key not in values]
+        values[name] = number
+    missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"ngspice output: no value for {', '.join(missing[:6])}"
                          + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
     return values
 
 
-def figures(values, index, outputs, supply):
-    edges = {}
-    for number, output in enumerate(outputs):
-        rise, fall = values[("rise", index, number)], values[("fall", index, number)]
-        if not (rise > 0 and fall > 0):
-            raise BenchError(f"stage {index}: {output} delays {rise:g} and {fall:g} s are not both positive")
+def figures(values, index, stage, supply):
+    edges, slews = {}, {}
+    for number, output in enumerate(stage.toggled):
+        rise, fall = values[f"rise{index}o{number}"], values[f"fall{index}o{number}"]
+        rising, falling = values[f"rslew{index}o{number}"], values[f"fslew{index}o{number}"]
+        if not (rise > 0 and fall > 0 and rising > 0 and falling > 0):
+            raise BenchError(f"stage {index}: {output} delays {rise:g} and {fall:g} s and slews {rising:g} and "
+                             f"{falling:g} s are not all positive")
         edges[output] = (rise * 1e12, fall * 1e12)
-    drawn, charged = -values[("supply", index)], values[("input", index)]
+        slews[output] = (rising * 1e12, falling * 1e12)
+    drivers = [values[f"drive{index}d{number}"] for number in range(len(stage.inputs))]
+    drawn, charged = -values[f"supply{index}"] - sum(drivers), values[f"input{index}"]
     if not (drawn > 0 and charged > 0):
         raise BenchError(f"stage {index}: charges {drawn:g} and {charged:g} C are not both positive")
-    return Figures(edges, charged / supply * 1e15, (drawn + charged) * supply * 1e15)
+    return Figures(edges, charged / supply * 1e15, drawn * supply * 1e15, slews, dict(stage.sides))
 
 
 def run_deck(text, folder, name):
@@ -374,9 +460,9 @@ def simulate(batches, folder, jobs):
         for number, batch in enumerate(slices[worker]):
             title, stages, subckts, includes, bench = batch
             output = run_deck(deck(title, stages, subckts, includes, bench), folder / f"worker{worker}", f"run{number}")
-            values = read_measures(output, [len(stage.toggled) for stage in stages])
-            results.append([figures(values, index, list(stage.toggled), bench["supply"])
-                            for index, stage in enumerate(stages)])
+            names = [name for index, stage in enumerate(stages) for name in stage_lines(index, stage, bench)[1]]
+            values = read_measures(output, names)
+            results.append([figures(values, index, stage, bench["supply"]) for index, stage in enumerate(stages)])
         return results
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -427,8 +513,25 @@ def fine_sizes(centre, sweep, limits):
             yield Size((n, p), centre.fingers)
 
 
-def cell_stages(name, ports, outputs, sensitive):
-    return [Stage(name, ports, pin, sides, outputs, toggled) for pin, (sides, toggled) in sensitive.items()]
+def cell_stages(name, ports, outputs, states):
+    inputs = list(states)
+    return [Stage(name, ports, pin, sides, outputs, toggled, inputs)
+            for pin, found in states.items() for sides, toggled in found]
+
+
+def stage_count(states):
+    return sum(len(found) for found in states.values())
+
+
+def gather(results, states):
+    """Figures in stage order, back into one Input per pin."""
+    gathered, start = {}, 0
+    for pin, found in states.items():
+        gathered[pin] = Input(list(results[start:start + len(found)]))
+        start += len(found)
+    if start != len(results):
+        raise BenchError(f"{len(results)} stage results for {start} stages")
+    return gathered
 
 
 def batch_stages(stages, size):
@@ -504,10 +607,6 @@ def trial_layouts(cell, ports, devices, patterns, widths, template, folder, jobs
     return {pattern: layouts[pattern] for pattern in patterns}
 
 
-def kit_reference(kit_results, sensitive):
-    return {pin: result for pin, result in zip(sensitive, kit_results)}
-
-
 def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
     bench, sweep = settings["bench"], settings["sweep"]
     spec = settings["cell"][cell]
@@ -515,12 +614,12 @@ def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
     name, ports, devices = read_schematic(schematic, template)
     outputs = list(spec["outputs"])
     inputs = [port for port in ports if port not in SUPPLIES and port not in RAISED and port not in outputs]
-    sensitive = sensitising(spec["outputs"], inputs)
+    states = side_states(spec["outputs"], inputs)
 
     netlists = extract([bench["driver"], spec["kit"]] if bench["driver"] != spec["kit"] else [spec["kit"]],
                        work / "kit")
     kit_name, kit_ports, _ = read_subckt(netlists[spec["kit"]])
-    reference = cell_stages(kit_name, kit_ports, outputs, sensitive)
+    reference = cell_stages(kit_name, kit_ports, outputs, states)
     includes = sorted(str(path.resolve()) for path in netlists.values())
     lengths = geometry(template)
     nets = set(ports) | {net for device in devices for net in (device.drain, device.gate, device.source, device.body)}
@@ -533,7 +632,7 @@ def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
         for number, size in enumerate(sizes):
             label = f"candidate{number}"
             subckts[label] = candidate_subckt(label, ports, devices, size, template, lengths, wiring[size.fingers])
-            stages += cell_stages(label, ports, outputs, sensitive)
+            stages += cell_stages(label, ports, outputs, states)
         groups = batch_stages(stages, per_run - len(reference))
         batches = []
         for group in groups:
@@ -544,17 +643,17 @@ def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
         for batch, result in zip(batches, results):
             kits.append(result[:len(reference)])
             measured += result[len(reference):]
-        kit = kit_reference(kits[0], sensitive)
+        kit = gather(kits[0], states)
         for other in kits[1:]:
-            for pin, figures_here in zip(sensitive, other):
+            for pin, figures_here in gather(other, states).items():
                 for output in figures_here.edges:
                     here, first = figures_here.mean_ps(output), kit[pin].mean_ps(output)
                     if abs(here - first) > 1e-3 * first:
                         raise BenchError(f"kit {pin} to {output} mean delay differs between runs: {here:.2f} and {first:.2f} ps")
         candidates = []
+        count = stage_count(states)
         for number, size in enumerate(sizes):
-            chunk = measured[number * len(sensitive):(number + 1) * len(sensitive)]
-            candidates.append(Candidate(size, dict(zip(sensitive, chunk))))
+            candidates.append(Candidate(size, gather(measured[number * count:(number + 1) * count], states)))
         return candidates, kit, len(batches)
 
     started = time.monotonic()
@@ -562,11 +661,11 @@ def run_plan(cell, settings, template, work, jobs, confirm_netlist=None):
         extracted_name, extracted_ports, _ = read_subckt(confirm_netlist)
         if extracted_name != cell:
             raise BenchError(f"{confirm_netlist}: holds {extracted_name}, not {cell}")
-        stages = reference + cell_stages(cell, extracted_ports, outputs, sensitive)
+        stages = reference + cell_stages(cell, extracted_ports, outputs, states)
         result = simulate([(f"{cell} confirmation", stages, [], includes + [str(Path(confirm_netlist).resolve())],
                             bench)], work / "confirm", 1)[0]
-        kit = kit_reference(result[:len(reference)], sensitive)
-        ours = Candidate(None, dict(zip(sensitive, result[len(reference):])))
+        kit = gather(result[:len(reference)], states)
+        ours = Candidate(None, gather(result[len(reference):], states))
         return {"kit": kit, "ours": ours, "runs": 1, "seconds": time.monotonic() - started, "devices": devices}
 
     limits = [(sweep["least_width"], template["template"]["ndiff_max_width"]),
@@ -595,14 +694,38 @@ def table(cell, outcome, kit_name):
             verdict = "met" if mine.mean_ps(output) <= theirs.mean_ps(output) else "OVER the kit's"
             rise, fall = mine.edges[output]
             kit_rise, kit_fall = theirs.edges[output]
-            rows.append(f"{cell} {pin} to {output}: rise {rise:.1f} fall {fall:.1f} mean {mine.mean_ps(output):.1f} ps "
-                        f"(kit {kit_rise:.1f} {kit_fall:.1f} {theirs.mean_ps(output):.1f}, {verdict})")
-        rows.append(f"{cell} {pin}: input {mine.input_fF:.2f} fF (kit {theirs.input_fF:.2f}), "
-                    f"energy {mine.energy_fJ:.2f} fJ (kit {theirs.energy_fJ:.2f}, ratio {mine.energy_fJ / theirs.energy_fJ:.3f})")
+            worst, kit_worst = mine.worst_edges[output], theirs.worst_edges[output]
+            slew, kit_slew = mine.slews[output], theirs.slews[output]
+            rows.append(f"{cell} {pin} to {output}: rise {rise:.1f} fall {fall:.1f} mean {mine.mean_ps(output):.1f} ps, "
+                        f"worst {worst[0]:.1f} {worst[1]:.1f}, slew {slew[0]:.1f} {slew[1]:.1f} "
+                        f"(kit {kit_rise:.1f} {kit_fall:.1f} {theirs.mean_ps(output):.1f}, worst {kit_worst[0]:.1f} "
+                        f"{kit_worst[1]:.1f}, slew {kit_slew[0]:.1f} {kit_slew[1]:.1f}; {verdict})")
+        rows.append(f"{cell} {pin}: {len(mine.states)} side states, input {mine.input_fF:.2f} fF (kit {theirs.input_fF:.2f}), "
+                    f"energy mean {mine.energy_fJ:.2f} worst {mine.worst_energy_fJ:.2f} fJ "
+                    f"(kit {theirs.energy_fJ:.2f} {theirs.worst_energy_fJ:.2f}, ratio {mine.energy_fJ / theirs.energy_fJ:.3f} "
+                    f"{mine.worst_energy_fJ / theirs.worst_energy_fJ:.3f})")
     total_kit = sum(figures.energy_fJ for figures in kit.values())
-    rows.append(f"{cell} energy per cycle, all inputs: {ours.energy_fJ:.2f} fJ, {kit_name} {total_kit:.2f} fJ, "
-                f"ratio {ours.energy_fJ / total_kit:.3f}")
+    worst_kit = sum(figures.worst_energy_fJ for figures in kit.values())
+    rows.append(f"{cell} energy per cycle, all inputs: mean {ours.energy_fJ:.2f} fJ, {kit_name} {total_kit:.2f} fJ, "
+                f"ratio {ours.energy_fJ / total_kit:.3f}; worst {ours.worst_energy_fJ:.2f} fJ, {kit_name} {worst_kit:.2f} fJ, "
+                f"ratio {ours.worst_energy_fJ / worst_kit:.3f}")
     return rows
+
+
+def record(figures):
+    """An Input as JSON: means and worsts per arc, and every side state."""
+    arcs = {}
+    for output, (rise, fall) in figures.edges.items():
+        worst, slew, worst_slew = figures.worst_edges[output], figures.slews[output], figures.worst_slews[output]
+        arcs[output] = {"rise_ps": rise, "fall_ps": fall, "mean_ps": figures.mean_ps(output),
+                        "worst_rise_ps": worst[0], "worst_fall_ps": worst[1],
+                        "slew_rise_ps": slew[0], "slew_fall_ps": slew[1],
+                        "worst_slew_rise_ps": worst_slew[0], "worst_slew_fall_ps": worst_slew[1]}
+    states = [{"sides": state.sides, "energy_fJ": state.energy_fJ, "input_fF": state.input_fF,
+               "edges": {output: list(pair) for output, pair in state.edges.items()},
+               "slews": {output: list(pair) for output, pair in state.slews.items()}} for state in figures.states]
+    return {"edges": arcs, "input_fF": figures.input_fF, "energy_fJ": figures.energy_fJ,
+            "worst_energy_fJ": figures.worst_energy_fJ, "states": states}
 
 
 def main(argv=None):
@@ -649,11 +772,6 @@ def main(argv=None):
     print(f"seconds = {outcome['seconds']:.0f}")
     for row in table(options.cell, outcome, kit_name):
         print(row)
-    def record(figures):
-        edges = {output: {"rise_ps": rise, "fall_ps": fall, "mean_ps": figures.mean_ps(output)}
-                 for output, (rise, fall) in figures.edges.items()}
-        return {"edges": edges, "input_fF": figures.input_fF, "energy_fJ": figures.energy_fJ}
-
     summary = {pin: record(figures) for pin, figures in outcome["ours"].inputs.items()}
     kit = {pin: record(figures) for pin, figures in outcome["kit"].items()}
     (work / "result.json").write_text(json.dumps({"cell": options.cell, "mode": options.mode, "ours": summary,
