@@ -57,17 +57,30 @@ at the delay of the nearest sky130_fd_sc_hd cell. The sizing bench
 (``scripts/size_cell.py``, settings in ``benches/sizing.toml``) simulates
 our cell and the kit's cell side by side at tt, 25 C and 1.8 V:
 
-* each input switches in turn, driven by the kit's inv_1 from an ideal
-  40 ps ramp with a 2 ns period, while the other inputs sit at the first
-  states that sensitise it (B high for the AND2's A, and the reverse);
-* the output drives a 10 fF capacitor;
+* every input has its own kit inv_1 on its own 1.8 V supply. The switching
+  input's inverter is fed from an ideal 40 ps ramp with a 2 ns period, and
+  a still input's inverter from the rail that gives the input its state;
+* each input switches in turn under every state of the others that toggles
+  an output (one state for the inverter and the AND2, four for each input
+  of an adder);
+* every output drives a 10 fF capacitor;
 * rise and fall are the output's edges, each timed between the 50 % points
-  of input and output, and the mean is their average;
-* the input capacitance is the charge the input draws from the driver on
+  of input and output, and the mean is their average. The output slew is
+  timed between 20 % and 80 % of the supply, as in the kit's Liberty;
+* the input capacitance is the charge the input draws from its inverter on
   its rising edge, divided by 1.8 V;
-* the energy per cycle of an input is 1.8 V times the charge drawn from the
-  cell's own supply (VPWR and VPB) over one period plus the charge its
-  input draws from the driver. The cell's energy is the sum over its inputs.
+* the energy per cycle of an input under one side state is 1.8 V times the
+  charge drawn over one period from the cell's own supply (VPWR and VPB)
+  and from the supply of every input's inverter, the still ones included.
+  A pass input (A and CIN of the TG adder, and B into node ``h``) charges
+  the outputs through the gates, so its inverter's supply pays for part of
+  the outputs' swing (design review R18). The ideal ramp and rails that
+  feed the inverters' gates are outside the boundary.
+
+Each arc's delay and slew is given as the mean over the side states that
+toggle its output and as the worst of them, and each input's energy as the
+mean and the worst over its side states. A cell's energy is the sum
+over its inputs of the mean, and its worst the sum of the worst.
 
 The kit's cells and the driver are extracted from the kit's GDS by
 ``signoff extract`` (Magic) on every run, into ``build/sizing``, and are
@@ -77,9 +90,9 @@ bench fails if they differ between decks by more than 0.1 %.
 The choices are each row's common width, on the 0.01 um grid from 0.42 um to
 the template's limit (1.00 um N, 1.25 um P), and each device's finger count
 (one or two). A size is admissible when every input's mean delay is no
-greater than the kit cell's for the same input (R12). Among the admissible
-sizes within 2 % of the least energy, the one with the smaller worse edge is
-taken (R13).
+greater than the kit cell's for the same input (R12), both taken as means
+over the side states. Among the admissible sizes within 2 % of the least
+mean energy, the one with the smaller worse mean edge is taken (R13).
 
 The sweep runs on the schematics, with two estimates standing in for the
 layout:
@@ -170,72 +183,103 @@ fixes every device at 0.42/0.15 um.
 Results
 -------
 
-``make confirm`` at commit f4aff9f printed these figures for the extracted
-cells, each beside the extracted kit cell in the same deck. Delays are in ps,
-capacitances in fF and energies per cycle in fJ.
+``make confirm`` at commit 49ab557 printed these figures for the four
+extracted cells, each beside the extracted kit cell in the same deck, on the
+boundary given under Sizing: every input on its own kit inv_1, and the
+charge of the cell's supply and of every inverter's supply. Delays and
+slews are in ps, capacitances in fF and energies per cycle in fJ. Mean is
+the mean over the side states that toggle the output, of the mean of rise
+and fall, and Worst the longest edge under any of them.
 
-=============  =====  =====  =====  =====  ========  ======  =====  ========  ======  ======  ======
-Cell           Input  Rise   Fall   Mean   Kit mean  Ratio   Cin    Kit Cin   Energy  Kit     Ratio
-=============  =====  =====  =====  =====  ========  ======  =====  ========  ======  ======  ======
-em12t_inv_1    A      76.3   76.3   76.3   81.2      0.940   2.92   2.42      49.65   47.15   1.053
-em12t_and2_1   A      170.4  127.4  148.9  165.2     0.901   2.28   1.63      60.31   58.27   1.035
-em12t_and2_1   B      177.0  137.8  157.4  175.4     0.897   2.68   1.62      63.89   60.00   1.065
-=============  =====  =====  =====  =====  ========  ======  =====  ========  ======  ======  ======
+============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
+Cell          Input  Output  Rise   Fall   Mean   Kit mean  Ratio  Worst  Kit worst  Ratio
+============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
+em12t_inv_1   A      Y       76.3   76.3   76.3   81.2      0.940  76.3   101.8      0.750
+em12t_and2_1  A      X       170.5  127.3  148.9  165.2     0.901  170.5  169.3      1.007
+em12t_and2_1  B      X       177.9  137.8  157.8  176.0     0.897  177.9  178.1      0.999
+em12t_fa_1    A      SUM     380.1  357.2  368.6  446.6     0.825  513.4  639.0      0.803
+em12t_fa_1    A      COUT    300.7  371.2  336.0  375.9     0.894  383.7  504.6      0.760
+em12t_fa_1    B      SUM     380.4  360.9  370.6  427.1     0.868  505.1  608.5      0.830
+em12t_fa_1    B      COUT    291.7  370.2  330.9  344.3     0.961  372.6  474.7      0.785
+em12t_fa_1    CIN    SUM     362.1  361.5  361.8  417.2     0.867  458.3  575.2      0.797
+em12t_fa_1    CIN    COUT    279.6  335.9  307.8  330.5     0.931  341.7  441.3      0.774
+em12t_fatg_1  A      SUM     466.9  376.3  421.6  446.6     0.944  602.1  639.0      0.942
+em12t_fatg_1  A      COUT    272.0  204.9  238.5  375.9     0.634  411.9  504.6      0.816
+em12t_fatg_1  B      SUM     410.7  317.0  363.9  427.1     0.852  542.9  608.5      0.892
+em12t_fatg_1  B      COUT    373.9  311.4  342.7  344.3     0.995  388.3  474.7      0.818
+em12t_fatg_1  CIN    SUM     220.5  133.5  177.0  417.2     0.424  325.4  575.2      0.566
+em12t_fatg_1  CIN    COUT    102.9  90.7   96.8   330.5     0.293  103.1  441.3      0.234
+============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
 
-Every mean delay is under the kit cell's. Summed over the inputs, the
-inverter draws 1.053 times the energy of inv_1 and the AND2 124.20 fJ
-against 118.28 fJ, 1.050 times and2_1. The kit's rise and fall at the
-same point are 101.8/60.7 ps (inv_1), 169.3/161.1 ps (and2_1 from A) and
-172.6/178.2 ps (and2_1 from B).
+Every mean delay is under the kit cell's, so every size stays admissible and
+none was changed. Under its one side state the AND2's rise from A is
+1.2 ps over the kit's slower edge, which the rule allows since it holds the
+mean. The TG adder's B to COUT mean is the closest to its bar (0.995).
 
-``scripts/size_cell.py confirm`` on the extracted adders at commit dd95fe8,
-after both were drawn again with every met1 landing along its track (design
-review R19), gave these delays against the kit fa_1 in the same deck (ps).
-At commit 97ff437, on the layouts before that change, every delay was
-within 8.1 ps of these and every energy within 0.8 %.
+The output slews (20 % to 80 %), mean and worst over the side states:
 
-=============  =====  ======  =====  =====  =====  ========  ======
-Cell           Input  Output  Rise   Fall   Mean   Kit mean  Ratio
-=============  =====  ======  =====  =====  =====  ========  ======
-em12t_fa_1     A      COUT    290.4  384.3  337.4  379.6     0.889
-em12t_fa_1     A      SUM     514.2  385.2  449.7  553.3     0.813
-em12t_fa_1     B      COUT    290.4  372.4  331.4  357.9     0.926
-em12t_fa_1     B      SUM     505.1  381.5  443.3  545.5     0.813
-em12t_fa_1     CIN    COUT    280.6  330.6  305.6  339.1     0.901
-em12t_fa_1     CIN    SUM     452.3  372.1  412.2  526.8     0.782
-em12t_fatg_1   A      COUT    131.2  312.1  221.6  379.6     0.584
-em12t_fatg_1   A      SUM     292.8  449.9  371.4  553.2     0.671
-em12t_fatg_1   B      COUT    300.9  258.6  279.7  357.9     0.782
-em12t_fatg_1   B      SUM     256.9  260.8  258.9  545.5     0.475
-em12t_fatg_1   CIN    COUT    107.0  89.2   98.1   339.1     0.289
-em12t_fatg_1   CIN    SUM     322.5  180.1  251.3  526.8     0.477
-=============  =====  ======  =====  =====  =====  ========  ======
+============  =====  ======  =====  =====  ========  ========  =====  =========
+Cell          Input  Output  Rise   Fall   Kit rise  Kit fall  Worst  Kit worst
+============  =====  ======  =====  =====  ========  ========  =====  =========
+em12t_inv_1   A      Y       90.8   67.0   120.5     52.7      90.8   120.5
+em12t_and2_1  A      X       128.7  81.4   125.5     64.3      128.7  125.5
+em12t_and2_1  B      X       128.7  81.8   125.5     65.3      128.7  125.5
+em12t_fa_1    A      SUM     175.7  109.8  128.4     103.5     178.1  130.7
+em12t_fa_1    A      COUT    178.2  125.0  128.1     116.3     178.9  128.3
+em12t_fa_1    B      SUM     175.9  110.1  128.5     103.2     178.8  130.8
+em12t_fa_1    B      COUT    177.2  122.0  128.8     118.1     177.3  129.5
+em12t_fa_1    CIN    SUM     175.8  110.3  128.2     102.6     178.0  130.6
+em12t_fa_1    CIN    COUT    177.9  125.8  128.7     117.9     178.8  129.5
+em12t_fatg_1  A      SUM     395.8  174.9  128.4     103.5     461.4  130.7
+em12t_fatg_1  A      COUT    465.1  134.7  128.1     116.3     587.2  128.3
+em12t_fatg_1  B      SUM     397.8  172.5  128.5     103.2     470.2  130.8
+em12t_fatg_1  B      COUT    341.7  166.9  128.8     118.1     343.0  129.5
+em12t_fatg_1  CIN    SUM     406.0  134.7  128.2     102.6     462.1  130.6
+em12t_fatg_1  CIN    COUT    349.4  123.9  128.7     117.9     349.5  129.5
+============  =====  ======  =====  =====  ========  ========  =====  =========
 
-and these input capacitances (fF) and energies per cycle (fJ):
+The TG adder's outputs are not restored, so they rise two to four times as
+slowly as fa_1's and carry that slew to the next stage.
 
-=============  =====  =====  ========  ======  ======  ======
-Cell           Input  Cin    Kit Cin   Energy  Kit     Ratio
-=============  =====  =====  ========  ======  ======  ======
-em12t_fa_1     A      8.91   7.59      152.04  144.87  1.049
-em12t_fa_1     B      8.51   6.45      149.91  141.16  1.062
-em12t_fa_1     CIN    6.58   4.72      140.14  135.87  1.031
-em12t_fatg_1   A      19.38  7.59      89.60   144.87  0.619
-em12t_fatg_1   B      10.77  6.45      52.11   141.16  0.369
-em12t_fatg_1   CIN    16.97  4.72      100.45  135.87  0.739
-=============  =====  =====  ========  ======  ======  ======
+Input capacitance (mean over the side states) and energy per cycle, mean
+and worst; the rows marked all sum the inputs:
 
-Summed over the inputs, the mirror adder draws 442.08 fJ against fa_1's
-421.90 fJ (1.048 times) and the TG adder 242.16 fJ (0.574 times). These
-energies count the cell's own supply and the switching input's driver, while
-the still inputs sit on ideal sources whose charge is not counted. The TG
-adder's pass inputs (A and CIN) charge its outputs through the gates from
-those sources, so its figure leaves that energy out (design review R18) and
-is not comparable with one that counts every driver. The sweep had predicted
-1.031 for the mirror adder; the trial layout's wiring at 0.55/0.70 um
-differs from the drawn cell's. The TG adder's input capacitance of A and CIN
-holds the output load that they drive through the gates, which is why it is
-two to four times the kit's, and why it cannot be read as a gate load (see
-the plan's characterisation notes).
+============  =====  ======  =====  =======  ======  ======  =====  ======  ======  =====
+Cell          Input  States  Cin    Kit Cin  Mean    Kit     Ratio  Worst   Kit     Ratio
+============  =====  ======  =====  =======  ======  ======  =====  ======  ======  =====
+em12t_inv_1   A      1       2.92   2.42     55.86   53.30   1.048  55.86   53.30   1.048
+em12t_inv_1   all                            55.86   53.30   1.048  55.86   53.30   1.048
+em12t_and2_1  A      1       2.28   1.63     66.42   64.27   1.033  66.42   64.27   1.033
+em12t_and2_1  B      1       2.68   1.62     70.06   66.04   1.061  70.06   66.04   1.061
+em12t_and2_1  all                            136.48  130.31  1.047  136.48  130.31  1.047
+em12t_fa_1    A      4       8.76   7.37     125.07  120.33  1.039  159.04  151.51  1.050
+em12t_fa_1    B      4       8.51   6.38     124.19  116.19  1.069  156.45  147.76  1.059
+em12t_fa_1    CIN    4       6.71   4.88     118.08  111.12  1.063  146.74  141.51  1.037
+em12t_fa_1    all                            367.34  347.64  1.057  462.24  440.78  1.049
+em12t_fatg_1  A      4       15.09  7.37     147.77  120.33  1.228  152.67  151.51  1.008
+em12t_fatg_1  B      4       7.54   6.38     121.46  116.19  1.045  141.15  147.76  0.955
+em12t_fatg_1  CIN    4       16.80  4.88     88.19   111.12  0.794  107.46  141.51  0.759
+em12t_fatg_1  all                            357.41  347.64  1.028  401.29  440.78  0.910
+============  =====  ======  =====  =======  ======  ======  =====  ======  ======  =====
+
+The mirror adder draws 1.057 times fa_1's mean energy and the TG adder
+1.028 times. The earlier bench, with the still inputs on ideal sources and
+one side state per input, gave 0.574 for the TG adder and 1.048 for the
+mirror adder at commit dd95fe8. The TG adder's pass inputs A and CIN draw
+2.0 and 3.4 times the kit's input charge, since they swing COUT and SUM
+through the gates, and A alone costs 1.228 times fa_1's A. Its worst state
+per input is cheaper than fa_1's, 0.910 times in all. fa_1 draws 141 to
+152 fJ per input when both outputs switch and 80 to 89 fJ when only SUM
+does, while the TG adder's A draws 138 to 153 fJ under every state, so its
+mean is the higher and its worst the lower. The inverter and the AND2 each have one side state,
+so their figures moved only by the still inputs' and the switching
+inverter's own supply charge, which the earlier bench left out. Their ratios
+(1.048 and 1.047) are within 0.5 % of the earlier ones.
+
+The Liberty's internal energy, when characterisation writes it, is drawn
+from the cell's own supply under an ideal input ramp. That is another
+boundary, on which the TG adder leaves out what its pass inputs deliver,
+so it is never used to compare cells here (design review R24).
 
 The extra energy is wire capacitance. In the extracted netlists our inputs
 carry 0.71 to 0.91 fF of it against the kit's 0.32 to 0.46 fF, and the
@@ -287,15 +331,21 @@ Checks of the bench
 -------------------
 
 ``tests/test_sizing.py`` (ctest ``sizing_bench``) checks the selection with
-made-up figures, the reader with missing, garbled, doubled and
-wrong-signed ngspice output, and a deck that does not run. It draws one
-trial layout and one too narrow to hold a contact. On the extracted
-inverter it compares two figures with a hand calculation, within a factor
-of 1.5:
+made-up figures, among them a mean of 75 ps from a rise of 80 ps and a fall
+of 70 ps, and a two-output size ranked by its slower output's worse edge
+with the outputs and the candidates in both orders. It checks the mean and
+worst over side states in both orders, the side states of a full adder, the
+deck's still inputs (an input held high has its inverter fed from 0 V) and
+one supply per inverter. The reader is given missing, garbled, doubled and
+wrong-signed ngspice output, a missing driver charge and a missing slew,
+and a deck that does not run. It draws one trial layout and one too narrow
+to hold a contact. On the extracted inverter it compares two figures with
+a hand calculation, within a factor of 1.5:
 
 * the energy of A against 1.8 V squared times the load, the extracted wire
-  capacitance of A and Y and the gate area of A at 8.32 fF/um2 (toxe
-  4.148 nm). The bench gave 49.65 fJ and the hand calculation 43.0 fJ;
+  capacitance of A and Y, the gate area of A at 8.32 fF/um2 (toxe
+  4.148 nm) and the wire capacitance of the driving inverter's output. The
+  bench gave 55.86 fJ and the hand calculation 44.30 fJ;
 * the input capacitance against the gate area and the wire capacitance of
   A: 2.92 against 2.68 fF.
 
@@ -306,8 +356,25 @@ third, so a swapped edge cannot pass.
 ``tests/cases/sizing_second_adder.sp`` does the same for the two outputs:
 the kit fa_1 driven on A with B low and CIN high, whose COUT follows A and
 whose SUM inverts it. Its four edges (COUT 254.0/505.1 ps, SUM
-639.6/466.9 ps) must agree with the bench's within 5 %, so a swapped output
-or edge cannot pass either.
+639.6/466.9 ps) must agree with the bench's at that side state within 5 %,
+so a swapped output or edge cannot pass either. That deck holds B and CIN
+with ideal sources, and on the run of commit 49ab557 its edges were within
+1.4 ps of the bench's.
+
+``tests/cases/sizing_second_tg.sp`` simulates the extracted TG adder at the
+same side state with each of A, B and CIN on its own kit inv_1 and supply.
+It times crossings with ``meas when`` and takes the energy as the integral
+of the four supplies' power over one period. Its delays and slews must
+agree with the bench's within 5 % or 2 ps and its energy within 5 %. On the
+run of commit 49ab557 they agreed to 0.1 ps and 0.01 fJ (COUT
+132.2/328.1 ps, SUM 376.0/455.1 ps, slews 587.2/153.5 and 335.6/192.8 ps,
+151.23 fJ). The bench's charge at that point, 84.0 fC, is compared with a
+hand count of 67.4 fC: 1.8 V times the two 10 fF loads, the extracted wire
+capacitance on the nets that switch (A, ``a_b``, ``h``, ``h_b``, COUT and
+SUM, and the output of A's inverter) and the gate capacitance of the
+devices they drive. Junctions and short-circuit current are left out, so
+the count is low; it must lie within a factor of 1.5, which a factor of 2
+in either figure breaks.
 
 Caveats
 -------

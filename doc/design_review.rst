@@ -12,8 +12,9 @@ block does not need. R14 to R17 come from a review of the two-stage placer, whic
 replaced one z3 Optimize over integer columns after it exhausted its rlimit
 on the carry half of the mirror adder. R19, R20 and R26 come from a routing
 trial of an 8x8 Dadda tree in our cells and a review of the access count
-that followed it. The other rows of that trial and review (R18 and R21 to
-R25) join the table with the parts that cover them. A row whose test
+that followed it, R18 and R24 from a second simulation of the adders with
+every input on its own driver. The other rows of that trial and review (R21
+to R23 and R25) join the table with the parts that cover them. A row whose test
 belongs to a later part of the work names that part.
 
 .. list-table::
@@ -225,6 +226,36 @@ belongs to a later part of the work names that part.
        The mirror adder's span and tie-break are not proven within the
        objective rlimit. em12t_fa_1 is drawn from the best placement found
        (span 111), and the row stands in signoff/pending.
+   * - R18
+     - The sizing bench drove the switching input from a kit inv_1 and held
+       the other inputs with ideal sources. em12t_fatg_1's pass inputs (A
+       and CIN, and B into node ``h``) charge its outputs through the gates,
+       so a still input's source supplied energy the bench never counted. It
+       reported the TG adder at 0.574 times fa_1. With every input on its
+       own kit inv_1 the bench puts it at 1.028 times, and at the old
+       bench's side states the mean delays of A to SUM, B to COUT and B to
+       SUM are 12 %, 13 % and 15 % longer (``make confirm`` at commit
+       49ab557).
+     - wrong figure
+     - Every input of our cell and of the kit's is driven by its own
+       extracted kit inv_1 on its own supply, a still input's inverter from
+       the rail that sets its state. Each input switches under every state
+       of the others that toggles an output. Energy per cycle is the supply
+       times the charge drawn from the cell's supply and from every driver's
+       supply. Each arc reports the mean over the side states and the worst,
+       and admissibility and the 2 % band use the means.
+     - ``tests/test_sizing.py`` cases ``tg_adder_edges_against_second_simulation``,
+       ``tg_adder_slews_against_second_simulation`` and
+       ``tg_adder_energy_against_second_simulation`` against
+       ``tests/cases/sizing_second_tg.sp``, a deck written apart from the
+       bench, and ``tg_adder_charge_against_hand``; the deck cases
+       ``still_input_*`` and ``every_input_on_its_own_driver_supply``, the
+       reader case ``reader_still_driver_counted``, and the side-state cases
+       ``side_states_full_adder`` and ``arc_mean_over_toggling_states_*``.
+       The selection cases ``mean_of_rise_and_fall*`` and
+       ``two_outputs_ranked_by_slower_output_*`` catch two faults a random
+       draw in the selection left alive: the mean taken as a third of the
+       sum, and the worse edge taken from the faster output.
    * - R19
      - The mcon landings at the ends of em12t_fatg_1's met1 bars along a
        half column were 0.23 wide and 0.29 tall, centred on a track (y 0.705
@@ -259,6 +290,19 @@ belongs to a later part of the work names that part.
        track 8 and one midway between tracks 7 and 8, and a foreign post at
        0.14 and 5 nm closer to a via1 landing. Unit test
        ``Access.ViaLandingKeepsSpacingOnBothSides``.
+   * - R24
+     - em12t-char books internal energy from the cell's own supply under an
+       ideal ramp, the boundary on which the TG adder read 0.57 times fa_1,
+       while the sizing bench after R18 reads 1.028 times. A cell
+       table that took the Liberty's figure would flatter the TG adder.
+     - misleading figure
+     - Energy per cell is compared only on the sizing bench's boundary. The
+       Liberty's internal energy is documented as supply-only and is not
+       used to compare cells.
+     - doc/cells.rst, whose energy tables name the bench run that made them
+       and state the Liberty's boundary apart. The Liberty comes with the
+       characterisation part and the study's cell table with the study,
+       which names the bench behind each figure.
    * - R26
      - Every signal pin of em12t_fatg_1, and B and CIN of em12t_fa_1, carry
        met1 in their ports, so counting via1 on met1-only pins would give
