@@ -180,6 +180,32 @@ at 0.42/0.49 um, and 0.42/0.54 um is taken within the 2 % band for a worse
 edge of 501 ps against 529 ps. The TG adder is not swept, since the plan
 fixes every device at 0.42/0.15 um.
 
+After the bench was changed to drive every input from its own inverter and
+to count every driver (design review R18), the sweep was run again at commit
+49ab557 (``scripts/size_cell.py sweep CELL --jobs 6``, pinned to six cores).
+It kept every size within the 2 % band of its least admissible energy, and
+its tie-break would take other sizes:
+
+* the inverter, 6 runs in 33 s: least admissible 55.33 fJ at 0.49/0.95 um.
+  It would take 0.54/1.05 um for a worse edge of 76.88 ps, where the drawn
+  0.53/1.05 um gives 77.00 ps at 56.30 fJ, 0.15 % less energy;
+* the AND2, 73 runs in 970 s: every one of the 64 finger patterns is now
+  drawable, 5 to 9 sites. Least admissible 135.39 fJ at 0.42/0.49 um with
+  the output pfet in two fingers, and 135.45 fJ for one finger at
+  0.42/0.70 um, the pattern drawn. It would take 0.42/0.56 um with the output
+  pfet in two fingers, 6 sites against 5, at 138.06 fJ for a worse edge of
+  165.7 ps, against 180.3 ps for one finger at 0.42/0.70 um;
+* the mirror adder, 51 runs in 2594 s with the wiring of one trial layout:
+  least admissible 355.65 fJ at 0.42/0.49 um, the size the first sweep
+  found least too. It would take
+  0.42/0.55 um at 362.48 fJ, where the drawn 0.42/0.54 um gives 361.38 fJ
+  with a worse edge 2.8 ps slower (377.1 against 374.3 ps).
+
+We keep the drawn sizes. Each stays admissible on the extracted cell, which
+is the bar the work sets for a change, and the tie-break gives speed no bar
+asks for at up to 2 % more energy, and for the AND2 one more site, which the
+rule does not weigh.
+
 Results
 -------
 
@@ -383,12 +409,12 @@ Caveats
   cycle holds no leakage, which the hvt devices cut.
 * The trial layouts are drawn at 0.55/0.70 um. The wire capacitance of the
   chosen size differs a little from its pattern's.
-* When the AND2 was swept, folding its output stage cost 6 columns rather
-  than 4, and 34 of its 64 finger patterns could not be drawn in li1. With
-  met1 jumpers the folded output stage now takes 4 columns
-  (``Cells.And2TwoFingerOutputAddsOneColumn`` passes, with a jumper on X),
-  but the AND2 has not been swept again, so its one-finger size stands as
-  chosen.
+* When the AND2 was first swept, folding its output stage cost 6 columns
+  rather than 4, and 34 of its 64 finger patterns could not be drawn in
+  li1. With met1 jumpers all 64 are drawable
+  (``Cells.And2TwoFingerOutputAddsOneColumn`` passes, with a jumper on X).
+  The sweep at commit 49ab557 found them within the band but did not
+  change the size (see Sizes).
 * Pin growth costs energy. In a probe on a copy of commit f4aff9f with
   ``growPins`` left out (not committed), every pin still had its 3 access
   points, the inverter's A wire capacitance fell from 0.71 to 0.51 fF, and
