@@ -138,7 +138,10 @@ From the repository root, with ``PDK_ROOT`` set::
 
 Each run empties and writes ``build/sizing/CELL/MODE``, one folder per
 worker, with ``result.json`` and, for a sweep, every candidate in
-``candidates.txt``.
+``candidates.txt``. Each folder gets a ``.spiceinit`` that sets
+``num_threads=1``, because ngspice's own init file sets two OpenMP threads
+whatever OMP_NUM_THREADS says. The sweeps of commit 49ab557 below ran before
+this, each ngspice run on two threads.
 
 Sizes
 -----

@@ -438,10 +438,17 @@ def figures(values, index, stage, supply):
     return Figures(edges, charged / supply * 1e15, drawn * supply * 1e15, slews, dict(stage.sides))
 
 
+def single_thread(folder):
+    """ngspice's own init sets two OpenMP threads and overrides OMP_NUM_THREADS; a .spiceinit in the
+    run folder sets one. Two-thread runs on as many cores as runs spun for minutes in libgomp."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+
 def run_deck(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
+    single_thread(folder)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True)

@@ -160,6 +160,10 @@ def reader_cases(settings):
     record("supply_sense_checked", bool(fails(size_cell.figures, wrong_sign, 0, stage, 1.8)))
 
     with tempfile.TemporaryDirectory() as folder:
+        threads = ("em12t sizing bench, thread count\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"threads = $num_threads\"\n"
+                   "quit 0\n.endc\n.end\n")
+        output = size_cell.run_deck(threads, Path(folder), "threads")
+        record("ngspice_runs_one_thread", "threads = 1" in output, output.strip().splitlines()[-1] if output.strip() else "")
         broken = "em12t sizing bench, broken deck\n.include no_such_file.spice\nXcell a b no_such_cell\n.end\n"
         error = fails(lambda: size_cell.read_measures(size_cell.run_deck(broken, Path(folder), "broken"), names))
         record("ngspice_broken_deck_fails", bool(error), error)
@@ -271,6 +275,7 @@ def trial_layout_cases(template):
 
 def second_deck(deck, work, names, **includes):
     """Runs a deck written apart from the bench; returns its echoed figures, or why it gave none."""
+    size_cell.single_thread(work)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdin=subprocess.DEVNULL, capture_output=True,
                           text=True, env=dict(os.environ, OMP_NUM_THREADS="1", **{k: str(v) for k, v in includes.items()}))
     found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", done.stdout)}
