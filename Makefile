@@ -8,11 +8,14 @@ SIZED := em12t_inv_1 em12t_and2_1 em12t_fa_1        # the TG adder keeps every d
 TAP := em12t_tap_1
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 CELLGEN := $(TOOLS)/em12t-cellgen
+CHAR := $(TOOLS)/em12t-char
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+COMPARED := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__fa_1
 ACCESS := openroad -no_init -no_splash -python scripts/access.py
 
 export PYTHON_EXE
 
-.PHONY: all tools cells test signoff views check scaling sizing confirm clean
+.PHONY: all tools cells char test signoff views check scaling sizing confirm compare clean
 
 all: cells
 
@@ -26,11 +29,17 @@ cells: tools
 	$(PYTHON_EXE) scripts/stream_gds.py $(BUILD)/cells/*.json --out $(BUILD)/gds
 	$(ACCESS) --report $(BUILD)/doc/access.rst $(BUILD)/lef/em12t_unit.lef $(CELLS:%=$(BUILD)/lef/%.lef) > /dev/null
 
-# The sizing bench's tests extract the built inverter.
-test: cells
+# Liberty at every corner and Verilog with specify delays, from the netlists signoff extracts of
+# the cells that make cells drew.
+char: tools
+	signoff extract signoff/em12t.toml $(CELLS) --out $(BUILD)/char_extract
+	$(CHAR) --lef $(BUILD)/lef --verilog cells --jobs $(JOBS) $(CELLS)
+
+# The sizing bench's tests extract the built inverter; the characterisation tests read build/lib.
+test: cells char
 	ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS)
 
-signoff: cells
+signoff: cells char
 	signoff run signoff/em12t.toml
 
 # Placer benchmark on one core; not part of CI.
@@ -47,14 +56,25 @@ confirm: cells
 	signoff extract signoff/em12t.toml $(CELLS) --out $(BUILD)/sizing/extract_log
 	for cell in $(CELLS); do $(PYTHON_EXE) scripts/size_cell.py confirm $$cell || exit 1; done
 
-# Run after a change to the generator or a schematic; CI only compares.
-views: cells
+# Run after a change to the generator, a schematic or the characterisation; CI only compares.
+views: cells char
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/doc/access.rst doc/access.rst
+	mkdir -p lib verilog
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
+
+# The nearest kit cells through the same program at tt, for doc/cells.rst; not part of CI.
+compare: tools
+	signoff extract signoff/em12t.toml $(COMPARED) --out $(BUILD)/compare/extract_log
+	$(CHAR) --lef $(KIT_LEF) --library kit --corner tt_025C_1v80 --lib-dir $(BUILD)/compare --work $(BUILD)/compare/char \
+		--jobs $(JOBS) $(COMPARED)
+	$(PYTHON_EXE) scripts/compare_cells.py $(BUILD)/lib/em12t__tt_025C_1v80.lib $(BUILD)/compare/kit__tt_025C_1v80.lib
 
 check:
 	@scripts/stage.sh tools $(MAKE) --no-print-directory tools
 	@scripts/stage.sh cells $(MAKE) --no-print-directory cells
+	@scripts/stage.sh char $(MAKE) --no-print-directory char
 	@scripts/stage.sh test ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS)
 	@scripts/stage.sh signoff signoff run signoff/em12t.toml
 

@@ -1,0 +1,111 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from case_runner import ROOT, Cases, expect_failure
+
+CHAR = ROOT / "build" / "tools" / "em12t-char"
+LIBERTY = ROOT / "build" / "lib" / "em12t__tt_025C_1v80.lib"
+EXTRACTED = ROOT / "build" / "extracted"
+HAND_FACTOR = 1.5
+SLEW, LOAD = 0, 5                       # 10 ps and 60 fF, where the load outweighs the cell's own nets
+
+
+def table(text, cell, group, related):
+    """The first table of this group in the timing arc of the cell's output from the related pin."""
+    body = text[text.index(f'cell ("{cell}")'):]
+    body = body[:body.index("\n    cell (") if "\n    cell (" in body else len(body)]
+    for timing in re.finditer(r"timing \(\) \{(.*?)\n                \}\n            \}", body, re.S):
+        chunk = timing.group(0)
+        if f'related_pin : "{related}"' not in chunk:
+            continue
+        values = re.search(rf"{group} \(\"delay_7x7\"\) \{{.*?values \((.*?)\);", chunk, re.S).group(1)
+        return [[float(number) for number in row.split(",")] for row in re.findall(r'"([^"]+)"', values)]
+    raise ValueError(f"{cell}: no {group} from {related}")
+
+
+def index(text, name):
+    return [float(number) for number in re.search(rf'{name} \("([^"]+)"\)', text).group(1).split(",")]
+
+
+def saturation_current(width):
+    """Drain current of the nfet at Vgs = Vds = 1.8 V, from a DC operating point."""
+    deck = (f"nfet saturation current\n.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+            f".temp 25\nVd d 0 1.8\nVg g 0 1.8\nXn d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.15\n"
+            ".control\nop\necho \"idsat = $&i(vd)\"\nquit 0\n.endc\n.end\n")
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+        (Path(folder) / "idsat.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "idsat.sp"], cwd=folder, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
+    found = re.search(r"idsat = (\S+)", done.stdout)
+    if done.returncode != 0 or not found:
+        raise RuntimeError(f"ngspice gave no current (exit {done.returncode})")
+    return abs(float(found.group(1)))
+
+
+# The inverter's fall at 10 ps and 60 fF against 0.69 R C. R is the nfet's effective on-resistance,
+# 0.75 Vdd / Idsat, and C the load plus the extracted wire capacitance on Y. Junctions are left out.
+def hand_fall_delay():
+    text = LIBERTY.read_text()
+    delay = table(text, "em12t_inv_1", "cell_fall", "A")[SLEW][LOAD]
+    load = index(text, "index_2")[LOAD]
+    width = re.search(r"Xpull_down .* w=([0-9.]+)", (ROOT / "cells" / "em12t_inv_1.spice").read_text()).group(1)
+    wire = sum(float(words[3]) for words in (line.split() for line in (EXTRACTED / "em12t_inv_1.spice").read_text().splitlines())
+               if words and words[0].startswith("C") and "Y" in words[1:3]) * 1e12
+    resistance = 0.75 * 1.8 / saturation_current(width)
+    hand = 0.69 * resistance * (load + wire) * 1e-12 * 1e9
+    ratio = delay / hand
+    print(f"  em12t_inv_1 fall at {index(text, 'index_1')[SLEW]} ns, {load} pF: table {delay * 1e3:.1f} ps, "
+          f"hand {hand * 1e3:.1f} ps (R {resistance / 1e3:.2f} kohm, C {(load + wire) * 1e3:.2f} fF)")
+    return "" if 1 / HAND_FACTOR < ratio < HAND_FACTOR else f"ratio {ratio:.2f} outside {HAND_FACTOR}"
+
+
+# Failed runs: each must end with a clear error and leave no library or model, a stale one included.
+def failed_run(settings_text, netlists, message):
+    with tempfile.TemporaryDirectory() as folder:
+        work = Path(folder)
+        settings = work / "char.toml"
+        settings.write_text(settings_text)
+        (work / "lib").mkdir()
+        stale = work / "lib" / "em12t__tt_025C_1v80.lib"
+        stale.write_text("stale\n")
+        done = subprocess.run([str(CHAR), "--settings", str(settings), "--netlists", str(netlists), "--lef",
+                               str(ROOT / "lef"), "--verilog", str(ROOT / "cells"), "--lib-dir", str(work / "lib"),
+                               "--verilog-dir", str(work / "verilog"), "--work", str(work / "char"),
+                               "--corner", "tt_025C_1v80", "--jobs", "1", "em12t_inv_1"],
+                              cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        problem = expect_failure(done, "wrote", 1, message)
+        left = sorted(path.name for path in work.rglob("*") if path.suffix in (".lib", ".v"))
+        return problem or (f"left {left}" if left else "")
+
+
+def settings_with(old, new):
+    text = (ROOT / "benches" / "char.toml").read_text()
+    if old not in text:
+        raise ValueError(f"{old!r} is not in benches/char.toml")
+    return text.replace(old, new)
+
+
+def main():
+    cases = Cases("char")
+    cases.record("hand_fall_delay", hand_fall_delay)
+    settings = (ROOT / "benches" / "char.toml").read_text()
+    with tempfile.TemporaryDirectory() as folder:
+        cases.record("missing_netlist", failed_run, settings, Path(folder), "cannot read")
+    broken_models = settings_with('models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"',
+                                  'models = "$PDK_ROOT/sky130A/libs.tech/combined/nokit.lib.spice"')
+    cases.record("ngspice_fails", failed_run, broken_models, EXTRACTED, "ngspice exited")
+    cases.record("garbled_settings", failed_run, settings.replace("[tables]", "[tables"), EXTRACTED, "char.toml")
+    # A load so light and a settle so short that the output cannot cross in time: the measure fails.
+    unsettled = settings_with("settle_ns = 1.0", "settle_ns = 0.001").replace("settle_kohm = 60.0", "settle_kohm = 0.0")
+    cases.record("measure_fails", failed_run, unsettled, EXTRACTED, "ngspice output: cannot read")
+    return cases.summary()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,8 +5,10 @@ em12t is a standard-cell library for the SkyWater sky130A kit on our own
 8x8 signed multiplier after "A low-power transmission-gate-based 16-bit
 multiplier for digital hearing aids". Every cell is generated from its
 schematic, a netlist written apart from the layout: `em12t-cellgen` (C++17 with z3) places and routes
-the devices, KLayout streams the layout to GDS, and the sign-off command
-`signoff` judges the result.
+the devices, KLayout streams the layout to GDS, `em12t-char` (C++17) writes
+the Liberty at tt_025C_1v80 and ss_100C_1v60 and the Verilog with specify
+delays from the extracted cells, and the sign-off command `signoff` judges
+the result.
 
 The cells so far are the inverter `em12t_inv_1`, the AND gate
 `em12t_and2_1`, the transmission-gate full adder `em12t_fatg_1`, the mirror
@@ -18,11 +20,13 @@ built yet is listed in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | builds the tools and every view under `build/`: plans, LEF and GDS |
-| `make check` | the test command: builds the tools and cells, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
-| `make views` | copies the built LEF to `lef/` and the access table to `doc/access.rst` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
+| `make check` | the test command: builds the tools and cells, characterises them, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
+| `make char` | extracts the drawn cells and writes `build/lib/em12t__CORNER.lib` and `build/verilog/CELL.v` (doc/characterisation.rst) |
+| `make views` | copies the built LEF to `lef/`, the access table to `doc/access.rst`, the Liberty to `lib/` and the Verilog to `verilog/` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
 | `make scaling` | the placer's scaling bench on one core (doc/cellgen.rst); not part of CI |
 | `make sizing JOBS=8` | the sizing bench's sweep of each sized cell against the kit's (doc/cells.rst; the run times are given there); not part of CI |
 | `make confirm` | extracts the drawn cells and runs the sizing bench on them beside the kit's; not part of CI |
+| `make compare` | characterises the nearest kit cells with `em12t-char` at tt and prints them beside ours (doc/characterisation.rst); not part of CI |
 
 `signoff` is a tool this project needs and does not ship: the machine's
 sign-off command (`signoff help`). Only a run whose last line is
@@ -37,12 +41,14 @@ with `tests/misses`.
 | `tech/` | the template: every dimension with the kit rule it comes from |
 | `cells/` | schematics and functional Verilog |
 | `src/cellgen/` | the placer, router and writers of `em12t-cellgen` |
+| `src/char/` | `em12t-char`: decks, the ngspice output reader and the Liberty and Verilog writers |
 | `scripts/` | GDS streaming, the own rule bench, the sizing bench, the pin access count and the met1 track check |
 | `rules/` | KLayout rules the kit's decks do not code (licon.9) |
-| `benches/` | the sizing bench's settings and deck head |
+| `benches/` | the sizing bench's settings and deck head, and the characterisation settings |
 | `lef/` | committed abstracts, made by `make views` |
+| `lib/`, `verilog/` | committed Liberty and Verilog with specify delays, written by `em12t-char` and copied by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the template, the cells and the design review |
+| `doc/` | the template, the cells, characterisation and the design review |
 | `tests/` | unit tests; inputs we wrote are in `tests/cases/`, damage scripts of the planted faults in `tests/faults/`, and `tests/misses` lists the cases that fail without failing CI |
 
 ## Packages
