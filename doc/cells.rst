@@ -3,7 +3,9 @@ Cells
 
 The em12t cells so far are an inverter, a two-input AND, two full adders
 and a well tap. Each has a schematic in ``cells/<cell>.spice`` and a functional Verilog model in
-``cells/<cell>.v``. The schematics are netlists written apart from the layout
+``cells/<cell>.v``. ``em12t-char`` adds specify delays to that model in
+``verilog/<cell>.v`` and writes the Liberty in ``lib/``
+(doc/characterisation.rst). The schematics are netlists written apart from the layout
 and are never derived from it. Every device is a ``sky130_fd_pr__nfet_01v8`` or a
 ``sky130_fd_pr__pfet_01v8`` with L = 0.15 um, and each device is one line
 with ``w`` and ``l``, and ``nf`` where it is folded into fingers.
@@ -319,16 +321,16 @@ rows, and the router grows every pin in li1 for the most access points
 Area
 ----
 
-``make cells`` printed these widths. The kit's cells are 2.72 um high, ours
-4.08 um.
+``make cells`` printed these widths, and the kit's come from its LEF. The
+kit's cells are 2.72 um high, ours 4.08 um.
 
 ==============  =====  ==========  ===========  ==============  ==========  ===========
 Cell            Sites  Width (um)  Area (um2)   Kit cell        Width (um)  Area (um2)
 ==============  =====  ==========  ===========  ==============  ==========  ===========
 em12t_inv_1     3      1.38        5.63         inv_1           1.38        3.75
 em12t_and2_1    5      2.30        9.38         and2_1          2.30        6.26
-em12t_fatg_1    15     6.90        28.15        fa_1            9.20        25.02
-em12t_fa_1      18     8.28        33.78        fa_1            9.20        25.02
+em12t_fatg_1    15     6.90        28.15        fa_1            7.36        20.02
+em12t_fa_1      18     8.28        33.78        fa_1            7.36        20.02
 em12t_tap_1     1      0.46        1.88         tapvpwrvgnd_1   0.46        1.25
 ==============  =====  ==========  ===========  ==============  ==========  ===========
 
@@ -425,4 +427,5 @@ Caveats
   120.92 fJ for the AND2 (1.022 times and2_1) at the same sizes, with
   every delay shorter. The plan asks the router for the most access points,
   so the rule stands until the plan weighs the two.
-* Sizing runs at tt only. The ss corner comes with characterisation.
+* Sizing runs at tt only. Both corners are characterised
+  (doc/characterisation.rst).

@@ -80,8 +80,8 @@ belongs to a later part of the work names that part.
      - wrong result
      - Generators write only under build/. ``make views``, run after a change
        and never by CI, copies them, and [[rebuilt]] pairs the committed views with the built ones.
-     - signoff's rebuilt items for ``lef/*.lef`` in CI. Liberty, Verilog and
-       the access report join with their parts.
+     - signoff's rebuilt items in CI for ``lef/*.lef``, ``doc/access.rst``,
+       ``lib/*.lib`` and ``verilog/*.v``.
    * - R6
      - The plan's bench figures did not match the locked rows, so those rows
        would never get a figure.
@@ -97,8 +97,10 @@ belongs to a later part of the work names that part.
      - Step and stop time per transient from its slew and load, the kit cells'
        characterisation moved out of CI, and the budget measured on a clean
        clone pinned to two cores.
-     - The timed two-core run of .ci/run, stage by stage, for each part.
-       Characterisation comes with its part.
+     - The timed two-core run of .ci/run, stage by stage, for each part; its
+       char stage (``em12t-char`` on the four drawn cells at both corners)
+       is given in the README. The kit cells are characterised only by
+       ``make compare``, outside CI.
    * - R8
      - Cutting node H of the TG adder leaves gates undriven, and a singular
        matrix in ngspice would count as a crash, not a catch.
@@ -109,8 +111,10 @@ belongs to a later part of the work names that part.
      - The fault fatg_xor_cut_lvs (``tests/faults/fatg_xor_cut.py`` cuts the
        li1 of ``h`` between the XOR's drains and the gates it drives), which
        report.json shows failing lvs on the item em12t_fatg_1 (14 nets in
-       the layout, 13 in the schematic). fatg_xor_cut_sim comes with the
-       characterisation part.
+       the layout, 13 in the schematic), and fatg_xor_cut_sim, the same cut,
+       which report.json shows failing logic on a vector (COUT at 1.2 V where
+       the model says 0). ngspice ran with the gates floating, so no shunt
+       was needed.
    * - R9
      - OpenSTA's longest path on the TG multiplier uses NLDM arcs and gives
        about 4 RC against an Elmore estimate near 10 RC for four chained
@@ -300,9 +304,10 @@ belongs to a later part of the work names that part.
        Liberty's internal energy is documented as supply-only and is not
        used to compare cells.
      - doc/cells.rst, whose energy tables name the bench run that made them
-       and state the Liberty's boundary apart. The Liberty comes with the
-       characterisation part and the study's cell table with the study,
-       which names the bench behind each figure.
+       and state the Liberty's boundary apart, and doc/characterisation.rst,
+       whose comparison with the kit takes its energy column from the sizing
+       bench and says so. The study's cell table comes with the study, which
+       names the bench behind each figure.
    * - R26
      - Every signal pin of em12t_fatg_1, and B and CIN of em12t_fa_1, carry
        met1 in their ports, so counting via1 on met1-only pins would give

@@ -164,6 +164,8 @@ Cell read_cell(const std::string &netlist, const std::string &name, const Settin
             continue;
         for (std::string port; words >> port;)
             cell.ports.push_back(port);
+        while (std::getline(in, line) && line.rfind(".ends", 0) != 0)
+            cell.devices += !line.empty() && (line[0] == 'X' || line[0] == 'x' || line[0] == 'M' || line[0] == 'm');
         break;
     }
     if (cell.ports.empty())

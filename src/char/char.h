@@ -40,6 +40,7 @@ struct Cell {
     std::vector<std::string> inputs;
     std::vector<std::pair<std::string, Expression>> outputs;
     double area = 0;                        // um2
+    size_t devices = 0;                     // lines of the netlist that start with X or M
 };
 
 // The cell as the netlist and the settings give it.

@@ -9,6 +9,7 @@
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <numeric>
 #include <regex>
 #include <sstream>
 #include <thread>
@@ -191,6 +192,22 @@ int main(int argc, char **argv) {
     for (const auto &corner : corners)
         for (const auto &cell : cells)
             jobs.push_back({&cell, &corner});
+    // Longest first, by side states times devices, so that no large cell starts last.
+    std::vector<size_t> weight;
+    try {
+        for (const auto &job : jobs)
+            weight.push_back(side_states(*job.cell).size() * std::max<size_t>(1, job.cell->devices));
+    } catch (const std::exception &error) {
+        std::cerr << "em12t-char: " << error.what() << "\nem12t-char: nothing written\n";
+        return 1;
+    }
+    std::vector<size_t> order(jobs.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return weight[a] > weight[b]; });
+    std::vector<Job> sorted;
+    for (size_t index : order)
+        sorted.push_back(jobs[index]);
+    jobs = sorted;
     std::vector<std::optional<Characterised>> done(jobs.size());
     std::vector<std::string> errors;
     std::mutex guard;

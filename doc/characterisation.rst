@@ -1,0 +1,167 @@
+Characterisation
+================
+
+``em12t-char`` (``src/char``, settings in ``benches/char.toml``) writes
+the Liberty of every drawn cell at tt_025C_1v80 and ss_100C_1v60 and a
+Verilog model with specify delays. It simulates the netlist that
+``signoff extract`` writes (``build/extracted/CELL.spice``), the same one
+that signoff's logic and arcs checks simulate, with the kit's combined
+models.
+
+One ngspice process serves one cell at one corner. Its deck loads the
+models once and runs every table point from a ``.control`` block, changing
+the input source and the loads with ``alter``. Processes run as many at once
+as ``--jobs`` (by default the number of cores), each on one thread. ngspice's
+own init file sets two OpenMP threads whatever OMP_NUM_THREADS says, so each
+run folder gets a ``.spiceinit`` with ``set num_threads=1``. With two threads
+per run and as many runs as cores, runs spun in libgomp for minutes.
+
+Method
+------
+
+* Every input switches under every state of the other inputs that toggles
+  an output. An arc with one such state gets one timing group. An arc with
+  several (SUM from every input, and COUT from every input of the adders)
+  gets one group per state with its ``when`` and ``sdf_cond``, and the
+  sense of that state.
+* Tables are 7 input slews (10 ps to 1.5 ns, 20 % to 80 %) by 7 loads
+  (0.5 fF to 155 fF), close to the kit's fa_1 grid. The input is a straight
+  ramp of 0 % to 100 % in slew / 0.6. Delays are timed at 50 %, slews from
+  20 % to 80 %, each from the last crossing in its window, so a glitch
+  before the final edge is not timed.
+* Each edge is a transient of its own that starts from the operating point
+  before it. A run of the rising and the falling edge in one transient
+  left SUM of the TG adder at 1.34 V of 1.6 V, 10 ns after the rising edge at
+  ss with 155 fF, and gave a fall 17 % faster than from rest.
+* A transient lasts the ramp plus 1 ns plus 60 kohm times the load. Its
+  largest step is the least of 20 ps, a 400th of that time and half the ramp
+  (at least 2 ps). The input's corners are breakpoints.
+* Internal energy per edge is the charge drawn from VPWR and VPB over the
+  transient, times the supply, less the mean leakage over the same time and
+  less the load's CV2 when the output rises. An edge that switches two outputs
+  gives each half. This is the convention that signoff's arcs check
+  simulates: the cell's own supply under an ideal ramp. It leaves out what a
+  pass input delivers through the gates, so cells are compared on the sizing
+  bench's boundary instead (doc/cells.rst, design review R24).
+* Pin capacitance is the input charge over the swing at 53 ps and 0.5 fF,
+  the greatest over the side states, for the rising and the falling edge;
+  ``capacitance`` is the greater of the two. The TG adder's A and CIN drive
+  the outputs through the gates, so theirs grows with the load, which NLDM
+  cannot hold.
+* Leakage is the supply current at each input state from an operating
+  point. ``cell_leakage_power`` is the worst state.
+* The Verilog model is the functional model of ``cells/CELL.v`` with a
+  specify block of the tt tables at 122 ps and 8.8 fF (index 3 of each),
+  one path per timing group, with ``if`` for the conditional ones.
+  ``timescale`` is 1 ns.
+
+A failed ngspice run, a measure missing from its output or a line that
+cannot be read stops the program with the cell, the corner and the reason.
+It writes nothing then, and removes the library's files and the cells'
+Verilog from an earlier run before it starts.
+
+``make char`` runs ``signoff extract`` and ``em12t-char`` on the built
+cells; ``make views`` copies ``build/lib`` to ``lib/`` and ``build/verilog``
+to ``verilog/``, and signoff's ``rebuilt`` check holds the committed copies
+to a fresh build in CI.
+
+Checks
+------
+
+signoff's logic, liberty and arcs checks run in CI at both corners on every
+drawn cell. The run of ``signoff run signoff/em12t.toml --only
+liberty,arcs,logic`` at commit dae45fc passed all 25 logic items, 53
+liberty items and 466 arcs items. The largest arc error per cell, read from
+its ``report.json`` (delay and slew against ngspice, signed table minus
+ngspice):
+
+=============  ============  =======  ========  =====================================
+Cell           Corner        Error    Table     Item
+                                      less
+                                      ngspice
+=============  ============  =======  ========  =====================================
+em12t_inv_1    tt_025C_1v80  -0.32 %  -0.2 ps   slew A to Y, rise
+em12t_inv_1    ss_100C_1v60  -0.42 %  -0.2 ps   slew A to Y, rise
+em12t_and2_1   tt_025C_1v80  -0.21 %  -1.4 ps   slew B to X, rise
+em12t_and2_1   ss_100C_1v60  -0.44 %  -10.0 ps  slew B to X, rise (2266 ps)
+em12t_fatg_1   tt_025C_1v80  +0.64 %  +7.0 ps   delay CIN to COUT, rise, when A&!B
+em12t_fatg_1   ss_100C_1v60  +0.56 %  +10.0 ps  delay CIN to COUT, rise, when A&!B
+em12t_fa_1     tt_025C_1v80  -0.52 %  -0.5 ps   slew B to COUT, rise, when A&!CIN
+em12t_fa_1     ss_100C_1v60  -0.63 %  -0.4 ps   slew A to SUM, rise, when B&!CIN
+=============  ============  =======  ========  =====================================
+
+The arcs check allows 5 % or 2 ps.
+
+The planted fault ``fatg_xor_cut_sim`` cuts the li1 of node ``h`` in the
+built TG adder (the damage script of ``fatg_xor_cut_lvs``). signoff's logic
+check on the damaged layout's netlist fails it on a vector: COUT at 1.2 V
+after 1.87 ns where the model says 0, going from A=0 B=0 CIN=0 to A=1. No
+shunt was needed; ngspice ran with the gates of ``h`` floating.
+
+``tests/unit/test_char.cpp`` holds the function parser, the side states and
+senses of the adder's non-unate SUM, the reader on a failed, garbled,
+doubled and missing measure, the deck's measure names, the worst leakage in
+both orders, the earliest crossing a table accepts (just before and just
+after it), and the Liberty and Verilog writers on a made-up adder.
+``tests/test_char.py`` (ctest ``char_checks``) runs the program on a missing
+netlist, a models file that does not exist, garbled settings and a window
+too short for the output to cross, each of which must fail with its reason
+and leave no library or model, a stale one included. It also compares one
+table point with a hand calculation: the inverter's fall at 10 ps and 60 fF,
+261.1 ps in the table against 241.3 ps from 0.69 R C, with R the nfet's 0.75 Vdd / Idsat (5.77 kohm from 234 uA in a DC operating point) and C the load and the extracted wire capacitance on Y (60.6 fF), within a factor of 1.5.
+
+Run time
+--------
+
+``em12t-char --jobs 2`` on the four drawn cells at both corners, pinned to
+two cores (``taskset -c 0,1``), took 5 min 12 s and 8 min 48 s of CPU time,
+with the jobs in corner order. The mirror adder's two runs take about
+2.5 min each, so the program now starts the jobs largest first, by side
+states times devices. One run of each adder holds 12 side states and
+1,176 transients, the inverter's 98.
+
+Beside the kit
+--------------
+
+``make compare`` characterises the kit's inv_1, and2_1 and fa_1 from their
+extracted layouts with the same program and settings at tt, and
+``scripts/compare_cells.py`` reads both libraries at one point: an input
+slew of 53 ps and a load of 8.8 fF. Delay is the worst timing group's mean
+of rise and fall, slew the worst of its rise and fall, capacitance the
+largest input pin's, and leakage the mean over the input states.
+
+``make compare`` at commit dae45fc printed these figures. Area is in um2,
+input capacitance (Cin) in fF and leakage in nW:
+
+============  ========  =====  =====  =====  =====  ====  =====  =======  ======  =====
+Cell          Kit cell  Area   Kit    Ratio  Cin    Kit   Ratio  Leakage  Kit     Ratio
+============  ========  =====  =====  =====  =====  ====  =====  =======  ======  =====
+em12t_inv_1   inv_1     5.63   3.75   1.500  2.92   2.42  1.206  0.260    0.0047  55.3
+em12t_and2_1  and2_1    9.38   6.26   1.500  2.68   1.63  1.647  0.361    0.0127  28.5
+em12t_fatg_1  fa_1      28.15  20.02  1.406  15.37  7.59  2.025  0.085    0.037   2.29
+em12t_fa_1    fa_1      33.78  20.02  1.688  8.97   7.59  1.182  0.274    0.037   7.42
+============  ========  =====  =====  =====  =====  ====  =====  =======  ======  =====
+
+and these delays and slews in ps, with the energy per cycle in fJ:
+
+============  =====  =====  =====  =====  =====  =====  ======  ======  =====
+Cell          Delay  Kit    Ratio  Slew   Kit    Ratio  Energy  Kit     Ratio
+============  =====  =====  =====  =====  =====  =====  ======  ======  =====
+em12t_inv_1   74.8   81.8   0.914  80.9   107.3  0.754  55.86   53.30   1.048
+em12t_and2_1  155.0  177.5  0.873  115.5  113.0  1.023  136.48  130.31  1.047
+em12t_fatg_1  367.9  539.5  0.682  407.0  118.6  3.433  357.41  347.64  1.028
+em12t_fa_1    431.9  539.5  0.801  160.8  118.6  1.356  367.34  347.64  1.057
+============  =====  =====  =====  =====  =====  =====  ======  ======  =====
+
+The energy column is not from the Liberty. It is the sizing bench's energy
+per cycle summed over the inputs, every input on its own kit inv_1 and every
+driver's charge counted, from ``make confirm`` at commit 49ab557
+(doc/cells.rst). The Liberty's internal energy counts the cell's own supply
+only and is not used to compare cells (design review R24).
+
+Our cells are 1.5 times the kit's height, so every one of them is larger.
+Leakage is the kit's hvt pull-up against our pfet_01v8: 28 to 55 times for
+the inverter and the AND2, 7.4 times for the mirror adder and 2.3 times for
+the TG adder. Every cell is faster than its kit cell at this
+point. The TG adder's outputs are not restored, which gives it 3.4 times
+fa_1's slew, and its pass inputs twice fa_1's input capacitance.
