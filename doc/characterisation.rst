@@ -119,6 +119,9 @@ with the jobs in corner order. The mirror adder's two runs take about
 2.5 min each, so the program now starts the jobs largest first, by side
 states times devices. One run of each adder holds 12 side states and
 1,176 transients, the inverter's 98.
+In the run of ``.ci/run`` on a clean clone of commit 1e4c2bb, pinned to two
+cores, the char stage (``signoff extract`` and ``em12t-char`` with the jobs
+largest first) took 241 s.
 
 Beside the kit
 --------------

@@ -60,14 +60,8 @@ class Stage:
     inputs: list = field(default_factory=list)  # every input, each on its own driver
 
 
-@dataclass
-class Figures:
-    """One input switching under one state of the others."""
-    edges: dict             # output -> (rise ps, fall ps), for the outputs it toggles
-    input_fF: float
-    energy_fJ: float        # the cell's supply and every driver's supply, over one cycle
-    slews: dict = field(default_factory=dict)   # output -> (rise ps, fall ps)
-    sides: dict = field(default_factory=dict)
+class Arcs:
+    """Delay figures of whatever gives edges: output -> (rise ps, fall ps)."""
 
     def mean_ps(self, output):
         rise, fall = self.edges[output]
@@ -79,7 +73,17 @@ class Figures:
 
 
 @dataclass
-class Input:
+class Figures(Arcs):
+    """One input switching under one state of the others."""
+    edges: dict             # output -> (rise ps, fall ps), for the outputs it toggles
+    input_fF: float
+    energy_fJ: float        # the cell's supply and every driver's supply, over one cycle
+    slews: dict = field(default_factory=dict)   # output -> (rise ps, fall ps)
+    sides: dict = field(default_factory=dict)
+
+
+@dataclass
+class Input(Arcs):
     """One input over every side state that toggles an output; arcs are averaged over the states
     that toggle their output."""
     states: list            # Figures, one per side state
@@ -110,14 +114,6 @@ class Input:
     @property
     def worst_slews(self):
         return self._arcs("slews", max)
-
-    def mean_ps(self, output):
-        rise, fall = self.edges[output]
-        return (rise + fall) / 2
-
-    @property
-    def worse_ps(self):
-        return max(max(edges) for edges in self.edges.values())
 
     @property
     def energy_fJ(self):

@@ -62,27 +62,28 @@ with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
 ## CI time
 
 One run of `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty
-HOME, on a clean clone of commit c58340a, took 369 s while the sizing sweep
-of the mirror adder ran on the other six cores:
+HOME, on a clean clone of commit 1e4c2bb, took 578 s:
 
 | stage | wall time |
 |---|---|
 | packages (apt-get, already installed) | 4 s |
-| tools (cmake build) | 52 s |
-| cells (generation, GDS and the access table) | 97 s |
-| unit tests (ctest, the sizing bench's, access count's and met1 track tests included) | 169 s |
-| signoff run | 47 s |
+| tools (cmake build) | 69 s |
+| cells (generation, GDS and the access table) | 93 s |
+| char (signoff extract and em12t-char on four cells at two corners) | 241 s |
+| unit tests (ctest, 91 tests) | 126 s |
+| signoff run | 45 s |
 
-The sizing bench's test took 85 s of the test stage. It runs the bench on
-the extracted inverter and TG adder and three decks written apart from the
-bench. On commit 2329865 the same run took 269 s on an otherwise idle
-machine.
+The char stage runs each mirror adder's corner in about 2.5 min on one
+core, so it is the longest. On commit dac6fd5, before characterisation,
+the same run took 327 s. The sizing bench's test runs the bench on the
+extracted inverter and TG adder and three decks written apart from the
+bench.
 
 The two adders take most of the cells stage. In separate runs on one core,
 beside the run of commit 2329865 on two other cores, em12t_fatg_1 took 16 and 20 s and
 em12t_fa_1 50 and 55 s. A run of commit dd95fe8 the same way took 280 s,
 with 83 s for the cells stage, so stage times move by up to a third between
 runs on this machine. The unit test that draws both adders again and
-compares their LEFs took 78 s of the test stage. Characterisation and the
-block are not built yet, so this covers the drawn checks only. The sizing
-sweep (`make sizing`) is not part of CI.
+compares their LEFs took 78 s of the test stage. The block is not built
+yet. The sizing sweep (`make sizing`) and the kit cells' characterisation
+(`make compare`) are not part of CI.
