@@ -3,9 +3,13 @@ BUILD := build
 TOOLS := $(BUILD)/tools
 JOBS ?= $(shell nproc)
 
-CELLS := em12t_inv_1 em12t_and2_1 em12t_fatg_1 em12t_fa_1
-SIZED := em12t_inv_1 em12t_and2_1 em12t_fa_1        # the TG adder keeps every device at 0.42/0.15 um
+CELLS := em12t_inv_1 em12t_and2_1 em12t_nand2_1 em12t_nor2_1 em12t_aoi21_1 em12t_oai21_1 em12t_buf_1 \
+	em12t_tie_1 em12t_fatg_1 em12t_fa_1
+# The TG adder keeps every device at 0.42/0.15 um, so it is not swept.
+SIZED := em12t_inv_1 em12t_and2_1 em12t_nand2_1 em12t_nor2_1 em12t_aoi21_1 em12t_oai21_1 em12t_buf_1 \
+	em12t_fa_1
 TAP := em12t_tap_1
+FILLS := em12t_fill_1:1 em12t_fill_2:2 em12t_fill_4:4 em12t_fill_8:8
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 CELLGEN := $(TOOLS)/em12t-cellgen
 CHAR := $(TOOLS)/em12t-char
@@ -25,7 +29,7 @@ tools:
 
 cells: tools
 	rm -rf $(BUILD)/cells $(BUILD)/lef $(BUILD)/gds $(BUILD)/doc
-	$(CELLGEN) --tech tech/em12t.toml --out $(BUILD) --site --tap $(TAP) $(SCHEMATICS)
+	$(CELLGEN) --tech tech/em12t.toml --out $(BUILD) --site --tap $(TAP) $(FILLS:%=--fill %) $(SCHEMATICS)
 	$(PYTHON_EXE) scripts/stream_gds.py $(BUILD)/cells/*.json --out $(BUILD)/gds
 	$(ACCESS) --report $(BUILD)/doc/access.rst $(BUILD)/lef/em12t_unit.lef $(CELLS:%=$(BUILD)/lef/%.lef) > /dev/null
 

@@ -1,8 +1,9 @@
 Cells
 =====
 
-The em12t cells so far are an inverter, a two-input AND, two full adders
-and a well tap. Each has a schematic in ``cells/<cell>.spice`` and a functional Verilog model in
+The em12t cells are an inverter, a buffer, two-input AND, NAND and NOR
+gates, an AND-OR-invert and an OR-AND-invert gate, a tie cell, two full
+adders, a well tap and fillers of 1, 2, 4 and 8 sites. Each has a schematic in ``cells/<cell>.spice`` and a functional Verilog model in
 ``cells/<cell>.v``. ``em12t-char`` adds specify delays to that model in
 ``verilog/<cell>.v`` and writes the Liberty in ``lib/``
 (doc/characterisation.rst). The schematics are netlists written apart from the layout
@@ -23,6 +24,19 @@ multiplexer that takes ``cin_b`` when ``h`` is high and CIN when it is low,
 and COUT one that takes CIN when ``h`` is high and A when it is low. SUM and
 COUT are not restored, so A and CIN drive the outputs through the gates.
 
+The NAND2, NOR2, AOI21 and OAI21 are single static stages, and the buffer
+is two inverters. In the AOI21 the A1 and A2 nfets are in series and B1's
+nfet beside them, with the pfets of A1 and A2 in parallel above B1's. The
+OAI21 is its dual.
+
+The tie cell gives HI through a pfet whose gate is held low by a
+diode-connected nfet, and LO through an nfet whose gate is held high by a
+diode-connected pfet. There is no cross-coupled pair, so the cell has one
+state whichever way its nodes start.
+
+The fillers carry the rails, the well and the implants of every logic
+cell and nothing else.
+
 em12t_fa_1 is the 28-transistor mirror adder of the final ripple adder: the
 24-transistor mirror core makes ``carry_b`` and ``sum_b``, and two
 inverters restore COUT and SUM. ``carry_b`` gates the sum half, so the
@@ -40,12 +54,21 @@ when ``USE_POWER_PINS`` is defined.
 Cell              Ports, in order              Function
 ================  ===========================  ============
 em12t_inv_1       A VGND VNB VPB VPWR Y        Y = ~A
+em12t_buf_1       A VGND VNB VPB VPWR X        X = A
 em12t_and2_1      A B VGND VNB VPB VPWR X      X = A & B
+em12t_nand2_1     A B VGND VNB VPB VPWR Y      Y = ~(A & B)
+em12t_nor2_1      A B VGND VNB VPB VPWR Y      Y = ~(A | B)
+em12t_aoi21_1     A1 A2 B1 VGND VNB VPB VPWR   Y = ~((A1 & A2) | B1)
+                  Y
+em12t_oai21_1     A1 A2 B1 VGND VNB VPB VPWR   Y = ~((A1 | A2) & B1)
+                  Y
+em12t_tie_1       HI LO VGND VNB VPB VPWR      HI = 1, LO = 0
 em12t_fatg_1      A B CIN COUT SUM VGND VNB    SUM = A ^ B ^ CIN,
                   VPB VPWR                     COUT = majority
 em12t_fa_1        A B CIN COUT SUM VGND VNB    as em12t_fatg_1
                   VPB VPWR
 em12t_tap_1       VGND VPWR                    none
+em12t_fill_N      VGND VNB VPB VPWR            none
 ================  ===========================  ============
 
 The tap cell has no devices. Its taps join VPB to VPWR and VNB to VGND, so it
@@ -211,6 +234,29 @@ is the bar the work sets for a change, and the tie-break gives speed no bar
 asks for at up to 2 % more energy, and for the AND2 one more site, which the
 rule does not weigh.
 
+The NAND2, NOR2, AOI21, OAI21 and buffer were swept on the same bench
+(``scripts/size_cell.py sweep CELL --jobs 6`` on six cores, each ngspice run
+on one thread). The NAND2, NOR2 and buffer were swept over all 16 finger
+patterns, all drawable, and each chose one finger per device. The AOI21 and
+OAI21 keep one finger per device: a sweep of the AOI21 over its 64 patterns
+had run 78 of 175 coarse runs after 14 minutes and was stopped. Each row's
+width was swept with the wiring of one trial layout.
+
+==============  ====  ========  ===========  ====  ====  ============
+Cell            Runs  Time (s)  Kit cell     N     P     Ratio
+                                             (um)  (um)  (energy)
+==============  ====  ========  ===========  ====  ====  ============
+em12t_nand2_1   23    163       nand2_1      0.66  0.91  1.041
+em12t_nor2_1    23    189       nor2_1       0.42  1.06  1.027
+em12t_aoi21_1   19    418       a21oi_1      0.42  1.06  1.013
+em12t_oai21_1   19    293       o21ai_1      0.42  1.06  1.014
+em12t_buf_1     12    89        buf_1        0.43  0.76  1.042
+==============  ====  ========  ===========  ====  ====  ============
+
+The ratio is the sweep's prediction of the mean energy per cycle against
+the kit cell's. The tie cell has no input for the bench to switch, so it
+keeps every device at 0.42 um, and the fillers have no devices.
+
 Results
 -------
 
@@ -312,6 +358,72 @@ from the cell's own supply under an ideal input ramp. That is another
 boundary, on which the TG adder leaves out what its pass inputs deliver,
 so it is never used to compare cells here (design review R24).
 
+``scripts/size_cell.py confirm`` on the extracted NAND2, NOR2, AOI21, OAI21
+and buffer, drawn at the sizes above from the schematics of commit
+GATES_COMMIT, gave these delays (ps), on the same boundary:
+
+=============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
+Cell           Input  Output  Rise   Fall   Mean   Kit mean  Ratio  Worst  Kit worst  Ratio
+=============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
+em12t_nand2_1  A      Y       89.2   91.5   90.4   97.3      0.929  91.5   106.1      0.862
+em12t_nand2_1  B      Y       93.7   92.9   93.3   103.1     0.905  93.7   113.7      0.824
+em12t_nor2_1   A      Y       155.5  98.1   126.8  140.6     0.902  155.5  214.4      0.725
+em12t_nor2_1   B      Y       145.7  91.5   118.6  132.9     0.892  145.7  202.7      0.719
+em12t_aoi21_1  A1     Y       160.3  154.3  157.3  162.0     0.971  160.3  223.9      0.716
+em12t_aoi21_1  A2     Y       168.3  157.1  162.7  171.0     0.951  168.3  239.0      0.704
+em12t_aoi21_1  B1     Y       134.5  89.8   112.2  127.7     0.879  152.9  223.3      0.685
+em12t_oai21_1  A1     Y       169.2  156.2  162.7  173.0     0.940  169.2  242.6      0.698
+em12t_oai21_1  A2     Y       159.5  143.4  151.5  166.2     0.912  159.5  233.8      0.682
+em12t_oai21_1  B1     Y       75.8   131.0  103.4  113.7     0.909  150.5  143.8      1.047
+em12t_buf_1    A      X       142.6  123.4  133.0  139.8     0.951  142.6  159.4      0.894
+=============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
+
+these output slews (ps):
+
+=============  =====  ======  =====  =====  ========  ========  =====  =========
+Cell           Input  Output  Rise   Fall   Kit rise  Kit fall  Worst  Kit worst
+=============  =====  ======  =====  =====  ========  ========  =====  =========
+em12t_nand2_1  A      Y       106.4  87.8   124.3     87.9      106.4  124.3
+em12t_nand2_1  B      Y       113.3  87.2   132.5     87.7      113.3  132.5
+em12t_nor2_1   A      Y       187.8  89.8   250.2     57.5      187.8  250.2
+em12t_nor2_1   B      Y       187.8  82.8   250.2     54.1      187.8  250.2
+em12t_aoi21_1  A1     Y       188.1  156.9  250.8     96.6      188.1  250.8
+em12t_aoi21_1  A2     Y       196.0  156.8  267.9     96.5      196.0  267.9
+em12t_aoi21_1  B1     Y       173.9  84.0   234.4     55.9      196.0  267.9
+em12t_oai21_1  A1     Y       200.4  152.4  273.4     93.4      200.4  273.4
+em12t_oai21_1  A2     Y       200.4  139.4  273.4     87.3      200.4  273.4
+em12t_oai21_1  B1     Y       94.9   133.5  180.5     83.2      152.4  192.2
+em12t_buf_1    A      X       120.7  78.5   148.8     66.1      120.7  148.8
+=============  =====  ======  =====  =====  ========  ========  =====  =========
+
+and these input capacitances (fF) and energies per cycle (fJ):
+
+=============  =====  ======  ====  =======  ======  ======  =====  ======  ======  =====
+Cell           Input  States  Cin   Kit Cin  Mean    Kit     Ratio  Worst   Kit     Ratio
+=============  =====  ======  ====  =======  ======  ======  =====  ======  ======  =====
+em12t_nand2_1  A      1       3.10  2.48     57.70   55.07   1.048  57.70   55.07   1.048
+em12t_nand2_1  B      1       2.74  2.43     58.62   57.25   1.024  58.62   57.25   1.024
+em12t_nand2_1  all                           116.32  112.32  1.036  116.32  112.32  1.036
+em12t_nor2_1   A      1       2.66  2.44     59.05   57.60   1.025  59.05   57.60   1.025
+em12t_nor2_1   B      1       2.82  2.50     56.24   54.95   1.023  56.24   54.95   1.023
+em12t_nor2_1   all                           115.29  112.54  1.024  115.29  112.54  1.024
+em12t_aoi21_1  A1     1       2.59  2.60     60.62   60.00   1.010  60.62   60.00   1.010
+em12t_aoi21_1  A2     1       2.58  2.36     62.18   61.47   1.012  62.18   61.47   1.012
+em12t_aoi21_1  B1     3       2.62  2.57     55.95   56.19   0.996  57.28   58.19   0.984
+em12t_aoi21_1  all                           178.75  177.66  1.006  180.08  179.66  1.002
+em12t_oai21_1  A1     1       2.56  2.36     61.50   61.13   1.006  61.50   61.13   1.006
+em12t_oai21_1  A2     1       2.73  2.72     58.76   59.75   0.983  58.76   59.75   0.983
+em12t_oai21_1  B1     3       2.65  2.21     56.86   54.63   1.041  59.66   56.98   1.047
+em12t_oai21_1  all                           177.12  175.51  1.009  179.92  177.86  1.012
+em12t_buf_1    A      1       2.60  2.23     66.97   64.18   1.044  66.97   64.18   1.044
+em12t_buf_1    all                           66.97   64.18   1.044  66.97   64.18   1.044
+=============  =====  ======  ====  =======  ======  ======  =====  ======  ======  =====
+
+Every mean delay is under the kit cell's. B1 of the AOI21 and OAI21
+switches Y under three states of A1 and A2, and the OAI21's fall from B1 is
+slowest when only one of A1 and A2 is high (150.5 ps against the kit's
+143.8 ps); the rule holds the mean.
+
 The extra energy is wire capacitance. In the extracted netlists our inputs
 carry 0.71 to 0.91 fF of it against the kit's 0.32 to 0.46 fF, and the
 AND2's inner node 1.26 fF against 0.82 fF. The 4.08 um row puts more poly over field between the
@@ -329,16 +441,46 @@ Cell            Sites  Width (um)  Area (um2)   Kit cell        Width (um)  Area
 ==============  =====  ==========  ===========  ==============  ==========  ===========
 em12t_inv_1     3      1.38        5.63         inv_1           1.38        3.75
 em12t_and2_1    5      2.30        9.38         and2_1          2.30        6.26
+em12t_nand2_1   4      1.84        7.51         nand2_1         1.38        3.75
+em12t_nor2_1    4      1.84        7.51         nor2_1          1.38        3.75
+em12t_aoi21_1   5      2.30        9.38         a21oi_1         1.84        5.00
+em12t_oai21_1   5      2.30        9.38         o21ai_1         1.84        5.00
+em12t_buf_1     4      1.84        7.51         buf_1           1.38        3.75
+em12t_tie_1     4      1.84        7.51         conb_1          1.38        3.75
 em12t_fatg_1    15     6.90        28.15        fa_1            7.36        20.02
 em12t_fa_1      18     8.28        33.78        fa_1            7.36        20.02
 em12t_tap_1     1      0.46        1.88         tapvpwrvgnd_1   0.46        1.25
+em12t_fill_1    1      0.46        1.88         fill_1          0.46        1.25
+em12t_fill_2    2      0.92        3.75         fill_2          0.92        2.50
+em12t_fill_4    4      1.84        7.51         fill_4          1.84        5.00
+em12t_fill_8    8      3.68        15.01        fill_8          3.68        10.01
 ==============  =====  ==========  ===========  ==============  ==========  ===========
+
+The NAND2, NOR2, buffer and tie take 4 sites against the kit's 3, and the
+AOI21 and OAI21 5 against 4. The fillers match the kit's widths.
 
 The TG adder takes 13 gate columns, 15 sites. Design review R1 gave 13
 sites as the lower bound, and R14 found that 11 and 12 columns cannot hold
 it under the break and contact rules; the width stage proves 12 columns
 unsat, so 15 sites is the least on this template. The mirror adder takes 16
 columns, 18 sites, its Euler bound and R1's lower bound.
+
+Tie cell power-up
+-----------------
+
+``benches/tie_powerup.sp`` is signoff's ``tie_powerup`` bench: VPWR ramps
+from 0 V to the supply in 1 us with 10 fF on HI and LO, and from the moment
+VPWR passes 1.0 V the deck takes the largest gap of HI below VPWR and of LO
+above VGND, as shares of VPWR. The spec rows ``tie_hi_gap`` and
+``tie_lo_gap`` in ``signoff/em12t.toml`` hold both to 10 % at tt and ss. In
+the signoff run of commit GATES_COMMIT, HI's gap was 2.15 % at tt and 0.33 %
+at ss, and LO's at most 0.009 %.
+
+``tests/test_tie_powerup.py`` (ctest ``tie_powerup_bench``) runs the deck
+on stand-ins: dividers at 0.85 and 0.15 of VPWR must read 15.0 % on both
+gaps, and HI held 0.5 V under VPWR must read 50 %, its gap at VPWR = 1.0 V
+(55.6 % if the count began at 0.9 V). The extracted tie must stay under
+10 %, and a netlist without the cell must fail.
 
 Metal 1 in the cells
 --------------------

@@ -55,7 +55,10 @@ belongs to a later part of the work names that part.
        ``Routing.JumperIsStraightAndAtLeastTwoStepsLong`` and
        ``Routing.JumperKeepsMetOneSpacingToForeignMetal``; signoff's drc on
        em12t_and2_1 and on the adders, whose 22 jumpers put 44 mcons inside
-       the cells. NAND2 and AOI21 come with the remaining cells part.
+       the cells. On em12t_nand2_1 and em12t_aoi21_1 (and the other new
+       gates): signoff's drc and abutment, and the unit tests over every
+       logic cell (``Cells.EveryPairKeepsTheKitSpacing`` among them), whose
+       list now holds NAND2, NOR2, AOI21, OAI21 and BUF.
    * - R3
      - psdm from 2.04 puts a poly licon 0.085 from psdm and another inside it.
        licon.9 needs 0.11, and neither kit deck codes it.

@@ -118,3 +118,15 @@ of nsd.10b and psd.10b) under one licon.
 
 The tap's schematic has only VGND and VPWR, because its taps join VNB to VGND
 and VPB to VPWR, as in the kit's tapvpwrvgnd_1.
+
+Fillers
+-------
+
+``em12t_fill_1``, ``_2``, ``_4`` and ``_8`` (``em12t-cellgen --fill
+NAME:SITES``) carry the li1 and met1 rails with one mcon per site, the
+nwell from y = 2.41 with its 0.19 overhang, and the nsdm and psdm bands of
+every logic cell, so they abut every cell in both flips and close the
+wells and implants of a row. They hold no tap, so they do not change the
+14 um tap spacing above, and no device. Their LEF class is CORE SPACER,
+which OpenROAD's utilisation leaves out. Their schematics have the four
+supply ports and nothing else.

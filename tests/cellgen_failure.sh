@@ -15,4 +15,12 @@ if [ -e "$work/out" ]; then
     find "$work/out"
     exit 1
 fi
+# A filler needs a name and a whole number of sites.
+for bad in em12t_fill_1 :1 em12t_fill_1:0 em12t_fill_1:two em12t_fill_1:2x; do
+    if "$cellgen" --tech "$source/tech/em12t.toml" --out "$work/fill" --fill "$bad" 2> /dev/null; then
+        echo "--fill $bad was taken"
+        exit 1
+    fi
+done
+[ -e "$work/fill" ] && { echo "a garbled --fill wrote files"; exit 1; }
 echo "failed cleanly: $(head -1 "$work/stderr")"

@@ -404,6 +404,29 @@ Cell drawTapCell(const Template &tech, const std::string &name) {
     return cell;
 }
 
+Cell drawFillCell(const Template &tech, const std::string &name, int sites) {
+    if (sites < 1) throw std::runtime_error(name + ": a filler needs at least one site");
+    const Rules &rules = tech.rules;
+    Cell cell;
+    cell.name = name;
+    cell.fill = true;
+    cell.sites = sites;
+    cell.width = tech.siteWidth * sites;
+    cell.height = tech.rowHeight;
+    cell.ports = {"VGND", "VNB", "VPB", "VPWR"};
+    add(cell.shapes, "li1", rail(tech, cell.width, true, tech.liRailWidth), "VGND");
+    add(cell.shapes, "li1", rail(tech, cell.width, false, tech.liRailWidth), "VPWR");
+    drawRails(tech, cell);
+    drawWellsAndImplants(tech, false, cell);
+    cell.labels.push_back({"nwell_label", "VPB", cell.width / 2, cell.height});
+    add(cell.shapes, "nwell_pin", centred(cell.width / 2, cell.height, rules.liWidth, rules.liWidth), "VPB");
+    cell.labels.push_back({"pwell_label", "VNB", cell.width / 2, 0});
+    add(cell.shapes, "pwell_pin", centred(cell.width / 2, 0, rules.liWidth, rules.liWidth), "VNB");
+    cell.pins = {{"VGND", Direction::Ground, {}}, {"VNB", Direction::Ground, {}},
+                 {"VPB", Direction::Power, {}}, {"VPWR", Direction::Power, {}}};
+    return cell;
+}
+
 Cell generateCell(const Template &tech, const Subcircuit &schematic) {
     const Subcircuit circuit = foldFingers(schematic);
     for (const Device &device : circuit.devices) {

@@ -26,6 +26,7 @@ struct Pin {
 struct Cell {
     std::string name;
     bool tap = false;
+    bool fill = false;
     int sites = 0;
     Coord width = 0, height = 0;
     std::vector<std::string> ports;
@@ -44,6 +45,9 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
 
 // The tap and end cap: an ntap under VPWR, a ptap over VGND, one site wide.
 Cell drawTapCell(const Template &tech, const std::string &name);
+
+// A filler of the given sites: rails, well and implants as every logic cell carries them, nothing else.
+Cell drawFillCell(const Template &tech, const std::string &name, int sites);
 
 // Folds, places and draws a cell. A placement that cannot be routed is replaced at the same width; the
 // cell widens only when no other placement of that width is left. Throws on failure.

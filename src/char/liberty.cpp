@@ -17,6 +17,13 @@ std::string format(double value) {
     return out.str();
 }
 
+// Leakage spans from picowatts to femtowatts, so it keeps six significant digits.
+std::string significant(double value) {
+    std::ostringstream out;
+    out << std::setprecision(6) << value;
+    return out.str();
+}
+
 std::string row(const std::vector<double> &values) {
     std::string text;
     for (double value : values)
@@ -96,11 +103,12 @@ std::string liberty(const std::vector<Characterised> &cells, const Corner &corne
         const auto &cell = entry.cell;
         out << "    cell (\"" << cell.name << "\") {\n"
             << "        area : " << format(cell.area) << ";\n"
-            << "        cell_leakage_power : " << format(worst_leakage(entry.leakage).nW) << ";\n";
-        for (const auto &state : entry.leakage)
+            << "        cell_leakage_power : " << significant(worst_leakage(entry.leakage).nW) << ";\n";
+        // A cell with no inputs has one state, which cell_leakage_power holds.
+        for (const auto &state : cell.inputs.empty() ? std::vector<Leakage>{} : entry.leakage)
             out << "        leakage_power () {\n"
                 << "            when : \"" << when(state.inputs) << "\";\n"
-                << "            value : " << format(state.nW) << ";\n"
+                << "            value : " << significant(state.nW) << ";\n"
                 << "        }\n";
         out << "        pg_pin (\"VGND\") {\n            pg_type : primary_ground;\n            voltage_name : \"VGND\";\n        }\n"
             << "        pg_pin (\"VNB\") {\n            pg_type : pwell;\n            physical_connection : device_layer;\n"
@@ -170,6 +178,13 @@ std::string verilog(const std::string &functional, const Characterised &entry, c
         throw std::runtime_error(entry.cell.name + ": the functional model already has a specify block");
     std::ostringstream out;
     out << std::fixed << std::setprecision(4);
+    if (entry.arcs.empty()) {
+        std::string text = functional.substr(0, end);
+        while (!text.empty() && text.back() == '\n')
+            text.pop_back();
+        return "// Written by em12t-char: the functional model, which has no timing arc; do not edit.\n"
+               "`timescale 1ns / 1ps\n" + text + "\n\nendmodule\n";
+    }
     out << "\n    // Delays in ns from the " << entry.corner.name << " tables at "
         << settings.slews[settings.specify_slew] << " ns and " << settings.loads[settings.specify_load] << " pF.\n"
         << "    specify\n";

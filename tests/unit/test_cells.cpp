@@ -29,7 +29,8 @@ Subcircuit readCase(const Template &t, const std::string &name) {
 
 Cell generateCase(const Template &t, const std::string &name) { return generateCell(t, readCase(t, name)); }
 
-const char *const logicCells[] = {"em12t_inv_1", "em12t_and2_1"};
+const char *const logicCells[] = {"em12t_inv_1",   "em12t_and2_1",  "em12t_nand2_1", "em12t_nor2_1",
+                                  "em12t_aoi21_1", "em12t_oai21_1", "em12t_buf_1",   "em12t_tie_1"};
 const char *const foldedCases[] = {"inv_two_fingers", "inv_two_finger_pull_down", "and2_two_fingers"};
 // Drawn by make cells; a test reads their plans rather than placing them again.
 const char *const adders[] = {"em12t_fatg_1", "em12t_fa_1"};
@@ -307,4 +308,19 @@ TEST(Cells, PinOnAnyGateIsAnInput) {
             if (pin.at("direction") != "INOUT") seen += pin.at("name").get<std::string>() + ":" + pin.at("direction").get<std::string>() + " ";
         EXPECT_EQ(seen, expected) << name;
     }
+}
+
+TEST(Cells, FillerHoldsRailsWellAndImplantsOnly) {
+    Template t = loadTemplate(std::string(SOURCE_DIR) + "/tech/em12t.toml");
+    const std::set<std::string> allowed = {"li1", "met1", "met1_pin", "mcon", "nsdm", "psdm",
+                                           "nwell", "nwell_pin", "pwell_pin", "boundary"};
+    for (int sites : {1, 2, 4, 8}) {
+        Cell fill = drawFillCell(t, "em12t_fill_" + std::to_string(sites), sites);
+        EXPECT_EQ(fill.width, sites * t.siteWidth);
+        for (const Shape &shape : fill.shapes) EXPECT_TRUE(allowed.count(shape.layer)) << shape.layer;
+        std::string lef = cellLef(t, fill);
+        EXPECT_NE(lef.find("CLASS CORE SPACER ;"), std::string::npos);
+        for (const char *pin : {"PIN VGND", "PIN VNB", "PIN VPB", "PIN VPWR"}) EXPECT_NE(lef.find(pin), std::string::npos);
+    }
+    EXPECT_THROW(drawFillCell(t, "em12t_fill_0", 0), std::runtime_error);
 }

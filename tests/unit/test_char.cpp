@@ -137,7 +137,7 @@ TEST(Character, LibertyHoldsEveryGroupAndConditionalArcs) {
     EXPECT_TRUE(has("library (\"em12t__tt_025C_1v80\")"));
     EXPECT_TRUE(has("cell (\"test_adder\")"));
     EXPECT_TRUE(has("area : 28.152000;"));
-    EXPECT_TRUE(has("cell_leakage_power : 0.750000;"));
+    EXPECT_TRUE(has("cell_leakage_power : 0.75;"));
     EXPECT_TRUE(has("when : \"A&B&CIN\";"));
     EXPECT_TRUE(has("pg_type : primary_power;"));
     EXPECT_TRUE(has("capacitance : 0.003000;"));

@@ -1,0 +1,16 @@
+// Two-input NAND, Y = !(A & B).
+module em12t_nand2_1 (
+`ifdef USE_POWER_PINS
+    input  VPWR,
+    input  VGND,
+    input  VPB,
+    input  VNB,
+`endif
+    input  A,
+    input  B,
+    output Y
+);
+
+    assign Y = ~(A & B);
+
+endmodule

@@ -10,10 +10,12 @@ the Liberty at tt_025C_1v80 and ss_100C_1v60 and the Verilog with specify
 delays from the extracted cells, and the sign-off command `signoff` judges
 the result.
 
-The cells so far are the inverter `em12t_inv_1`, the AND gate
-`em12t_and2_1`, the transmission-gate full adder `em12t_fatg_1`, the mirror
-full adder `em12t_fa_1` and the tap and end cap `em12t_tap_1`. What is not
-built yet is listed in `signoff/pending`.
+The cells are the inverter `em12t_inv_1`, the buffer `em12t_buf_1`, the
+gates `em12t_and2_1`, `em12t_nand2_1`, `em12t_nor2_1`, `em12t_aoi21_1` and
+`em12t_oai21_1`, the tie cell `em12t_tie_1`, the transmission-gate full adder
+`em12t_fatg_1`, the mirror full adder `em12t_fa_1`, the tap and end cap
+`em12t_tap_1` and the fillers `em12t_fill_1`, `_2`, `_4` and `_8`. What is
+not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -44,7 +46,7 @@ with `tests/misses`.
 | `src/char/` | `em12t-char`: decks, the ngspice output reader and the Liberty and Verilog writers |
 | `scripts/` | GDS streaming, the own rule bench, the sizing bench, the pin access count and the met1 track check |
 | `rules/` | KLayout rules the kit's decks do not code (licon.9) |
-| `benches/` | the sizing bench's settings and deck head, and the characterisation settings |
+| `benches/` | the sizing bench's settings and deck head, the characterisation settings and the tie cell's power-up deck |
 | `lef/` | committed abstracts, made by `make views` |
 | `lib/`, `verilog/` | committed Liberty and Verilog with specify delays, written by `em12t-char` and copied by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
