@@ -360,7 +360,7 @@ so it is never used to compare cells here (design review R24).
 
 ``scripts/size_cell.py confirm`` on the extracted NAND2, NOR2, AOI21, OAI21
 and buffer, drawn at the sizes above from the schematics of commit
-GATES_COMMIT, gave these delays (ps), on the same boundary:
+a2d4053, gave these delays (ps), on the same boundary:
 
 =============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
 Cell           Input  Output  Rise   Fall   Mean   Kit mean  Ratio  Worst  Kit worst  Ratio
@@ -473,7 +473,7 @@ from 0 V to the supply in 1 us with 10 fF on HI and LO, and from the moment
 VPWR passes 1.0 V the deck takes the largest gap of HI below VPWR and of LO
 above VGND, as shares of VPWR. The spec rows ``tie_hi_gap`` and
 ``tie_lo_gap`` in ``signoff/em12t.toml`` hold both to 10 % at tt and ss. In
-the signoff run of commit GATES_COMMIT, HI's gap was 2.15 % at tt and 0.33 %
+the signoff run of commit a2d4053, HI's gap was 2.15 % at tt and 0.33 %
 at ss, and LO's at most 0.009 %.
 
 ``tests/test_tie_powerup.py`` (ctest ``tie_powerup_bench``) runs the deck
