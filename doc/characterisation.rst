@@ -71,9 +71,11 @@ Checks
 signoff's logic, liberty and arcs checks run in CI at both corners on every
 drawn cell. The run of ``signoff run signoff/em12t.toml --only
 liberty,arcs,logic`` at commit dae45fc passed all 25 logic items, 53
-liberty items and 466 arcs items. The largest arc error per cell, read from
-its ``report.json`` (delay and slew against ngspice, signed table minus
-ngspice):
+liberty items and 466 arcs items on the first four cells, and the run of
+``.ci/run`` on a clean clone of commit 42346ab all 53, 117 and 650 on the
+ten cells with logic. The largest arc error per cell, read from the
+``report.json`` of the second run (delay and slew against ngspice, signed
+table minus ngspice; the first four cells gave the same figures in both):
 
 =============  ============  =======  ========  =====================================
 Cell           Corner        Error    Table     Item
@@ -84,13 +86,24 @@ em12t_inv_1    tt_025C_1v80  -0.32 %  -0.2 ps   slew A to Y, rise
 em12t_inv_1    ss_100C_1v60  -0.42 %  -0.2 ps   slew A to Y, rise
 em12t_and2_1   tt_025C_1v80  -0.21 %  -1.4 ps   slew B to X, rise
 em12t_and2_1   ss_100C_1v60  -0.44 %  -10.0 ps  slew B to X, rise (2266 ps)
+em12t_nand2_1  tt_025C_1v80  +0.34 %  +0.1 ps   slew B to Y, fall
+em12t_nand2_1  ss_100C_1v60  -0.28 %  -2.0 ps   slew A to Y, fall
+em12t_nor2_1   tt_025C_1v80  -0.29 %  -1.2 ps   slew B to Y, fall
+em12t_nor2_1   ss_100C_1v60  -0.50 %  -0.8 ps   slew A to Y, rise
+em12t_aoi21_1  tt_025C_1v80  -0.42 %  -0.5 ps   slew B1 to Y, rise, when !A1&!A2
+em12t_aoi21_1  ss_100C_1v60  -0.38 %  -0.5 ps   slew B1 to Y, rise, when !A1&!A2
+em12t_oai21_1  tt_025C_1v80  -0.42 %  -6.0 ps   slew B1 to Y, fall, when A1&A2
+em12t_oai21_1  ss_100C_1v60  -0.44 %  -0.8 ps   slew B1 to Y, fall, when A1&A2
+em12t_buf_1    tt_025C_1v80  -0.17 %  -0.9 ps   delay A to X, rise
+em12t_buf_1    ss_100C_1v60  -0.54 %  -0.4 ps   slew A to X, fall
 em12t_fatg_1   tt_025C_1v80  +0.64 %  +7.0 ps   delay CIN to COUT, rise, when A&!B
 em12t_fatg_1   ss_100C_1v60  +0.56 %  +10.0 ps  delay CIN to COUT, rise, when A&!B
 em12t_fa_1     tt_025C_1v80  -0.52 %  -0.5 ps   slew B to COUT, rise, when A&!CIN
 em12t_fa_1     ss_100C_1v60  -0.63 %  -0.4 ps   slew A to SUM, rise, when B&!CIN
 =============  ============  =======  ========  =====================================
 
-The arcs check allows 5 % or 2 ps.
+The arcs check allows 5 % or 2 ps. The tie cell has no arc, and its logic
+items hold HI and LO at their rails at both corners.
 
 The planted fault ``fatg_xor_cut_sim`` cuts the li1 of node ``h`` in the
 built TG adder (the damage script of ``fatg_xor_cut_lvs``). signoff's logic
@@ -121,7 +134,9 @@ states times devices. One run of each adder holds 12 side states and
 1,176 transients, the inverter's 98.
 In the run of ``.ci/run`` on a clean clone of commit 1e4c2bb, pinned to two
 cores, the char stage (``signoff extract`` and ``em12t-char`` with the jobs
-largest first) took 241 s.
+largest first) took 241 s. With the six cells of commit 42346ab added (the tie has
+no arc and characterises in one operating point), the same stage took
+286 s.
 
 Beside the kit
 --------------

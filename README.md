@@ -64,20 +64,21 @@ with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
 ## CI time
 
 One run of `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty
-HOME, on a clean clone of commit 1e4c2bb, took 578 s:
+HOME, on a clean clone of commit 42346ab, took 636 s:
 
 | stage | wall time |
 |---|---|
-| packages (apt-get, already installed) | 4 s |
-| tools (cmake build) | 69 s |
-| cells (generation, GDS and the access table) | 93 s |
-| char (signoff extract and em12t-char on four cells at two corners) | 241 s |
-| unit tests (ctest, 91 tests) | 126 s |
-| signoff run | 45 s |
+| packages (apt-get, already installed) | 3 s |
+| tools (cmake build) | 57 s |
+| cells (generation, GDS and the access table) | 80 s |
+| char (signoff extract and em12t-char on ten cells at two corners) | 286 s |
+| unit tests (ctest, 93 tests) | 117 s |
+| signoff run | 93 s |
 
 The char stage runs each mirror adder's corner in about 2.5 min on one
-core, so it is the longest. On commit dac6fd5, before characterisation,
-the same run took 327 s. The sizing bench's test runs the bench on the
+core, so it is the longest. On commit 1e4c2bb, with four characterised
+cells, the same run took 578 s, and on commit dac6fd5, before
+characterisation, 327 s. The sizing bench's test runs the bench on the
 extracted inverter and TG adder and three decks written apart from the
 bench.
 
