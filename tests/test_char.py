@@ -66,7 +66,7 @@ def hand_fall_delay():
 
 
 # Failed runs: each must end with a clear error and leave no library or model, a stale one included.
-def failed_run(settings_text, netlists, message):
+def failed_run(settings_text, netlists, message, corner="tt_025C_1v80"):
     with tempfile.TemporaryDirectory() as folder:
         work = Path(folder)
         settings = work / "char.toml"
@@ -77,7 +77,7 @@ def failed_run(settings_text, netlists, message):
         done = subprocess.run([str(CHAR), "--settings", str(settings), "--netlists", str(netlists), "--lef",
                                str(ROOT / "lef"), "--verilog", str(ROOT / "cells"), "--lib-dir", str(work / "lib"),
                                "--verilog-dir", str(work / "verilog"), "--work", str(work / "char"),
-                               "--corner", "tt_025C_1v80", "--jobs", "1", "em12t_inv_1"],
+                               "--corner", corner, "--jobs", "1", "em12t_inv_1"],
                               cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         problem = expect_failure(done, "wrote", 1, message)
         left = sorted(path.name for path in work.rglob("*") if path.suffix in (".lib", ".v"))
@@ -101,6 +101,7 @@ def main():
                                   'models = "$PDK_ROOT/sky130A/libs.tech/combined/nokit.lib.spice"')
     cases.record("ngspice_fails", failed_run, broken_models, EXTRACTED, "ngspice exited")
     cases.record("garbled_settings", failed_run, settings.replace("[tables]", "[tables"), EXTRACTED, "char.toml")
+    cases.record("unknown_corner", failed_run, settings, EXTRACTED, "corner nocorner is not in", "nocorner")
     # A load so light and a settle so short that the output cannot cross in time: the measure fails.
     unsettled = settings_with("settle_ns = 1.0", "settle_ns = 0.001").replace("settle_kohm = 60.0", "settle_kohm = 0.0")
     cases.record("measure_fails", failed_run, unsettled, EXTRACTED, "ngspice output: cannot read")

@@ -155,7 +155,6 @@ int main(int argc, char **argv) {
     for (const auto &path : written)
         fs::remove(path, ignored);
 
-    std::vector<Characterised> results;
     std::vector<Corner> corners;
     Settings settings;
     std::vector<Cell> cells;
@@ -165,9 +164,9 @@ int main(int argc, char **argv) {
             if (options.corners.empty() ||
                 std::find(options.corners.begin(), options.corners.end(), corner.name) != options.corners.end())
                 corners.push_back(corner);
-        if (corners.size() != std::max<size_t>(options.corners.size(), corners.empty() ? 1 : corners.size()) &&
-            !options.corners.empty())
-            throw std::runtime_error("a --corner is not in " + options.settings);
+        for (const auto &name : options.corners)
+            if (std::none_of(corners.begin(), corners.end(), [&](const Corner &corner) { return corner.name == name; }))
+                throw std::runtime_error("corner " + name + " is not in " + options.settings);
         if (corners.empty())
             throw std::runtime_error("no corner to characterise");
         for (const auto &name : options.cells) {
