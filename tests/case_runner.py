@@ -1,5 +1,6 @@
 import re
 import subprocess
+import tempfile
 from collections import namedtuple
 from pathlib import Path
 
@@ -63,3 +64,13 @@ def openroad_python(script, *arguments):
     """Runs a script under openroad -python from the project root."""
     return subprocess.run(["openroad", "-no_init", "-no_splash", "-python", str(script), *map(str, arguments)],
                           cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+
+
+def ngspice(deck_text):
+    """Runs a deck in a folder of its own, on one thread: ngspice's init file sets two OpenMP threads
+    whatever OMP_NUM_THREADS says, and the folder's .spiceinit sets one."""
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+        (Path(folder) / "deck.sp").write_text(deck_text)
+        return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)

@@ -1,12 +1,11 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from case_runner import ROOT, Cases, expect_failure
+from case_runner import ROOT, Cases, expect_failure, ngspice
 
 CHAR = ROOT / "build" / "tools" / "em12t-char"
 LIBERTY = ROOT / "build" / "lib" / "em12t__tt_025C_1v80.lib"
@@ -37,11 +36,7 @@ def saturation_current(width):
     deck = (f"nfet saturation current\n.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
             f".temp 25\nVd d 0 1.8\nVg g 0 1.8\nXn d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.15\n"
             ".control\nop\necho \"idsat = $&i(vd)\"\nquit 0\n.endc\n.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-        (Path(folder) / "idsat.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "idsat.sp"], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
+    done = ngspice(deck)
     found = re.search(r"idsat = (\S+)", done.stdout)
     if done.returncode != 0 or not found:
         raise RuntimeError(f"ngspice gave no current (exit {done.returncode})")

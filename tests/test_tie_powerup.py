@@ -1,11 +1,10 @@
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from case_runner import ROOT, Cases
+from case_runner import ROOT, Cases, ngspice
 
 DECK = ROOT / "benches" / "tie_powerup.sp"
 CASES = ROOT / "tests" / "cases"
@@ -16,11 +15,7 @@ def run(cell_netlist, vdd=1.8):
     models = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice"
     lines = DECK.read_text().replace("{vdd}", str(vdd)).splitlines()
     text = "\n".join([lines[0], f".lib {models} tt", f".include {cell_netlist}", ".temp 25"] + lines[1:]) + "\n"
-    with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-        (Path(folder) / "deck.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
+    done = ngspice(text)
     found = dict(re.findall(r"(?m)^(\w+_gap_pct)\s*=\s*(\S+)", done.stdout))
     return done.returncode, {name: float(value) for name, value in found.items()}
 

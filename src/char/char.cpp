@@ -232,6 +232,25 @@ std::string when(const std::map<std::string, bool> &sides) {
 }
 
 // DECK
+Transient transient(const Settings &settings, size_t slew, size_t load) {
+    Transient run;
+    run.start = 0.05;
+    run.ramp = settings.slews.at(slew) / (settings.slew_high - settings.slew_low);
+    double settle = settings.settle_ns + settings.settle_kohm * settings.loads.at(load);
+    run.stop = run.start + run.ramp + settle;
+    run.step = std::min({settings.max_step_ns, (run.ramp + settle) / settings.steps_per_window,
+                         std::max(run.ramp / 2, settings.least_step_ns)});
+    return run;
+}
+
+namespace {
+
+std::string point(size_t state, size_t slew, size_t load) {
+    return "s" + std::to_string(state) + "t" + std::to_string(slew) + "c" + std::to_string(load);
+}
+
+}  // namespace
+
 Deck write_deck(const Cell &cell, const Corner &corner, const Settings &settings, const std::string &netlist) {
     std::ostringstream out;
     Deck deck;
@@ -282,12 +301,8 @@ Deck write_deck(const Cell &cell, const Corner &corner, const Settings &settings
         const auto &state = states[number];
         for (size_t slew = 0; slew < settings.slews.size(); ++slew) {
             for (size_t load = 0; load < settings.loads.size(); ++load) {
-                std::string id = "s" + std::to_string(number) + "t" + std::to_string(slew) + "c" + std::to_string(load);
-                double ramp = settings.slews[slew] / (settings.slew_high - settings.slew_low);
-                double settle = settings.settle_ns + settings.settle_kohm * settings.loads[load];
-                double start = 0.05, stop = start + ramp + settle;
-                double step = std::min({settings.max_step_ns, (ramp + settle) / settings.steps_per_window,
-                                        std::max(ramp / 2, settings.least_step_ns)});
+                std::string id = point(number, slew, load);
+                auto [start, ramp, stop, step] = transient(settings, slew, load);
                 std::string window = "from=" + seconds(start) + " to=" + seconds(stop);
                 // Each edge starts from the operating point before it, as a table point is read:
                 // at the slow corner a heavy load still creeps towards the rail long after the edge.
@@ -408,13 +423,11 @@ Characterised gather(const Cell &cell, const Corner &corner, const Settings &set
         }
         for (size_t slew = 0; slew < slews; ++slew) {
             for (size_t load = 0; load < loads; ++load) {
-                std::string id = "s" + std::to_string(number) + "t" + std::to_string(slew) + "c" + std::to_string(load);
-                double ramp = settings.slews[slew] / (settings.slew_high - settings.slew_low);
-                double settle = settings.settle_ns + settings.settle_kohm * settings.loads[load];
-                double start = 0.05;
+                std::string id = point(number, slew, load);
+                auto [start, ramp, stop, step] = transient(settings, slew, load);
                 double input_rise = (start + settings.delay_point * ramp) * 1e-9;
                 double input_fall = input_rise;
-                double window = (ramp + settle) * 1e-9;
+                double window = (stop - start) * 1e-9;
                 // Supply charge per edge, less leakage; shared evenly by the outputs the edge switches.
                 double share = 1.0 / state.toggled.size();
                 double drawn_rise = -value(id + "q1") * corner.vdd - leakage_nW * 1e-9 * window;

@@ -56,6 +56,14 @@ struct State {
 std::vector<State> side_states(const Cell &cell);
 std::string when(const std::map<std::string, bool> &sides);
 
+// One table point's transient, in ns: the input edge starts at start and lasts ramp, and the run
+// stops at stop with steps of at most step.
+struct Transient {
+    double start, ramp, stop, step;
+};
+
+Transient transient(const Settings &settings, size_t slew, size_t load);
+
 // A deck for one cell at one corner; the measure names its reader expects.
 struct Deck {
     std::string text;

@@ -168,8 +168,8 @@ std::map<std::string, double> inverter_measures(const Settings &settings, const 
         std::regex pattern(R"(s\d+t(\d+)c\d+o\d+([mlh])\d)");
         double value = 1e-15;
         if (std::regex_match(name, parts, pattern)) {
-            double ramp = settings.slews[std::stoi(parts[1])] / (settings.slew_high - settings.slew_low);
-            double middle = 0.05 + settings.delay_point * ramp + delay_ns;
+            Transient run = transient(settings, std::stoi(parts[1]), 0);
+            double middle = run.start + settings.delay_point * run.ramp + delay_ns;
             value = (parts[2] == "m" ? middle : parts[2] == "l" ? middle - 0.01 : middle + 0.01) * 1e-9;
         } else if (name[0] == 'v') {
             value = 1e-9;
