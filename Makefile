@@ -20,6 +20,8 @@ ACCESS := openroad -no_init -no_splash -python scripts/access.py
 KIT_TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK := $(BUILD)/block
 KIT_BLOCK := $(BUILD)/kit_block
+ACCESS_REPORT := $(BUILD)/doc/access.rst
+LIBERTY := $(BUILD)/lib/em12t__tt_025C_1v80.lib $(BUILD)/lib/em12t__ss_100C_1v60.lib
 
 # OpenROAD's log goes to a file; its tail is printed when the run fails.
 define route
@@ -32,6 +34,7 @@ endef
 export PYTHON_EXE
 
 .PHONY: all tools cells char netlist block kit-block test signoff views check scaling sizing confirm compare clean
+.DELETE_ON_ERROR:
 
 all: cells
 
@@ -39,15 +42,31 @@ tools:
 	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release -DPYTHON_EXE=$(PYTHON_EXE) > /dev/null
 	cmake --build $(TOOLS) -j $(JOBS)
 
+# The phony steps build the tools first and then make their files in a second make, so that the
+# files are compared with the tools just built. Each step makes only what is out of date.
 cells: tools
+	@$(MAKE) --no-print-directory cell-views
+
+.PHONY: cell-views
+cell-views: $(ACCESS_REPORT)
+
+# Plans, LEF, GDS and the access table; the table is written last.
+$(ACCESS_REPORT): $(CELLGEN) tech/em12t.toml $(SCHEMATICS) scripts/stream_gds.py scripts/access.py \
+		benches/access.toml
 	rm -rf $(BUILD)/cells $(BUILD)/lef $(BUILD)/gds $(BUILD)/doc
 	$(CELLGEN) --tech tech/em12t.toml --out $(BUILD) --site --tap $(TAP) $(FILLS:%=--fill %) $(SCHEMATICS)
 	$(PYTHON_EXE) scripts/stream_gds.py $(BUILD)/cells/*.json --out $(BUILD)/gds
-	$(ACCESS) --report $(BUILD)/doc/access.rst $(BUILD)/lef/em12t_unit.lef $(CELLS:%=$(BUILD)/lef/%.lef) > /dev/null
+	$(ACCESS) --report $@ $(BUILD)/lef/em12t_unit.lef $(CELLS:%=$(BUILD)/lef/%.lef) > /dev/null
 
 # Liberty at every corner and Verilog with specify delays, from the netlists signoff extracts of
 # the cells that make cells drew.
-char: tools
+char: cells
+	@$(MAKE) --no-print-directory liberty
+
+.PHONY: liberty
+liberty: $(LIBERTY)
+
+$(LIBERTY) &: $(ACCESS_REPORT) $(CHAR) benches/char.toml $(CELLS:%=cells/%.v)
 	signoff extract signoff/em12t.toml $(CELLS) --out $(BUILD)/char_extract
 	$(CHAR) --lef $(BUILD)/lef --verilog cells --jobs $(JOBS) $(CELLS)
 
@@ -55,8 +74,9 @@ char: tools
 netlist: tools
 	$(MULTGEN) --bits 8 --out $(BLOCK)/mult8/mult8.v
 
-# The netlist placed and routed by OpenROAD on the built cells, and its GDS with the cells' own layouts
-block: netlist
+# The netlist placed and routed by OpenROAD on the built cells, and its GDS with the cells' own layouts.
+# The flow reads the LEFs and the tt Liberty.
+block: cells char netlist
 	$(PYTHON_EXE) scripts/tracks.py tech/em12t.toml --out $(BLOCK)/em12t_tracks.tcl
 	$(call route,flow/em12t.tcl,$(BLOCK)/mult8/mult8.v,mult8,$(BLOCK))
 	$(PYTHON_EXE) scripts/block_gds.py --def $(BLOCK)/mult8.def --lef $(KIT_TECH_LEF) $(BUILD)/lef/*.lef \
@@ -104,7 +124,7 @@ views: cells char netlist
 	cp $(BUILD)/block/mult8/mult8.v block/mult8/
 
 # The nearest kit cells through the same program at tt, for doc/cells.rst; not part of CI.
-compare: tools
+compare: char
 	signoff extract signoff/em12t.toml $(COMPARED) --out $(BUILD)/compare/extract_log
 	$(CHAR) --lef $(KIT_LEF) --library kit --corner tt_025C_1v80 --lib-dir $(BUILD)/compare --work $(BUILD)/compare/char \
 		--jobs $(JOBS) $(COMPARED)

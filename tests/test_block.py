@@ -113,6 +113,8 @@ FAILURES = {
     "turned": ("( 2760 4080 ) N", "( 2760 4080 ) E", "component inv_1 is turned (E)"),
     "no_units": ("UNITS DISTANCE MICRONS 1000 ;", "", "no UNITS"),
     "unknown_site": ("em12t_unit 920 8160", "unithd 920 8160", "row site unithd is in no LEF"),
+    # The upper row one site further left: the box around both rows is 5.06 um wide, not 4.60.
+    "staggered_rows": ("em12t_unit 920 8160", "em12t_unit 460 8160", "the rows cover 37.536 of the 41.290 um2 box"),
 }
 
 

@@ -60,6 +60,97 @@ def hand_fall_delay():
     return "" if 1 / HAND_FACTOR < ratio < HAND_FACTOR else f"ratio {ratio:.2f} outside {HAND_FACTOR}"
 
 
+def power_table(text, cell, group, related):
+    """The first energy table of this group in the cell's internal power from the related pin."""
+    body = text[text.index(f'cell ("{cell}")'):]
+    body = body[:body.index("\n    cell (") if "\n    cell (" in body else len(body)]
+    for power in re.finditer(r"internal_power \(\) \{(.*?)\n                \}\n            \}", body, re.S):
+        chunk = power.group(0)
+        if f'related_pin : "{related}"' not in chunk:
+            continue
+        values = re.search(rf"{group} \(\"energy_7x7\"\) \{{.*?values \((.*?)\);", chunk, re.S).group(1)
+        return [[float(number) for number in row.split(",")] for row in re.findall(r'"([^"]+)"', values)]
+    raise ValueError(f"{cell}: no {group} from {related}")
+
+
+def wire_capacitance(netlist):
+    """Extracted capacitors in fF, summed per unordered pair of nodes."""
+    pairs = {}
+    for words in (line.split() for line in netlist.read_text().splitlines()):
+        if words and words[0].upper().startswith("C"):
+            key = frozenset(words[1:3])
+            pairs[key] = pairs.get(key, 0.0) + float(words[3]) * 1e15
+    return pairs
+
+
+def device_capacitance(netlist, input_level):
+    """Each device's gate-to-Y, gate-to-source, gate-to-bulk and Y-to-bulk capacitance in fF at a DC
+    operating point of the inverter with its input at input_level, read from ngspice's BSIM4 parameters."""
+    devices, asks = {}, []
+    for words in (line.split() for line in netlist.read_text().splitlines()):
+        if not words or not words[0].upper().startswith("X") or len(words) < 6:
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        if "Y" not in (drain, source):
+            raise ValueError(f"{words[0]} does not touch Y")
+        side, other = ("d", "s") if drain == "Y" else ("s", "d")
+        vector = f"@m.xcell.{words[0].lower()}.m{model}"
+        kind = "pfet" if "pfet" in model else "nfet"
+        for name, parameter in (("gate_y", f"cg{side}"), ("gate_source", f"cg{other}"), ("gate_bulk", "cgb"),
+                                ("y_bulk", f"capb{side}")):
+            asks.append((kind, name, f"{vector}[{parameter}]"))
+        devices[kind] = {}
+    if sorted(devices) != ["nfet", "pfet"]:
+        raise ValueError(f"{netlist}: expected one nfet and one pfet, found {sorted(devices)}")
+    lines = "".join(f"let c{index} = {vector}\necho \"M c{index} $&c{index}\"\n"
+                    for index, (kind, name, vector) in enumerate(asks))
+    deck = (f"inverter capacitances\n.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+            f".include {netlist}\n.temp 25\nVdd vdd 0 1.8\nVa a 0 {input_level}\n"
+            "Xcell a 0 0 vdd vdd y em12t_inv_1\n.control\nop\n" + lines + "quit 0\n.endc\n.end\n")
+    done = ngspice(deck)
+    found = dict(re.findall(r"(?m)^M (c\d+) (\S+)$", done.stdout))
+    if done.returncode != 0 or len(found) != len(asks):
+        raise RuntimeError(f"ngspice gave {len(found)} of {len(asks)} capacitances (exit {done.returncode})")
+    for index, (kind, name, vector) in enumerate(asks):
+        value = float(found[f"c{index}"]) * 1e15
+        # BSIM4 gives the gate's cross terms as -dQg/dV, so a capacitance reads negative.
+        devices[kind][name] = value if name == "y_bulk" else -value
+    return devices
+
+
+# The inverter's internal energy at 10 ps and 0.5 fF against the charge the supply puts on the switched
+# capacitances. When Y rises and A falls, the supply charges Y's capacitance to VGND and VNB, twice the
+# capacitance between A and Y (Miller), and A's capacitance to VPWR and VPB; when Y falls and A rises, it
+# charges Y's capacitance to VPWR and VPB and takes back A's. Device capacitances are the mean of the
+# two operating points. Short-circuit current is left out. The rise must lie within the hand factor of
+# the hand figure and the fall within a quarter of the hand rise of its own hand figure, so a factor of 2
+# or the two edges swapped fails.
+def hand_internal_energy():
+    text = LIBERTY.read_text()
+    rise = power_table(text, "em12t_inv_1", "rise_power", "A")[0][0] * 1e3
+    fall = power_table(text, "em12t_inv_1", "fall_power", "A")[0][0] * 1e3
+    netlist = EXTRACTED / "em12t_inv_1.spice"
+    wires = wire_capacitance(netlist)
+
+    def wire(first, *others):
+        return sum(wires.get(frozenset((first, other)), 0.0) for other in others)
+
+    low, high = device_capacitance(netlist, 0.0), device_capacitance(netlist, 1.8)
+    mean = {kind: {name: (low[kind][name] + high[kind][name]) / 2 for name in low[kind]} for kind in low}
+    miller = wire("A", "Y") + mean["nfet"]["gate_y"] + mean["pfet"]["gate_y"]
+    input_to_supply = wire("A", "VPWR", "VPB") + mean["pfet"]["gate_source"] + mean["pfet"]["gate_bulk"]
+    rising = wire("Y", "VGND", "VNB") + mean["nfet"]["y_bulk"] + 2 * miller + input_to_supply
+    falling = wire("Y", "VPWR", "VPB") + mean["pfet"]["y_bulk"] - input_to_supply
+    hand_rise, hand_fall = rising * 1.8 ** 2, falling * 1.8 ** 2
+    print(f"  em12t_inv_1 internal energy at 10 ps and 0.5 fF: rise table {rise:.2f} fJ, hand {hand_rise:.2f} fJ "
+          f"({rising:.3f} fF); fall table {fall:.2f} fJ, hand {hand_fall:.2f} fJ ({falling:.3f} fF)")
+    if not 1 / HAND_FACTOR < rise / hand_rise < HAND_FACTOR:
+        return f"rise ratio {rise / hand_rise:.2f} outside {HAND_FACTOR}"
+    if abs(fall - hand_fall) > hand_rise / 4:
+        return f"fall {fall:.2f} fJ more than {hand_rise / 4:.2f} fJ from {hand_fall:.2f} fJ"
+    return ""
+
+
 # Failed runs: each must end with a clear error and leave no library or model, a stale one included.
 def failed_run(settings_text, netlists, message, corner="tt_025C_1v80"):
     with tempfile.TemporaryDirectory() as folder:
@@ -89,6 +180,7 @@ def settings_with(old, new):
 def main():
     cases = Cases("char")
     cases.record("hand_fall_delay", hand_fall_delay)
+    cases.record("hand_internal_energy", hand_internal_energy)
     settings = (ROOT / "benches" / "char.toml").read_text()
     with tempfile.TemporaryDirectory() as folder:
         cases.record("missing_netlist", failed_run, settings, Path(folder), "cannot read")

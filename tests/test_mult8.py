@@ -23,9 +23,9 @@ check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(check)
 
 
-def run_check(netlist, work, *extra):
+def run_check(netlist, work, *extra, env=None):
     return subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(netlist), "--work", str(work), *extra],
-                          cwd=ROOT, capture_output=True, text=True)
+                          cwd=ROOT, capture_output=True, text=True, env=env)
 
 
 def figures(done):
@@ -90,6 +90,17 @@ def missing_cell_case(folder):
     models = [str(path) for path in sorted((ROOT / "verilog").glob("*.v")) if "em12t_fa_1" not in path.name]
     return expect_failure(run_check(NETLIST, folder / "no_cell", "--models", *models), "netlist_mismatches", 1,
                           "iverilog failed")
+
+
+# An iverilog that exits 0 and writes no binary is named as the failure, before vvp runs.
+def silent_iverilog_case(folder):
+    tools = folder / "silent_tools"
+    tools.mkdir()
+    fake = tools / "iverilog"
+    fake.write_text("#!/bin/sh\nexit 0\n")
+    fake.chmod(0o755)
+    env = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ.get('PATH', '')}")
+    return expect_failure(run_check(NETLIST, folder / "silent", env=env), "netlist_mismatches", 1, "iverilog failed")
 
 
 def garbled_netlist_case(folder):
@@ -252,6 +263,7 @@ def main():
         record("missing_netlist", missing_netlist_case, folder)
         record("missing_model", missing_model_case, folder)
         record("missing_cell", missing_cell_case, folder)
+        record("silent_iverilog", silent_iverilog_case, folder)
         record("garbled_netlist", garbled_netlist_case, folder)
         record("floating_output", floating_output_case, folder)
         record("covered_cells", covered_case, folder)

@@ -195,3 +195,89 @@ TEST(Character, OutputMayCrossBeforeItsInputButNotBeforeTheRampStarts) {
     EXPECT_NEAR(early.arcs.at(0).fall_slew[0][0], 0.02, 1e-9);
     EXPECT_THROW(gather(cell, corner, settings, inverter_measures(settings, deck, -limit - 1e-4)), std::runtime_error);
 }
+
+// ENERGY PER EDGE
+namespace {
+
+// Supply charge per edge (ngspice's integral of i(vsupply), negative while the supply delivers) and
+// leakage current per input state; every other measure as in inverter_measures.
+std::map<std::string, double> energy_measures(const Settings &settings, const Deck &deck, double first_charge,
+                                              double second_charge, const std::vector<double> &leakage) {
+    auto values = inverter_measures(settings, deck, 0.05);
+    std::regex charge(R"(s\d+t\d+c\d+q([12]))"), state(R"(v(\d+))");
+    for (auto &[name, value] : values) {
+        std::smatch parts;
+        if (std::regex_match(name, parts, charge))
+            value = parts[1] == "1" ? first_charge : second_charge;
+        else if (std::regex_match(name, parts, state))
+            value = leakage.at(std::stoul(parts[1]));
+    }
+    return values;
+}
+
+Characterised energies(const std::string &netlist, const std::string &name,
+                       const std::vector<std::pair<std::string, std::string>> &outputs, double first_charge,
+                       double second_charge, const std::vector<double> &leakage) {
+    Settings settings = small();
+    settings.functions[name] = outputs;
+    settings.models = "models.spice";
+    Cell cell = read_cell(cases(netlist), name, settings);
+    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+    Deck deck = write_deck(cell, corner, settings, "netlist.spice");
+    return gather(cell, corner, settings, energy_measures(settings, deck, first_charge, second_charge, leakage));
+}
+
+const Arc &arc_of(const Characterised &result, const std::string &output, const std::map<std::string, bool> &sides) {
+    for (const auto &arc : result.arcs)
+        if (arc.output == output && arc.pin == "A" && arc.sides == sides)
+            return arc;
+    throw std::runtime_error("no arc to " + output);
+}
+
+}  // namespace
+
+// Worked by hand. Windows: 0.01 / 0.6 + 1 + 60 * 0.001 = 1.0766667 ns at [0][0] and
+// 0.1 / 0.6 + 1 + 60 * 0.01 = 1.7666667 ns at [1][1]. Leakage of 1 and 3 uA averages 2 uA, 3.6 uW,
+// so 3.876 and 6.36 fJ. The load's CV2 is 3.24 fJ at 1 fF and 32.4 fJ at 10 fF. In pJ below.
+TEST(Character, FallingOutputKeepsItsLoadEnergyAndEachEdgeItsOwnCharge) {
+    // Input rise draws 20 fC (Y falls), input fall 50 fC (Y rises).
+    auto result = energies("char_inverter.spice", "test_inv", {{"Y", "!A"}}, -20e-15, -50e-15, {1e-6, 3e-6});
+    ASSERT_EQ(result.arcs.size(), 1u);
+    const Arc &arc = result.arcs[0];
+    EXPECT_FALSE(arc.positive);
+    EXPECT_NEAR(arc.fall_energy[0][0], 0.036 - 0.003876, 1e-9);
+    EXPECT_NEAR(arc.rise_energy[0][0], 0.090 - 0.003876 - 0.00324, 1e-9);
+    EXPECT_NEAR(arc.fall_energy[1][1], 0.036 - 0.00636, 1e-9);
+    EXPECT_NEAR(arc.rise_energy[1][1], 0.090 - 0.00636 - 0.0324, 1e-9);
+}
+
+TEST(Character, RisingOutputOnTheFirstEdgeLosesItsLoadEnergyThere) {
+    // Input rise draws 60 fC (X rises), input fall 25 fC (X falls).
+    auto result = energies("char_buffer.spice", "test_buf", {{"X", "A"}}, -60e-15, -25e-15, {1e-6, 3e-6});
+    ASSERT_EQ(result.arcs.size(), 1u);
+    const Arc &arc = result.arcs[0];
+    EXPECT_TRUE(arc.positive);
+    EXPECT_NEAR(arc.rise_energy[0][0], 0.108 - 0.003876 - 0.00324, 1e-9);
+    EXPECT_NEAR(arc.fall_energy[0][0], 0.045 - 0.003876, 1e-9);
+    EXPECT_NEAR(arc.rise_energy[1][1], 0.108 - 0.00636 - 0.0324, 1e-9);
+    EXPECT_NEAR(arc.fall_energy[1][1], 0.045 - 0.00636, 1e-9);
+}
+
+// A from 0 to 1 under B = 0, CIN = 1 raises COUT and lowers SUM, so each output takes half of each
+// edge. Leakage of 0.5 to 4 uA over the 8 states averages 2.25 uA, 4.05 uW, so 4.3605 fJ at [0][0].
+TEST(Character, EdgeThatSwitchesTwoOutputsSharesItsEnergy) {
+    std::vector<double> leakage;
+    for (int state = 1; state <= 8; ++state)
+        leakage.push_back(0.5e-6 * state);
+    auto result = energies("char_adder.spice", "test_adder", {{"COUT", "(A&B)|(A&CIN)|(B&CIN)"}, {"SUM", "A^B^CIN"}},
+                           -60e-15, -25e-15, leakage);
+    const Arc &carry = arc_of(result, "COUT", {{"B", false}, {"CIN", true}});
+    const Arc &sum = arc_of(result, "SUM", {{"B", false}, {"CIN", true}});
+    EXPECT_TRUE(carry.positive);
+    EXPECT_FALSE(sum.positive);
+    double first = 0.108 - 0.0043605, second = 0.045 - 0.0043605;
+    EXPECT_NEAR(carry.rise_energy[0][0], first / 2 - 0.00324, 1e-9);
+    EXPECT_NEAR(carry.fall_energy[0][0], second / 2, 1e-9);
+    EXPECT_NEAR(sum.fall_energy[0][0], first / 2, 1e-9);
+    EXPECT_NEAR(sum.rise_energy[0][0], second / 2 - 0.00324, 1e-9);
+}

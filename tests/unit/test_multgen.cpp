@@ -3,6 +3,8 @@
 #include "multiplier.h"
 
 #include <map>
+#include <numeric>
+#include <regex>
 #include <set>
 #include <stdexcept>
 
@@ -155,6 +157,23 @@ TEST(Multgen, NetlistNamesTheCommandAndCells) {
     EXPECT_EQ(kit.find("em12t_"), std::string::npos);
     EXPECT_NE(kit.find("sky130_fd_sc_hd__conb_1 tie_cin (.HI(), .LO(cin));"), std::string::npos);
     EXPECT_NE(kit.find("sky130_fd_sc_hd__a21oi_1 s"), std::string::npos);
+}
+
+// Each tree stage's heading names the height that stage reduces to.
+TEST(Multgen, StageHeadingsNameTheirOwnHeight) {
+    std::regex heading(R"(// TREE STAGE (\d+), HEIGHT (\d+))");
+    for (const auto &[bits, hand] : std::map<int, std::vector<int>>{{8, {6, 4, 3, 2}}, {16, {13, 9, 6, 4, 3, 2}}}) {
+        std::string text = verilog(build(bits), em12t_cells(), "mult", "em12t-multgen");
+        std::vector<int> stages, heights;
+        for (std::sregex_iterator match(text.begin(), text.end(), heading), end; match != end; ++match) {
+            stages.push_back(std::stoi((*match)[1]));
+            heights.push_back(std::stoi((*match)[2]));
+        }
+        std::vector<int> numbered(hand.size());
+        std::iota(numbered.begin(), numbered.end(), 1);
+        EXPECT_EQ(stages, numbered) << bits << " bits";
+        EXPECT_EQ(heights, hand) << bits << " bits";
+    }
 }
 
 TEST(Multgen, CountTableMergesTheKitAdders) {
