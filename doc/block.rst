@@ -112,7 +112,9 @@ For N = 16 the same program gives 561 cells: 240 AND2, 31 NAND2, 15 NOR2,
 ``Multgen.HeightsAfterEachStage8`` and ``Multgen.HeightsAfterEachStage16``
 compare the column heights after every stage with tables worked out
 column by column from the stage heights, written into the tests, and ``Multgen.CellCounts8`` and ``Multgen.CellCounts16``
-the number of each cell kind.
+the number of each cell kind. ``Multgen.StageHeadingsNameTheirOwnHeight``
+reads every stage heading of the 8-bit and 16-bit netlists and expects the
+height of that stage.
 
 Function check
 --------------
@@ -147,7 +149,9 @@ The check's own tests are in ``tests/test_mult8.py``:
 - A copy with A1 and B1 of the first AOI21 half adder exchanged
   (``tests/faults/mult8_ha_swap.py``) gives mismatches.
 - A missing netlist, model or cell, a garbled netlist and simulator output
-  with no pair count, two counts or an unknown line fail.
+  with no pair count, two counts or an unknown line fail. So does an
+  iverilog that exits 0 and writes no program, and the message names
+  iverilog rather than the vvp run that would follow.
 - The generator's netlists for 2 to 7 bits pass over every pair, the kit
   netlist passes over every pair with the kit's Verilog models, and the
   16-bit netlist passes on 65536 pairs drawn by ``$random`` with seed
@@ -271,6 +275,9 @@ LVS                                         1560 devices match   not run
   and the LEF sizes, is 70.043 %. The test ``routed_hand_count`` counts it
   apart from the script (2466.115 um2 of cells and taps over 3520.877 um2),
   and the same cells in a core one site wider per row fill 69.524 %.
+  The script refuses rows that do not fill the box around them, such as
+  two rows that start at different x, and the test ``utilisation_failures``
+  holds it to that with the upper row of a small DEF one site to the left.
 - own_drc runs its licon.9 deck on the block's GDS as well as on each cell.
 
 Our core is 1.55 times the kit's, as the cell areas are, and our block

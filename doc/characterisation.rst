@@ -115,13 +115,37 @@ shunt was needed; ngspice ran with the gates of ``h`` floating.
 senses of the adder's non-unate SUM, the reader on a failed, garbled,
 doubled and missing measure, the deck's measure names, the worst leakage in
 both orders, the earliest crossing a table accepts (just before and just
-after it), and the Liberty and Verilog writers on a made-up adder.
+after it), and the Liberty and Verilog writers on a made-up adder. Three
+cases hold the internal energy per edge to the convention above, with
+measures written for the test and expected values worked out beforehand:
+an inverter, a buffer and the adder with A switching both outputs. In each,
+the two edges draw different supply charges, the leakage states differ,
+and the output rises on one edge and falls on the other. Leakage added
+instead of taken off, a charge of the wrong sign, both edges written to one
+table, or the load's CV2 taken off the falling output each fails them.
 ``tests/test_char.py`` (ctest ``char_checks``) runs the program on a missing
 netlist, a models file that does not exist, garbled settings and a window
 too short for the output to cross, each of which must fail with its reason
 and leave no library or model, a stale one included. It also compares one
 table point with a hand calculation: the inverter's fall at 10 ps and 60 fF,
 261.1 ps in the table against 241.3 ps from 0.69 R C, with R the nfet's 0.75 Vdd / Idsat (5.77 kohm from 234 uA in a DC operating point) and C the load and the extracted wire capacitance on Y (60.6 fF), within a factor of 1.5.
+
+A second hand calculation holds the inverter's internal energy at 10 ps and
+0.5 fF, on the Liberty's boundary: the charge from VPWR and VPB under an
+ideal ramp on A, with the load's CV2 taken off the rise. When Y rises and A
+falls, the supply charges Y's capacitance to VGND and VNB, twice the
+capacitance between A and Y, and A's capacitance to VPWR and VPB. When Y
+falls, it charges Y's capacitance to VPWR and VPB and takes back A's. Wire
+capacitance comes from the extracted netlist. The devices' gate and
+junction capacitances are ngspice's BSIM4 values at the two DC operating
+points, averaged. Short-circuit current is left out. The table's rise must
+lie within a factor of 1.5 of the hand figure, and its fall within a
+quarter of the hand rise of the hand fall, so a factor of 2 or the two
+edges swapped fails. On the Liberty built from the code of commit 7f16b8f
+the case printed a rise of 8.00 fJ against a hand figure of 8.11 fJ
+(2.503 fF) and a fall of -0.94 fJ against -0.34 fJ (-0.104 fF). The fall
+is negative because the input's rise returns charge to VPWR through the
+pfet's gate.
 
 Run time
 --------

@@ -12,17 +12,18 @@ LIBERTY = ROOT / "build" / "lib" / "em12t__tt_025C_1v80.lib"
 EXTRACTED = ROOT / "build" / "extracted"
 HAND_FACTOR = 1.5
 SLEW, LOAD = 0, 5                       # 10 ps and 60 fF, where the load outweighs the cell's own nets
+POWER = ("internal_power", "energy_7x7")
 
 
-def table(text, cell, group, related):
-    """The first table of this group in the timing arc of the cell's output from the related pin."""
+def table(text, cell, group, related, block="timing", template="delay_7x7"):
+    """The first table of this group in the cell's timing (or internal_power) group from the related pin."""
     body = text[text.index(f'cell ("{cell}")'):]
     body = body[:body.index("\n    cell (") if "\n    cell (" in body else len(body)]
-    for timing in re.finditer(r"timing \(\) \{(.*?)\n                \}\n            \}", body, re.S):
-        chunk = timing.group(0)
+    for found in re.finditer(rf"{block} \(\) \{{(.*?)\n                \}}\n            \}}", body, re.S):
+        chunk = found.group(0)
         if f'related_pin : "{related}"' not in chunk:
             continue
-        values = re.search(rf"{group} \(\"delay_7x7\"\) \{{.*?values \((.*?)\);", chunk, re.S).group(1)
+        values = re.search(rf"{group} \(\"{template}\"\) \{{.*?values \((.*?)\);", chunk, re.S).group(1)
         return [[float(number) for number in row.split(",")] for row in re.findall(r'"([^"]+)"', values)]
     raise ValueError(f"{cell}: no {group} from {related}")
 
@@ -58,19 +59,6 @@ def hand_fall_delay():
     print(f"  em12t_inv_1 fall at {index(text, 'index_1')[SLEW]} ns, {load} pF: table {delay * 1e3:.1f} ps, "
           f"hand {hand * 1e3:.1f} ps (R {resistance / 1e3:.2f} kohm, C {(load + wire) * 1e3:.2f} fF)")
     return "" if 1 / HAND_FACTOR < ratio < HAND_FACTOR else f"ratio {ratio:.2f} outside {HAND_FACTOR}"
-
-
-def power_table(text, cell, group, related):
-    """The first energy table of this group in the cell's internal power from the related pin."""
-    body = text[text.index(f'cell ("{cell}")'):]
-    body = body[:body.index("\n    cell (") if "\n    cell (" in body else len(body)]
-    for power in re.finditer(r"internal_power \(\) \{(.*?)\n                \}\n            \}", body, re.S):
-        chunk = power.group(0)
-        if f'related_pin : "{related}"' not in chunk:
-            continue
-        values = re.search(rf"{group} \(\"energy_7x7\"\) \{{.*?values \((.*?)\);", chunk, re.S).group(1)
-        return [[float(number) for number in row.split(",")] for row in re.findall(r'"([^"]+)"', values)]
-    raise ValueError(f"{cell}: no {group} from {related}")
 
 
 def wire_capacitance(netlist):
@@ -127,8 +115,8 @@ def device_capacitance(netlist, input_level):
 # or the two edges swapped fails.
 def hand_internal_energy():
     text = LIBERTY.read_text()
-    rise = power_table(text, "em12t_inv_1", "rise_power", "A")[0][0] * 1e3
-    fall = power_table(text, "em12t_inv_1", "fall_power", "A")[0][0] * 1e3
+    rise = table(text, "em12t_inv_1", "rise_power", "A", *POWER)[0][0] * 1e3
+    fall = table(text, "em12t_inv_1", "fall_power", "A", *POWER)[0][0] * 1e3
     netlist = EXTRACTED / "em12t_inv_1.spice"
     wires = wire_capacitance(netlist)
 

@@ -236,7 +236,7 @@ const Arc &arc_of(const Characterised &result, const std::string &output, const 
 
 }  // namespace
 
-// Worked by hand. Windows: 0.01 / 0.6 + 1 + 60 * 0.001 = 1.0766667 ns at [0][0] and
+// Expected values worked out from the convention. Windows: 0.01 / 0.6 + 1 + 60 * 0.001 = 1.0766667 ns at [0][0] and
 // 0.1 / 0.6 + 1 + 60 * 0.01 = 1.7666667 ns at [1][1]. Leakage of 1 and 3 uA averages 2 uA, 3.6 uW,
 // so 3.876 and 6.36 fJ. The load's CV2 is 3.24 fJ at 1 fF and 32.4 fJ at 10 fF. In pJ below.
 TEST(Character, FallingOutputKeepsItsLoadEnergyAndEachEdgeItsOwnCharge) {

@@ -26,14 +26,18 @@ not built yet is listed in `signoff/pending`.
 | `make` | builds the tools and every view under `build/`: plans, LEF and GDS |
 | `make check` | the test command: builds the tools and cells, characterises them, builds the multiplier block, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
 | `make netlist` | writes the multiplier netlist `build/block/mult8/mult8.v` with `em12t-multgen --bits 8` |
-| `make block` | places and routes that netlist with OpenROAD (`flow/mult8.tcl`) and writes `build/block/mult8.odb`, `.def`, the routed netlist `mult8.v` and, with KLayout, `mult8.gds` (doc/block.rst) |
+| `make block` | draws and characterises the cells where they are out of date, then places and routes that netlist with OpenROAD (`flow/mult8.tcl`) and writes `build/block/mult8.odb`, `.def`, the routed netlist `mult8.v` and, with KLayout, `mult8.gds` (doc/block.rst) |
 | `make kit-block` | the same tree in sky130_fd_sc_hd cells through the same flow on the kit's rows, with its Icarus check; not part of CI |
-| `make char` | extracts the drawn cells and writes `build/lib/em12t__CORNER.lib` and `build/verilog/CELL.v` (doc/characterisation.rst) |
+| `make char` | draws the cells where they are out of date, extracts them and writes `build/lib/em12t__CORNER.lib` and `build/verilog/CELL.v` (doc/characterisation.rst) |
 | `make views` | copies the built LEF to `lef/`, the access table to `doc/access.rst`, the Liberty to `lib/`, the Verilog to `verilog/` and the multiplier netlist to `block/mult8/` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
 | `make scaling` | the placer's scaling bench on one core (doc/cellgen.rst); not part of CI |
 | `make sizing JOBS=8` | the sizing bench's sweep of each sized cell against the kit's (doc/cells.rst; the run times are given there); not part of CI |
 | `make confirm` | extracts the drawn cells and runs the sizing bench on them beside the kit's; not part of CI |
 | `make compare` | characterises the nearest kit cells with `em12t-char` at tt and prints them beside ours (doc/characterisation.rst); not part of CI |
+
+`make cells` and `make char` remake their files only when a schematic, the template, a
+script they run or a tool they use is newer than them, so each target can be run alone on a
+fresh clone and the stages of `make check` do not repeat one another.
 
 `signoff` is a tool this project needs and does not ship: the machine's
 sign-off command (`signoff help`). Only a run whose last line is
