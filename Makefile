@@ -8,6 +8,8 @@ CELLS := em12t_inv_1 em12t_and2_1 em12t_nand2_1 em12t_nor2_1 em12t_aoi21_1 em12t
 # The TG adder keeps every device at 0.42/0.15 um, so it is not swept.
 SIZED := em12t_inv_1 em12t_and2_1 em12t_nand2_1 em12t_nor2_1 em12t_aoi21_1 em12t_oai21_1 em12t_buf_1 \
 	em12t_fa_1
+# The tie cell has no input to drive, so the sizing bench has no entry for it.
+CONFIRMED := $(filter-out em12t_tie_1,$(CELLS))
 TAP := em12t_tap_1
 FILLS := em12t_fill_1:1 em12t_fill_2:2 em12t_fill_4:4 em12t_fill_8:8
 SCHEMATICS := $(CELLS:%=cells/%.spice)
@@ -111,7 +113,7 @@ sizing: cells
 
 confirm: cells
 	signoff extract signoff/em12t.toml $(CELLS) --out $(BUILD)/sizing/extract_log
-	for cell in $(CELLS); do $(PYTHON_EXE) scripts/size_cell.py confirm $$cell || exit 1; done
+	for cell in $(CONFIRMED); do $(PYTHON_EXE) scripts/size_cell.py confirm $$cell || exit 1; done
 
 # Run after a change to the generator, a schematic or the characterisation; CI only compares.
 views: cells char netlist
