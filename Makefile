@@ -95,10 +95,10 @@ kit-block: tools
 		--kit --work $(KIT_BLOCK)/check
 
 # The sizing bench's tests extract the built inverter; the characterisation tests read build/lib.
-test: cells char block
+test: block
 	ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS)
 
-signoff: cells char block
+signoff: block
 	signoff run signoff/em12t.toml
 
 # Placer benchmark on one core; not part of CI.

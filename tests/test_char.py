@@ -44,23 +44,6 @@ def saturation_current(width):
     return abs(float(found.group(1)))
 
 
-# The inverter's fall at 10 ps and 60 fF against 0.69 R C. R is the nfet's effective on-resistance,
-# 0.75 Vdd / Idsat, and C the load plus the extracted wire capacitance on Y. Junctions are left out.
-def hand_fall_delay():
-    text = LIBERTY.read_text()
-    delay = table(text, "em12t_inv_1", "cell_fall", "A")[SLEW][LOAD]
-    load = index(text, "index_2")[LOAD]
-    width = re.search(r"Xpull_down .* w=([0-9.]+)", (ROOT / "cells" / "em12t_inv_1.spice").read_text()).group(1)
-    wire = sum(float(words[3]) for words in (line.split() for line in (EXTRACTED / "em12t_inv_1.spice").read_text().splitlines())
-               if words and words[0].startswith("C") and "Y" in words[1:3]) * 1e12
-    resistance = 0.75 * 1.8 / saturation_current(width)
-    hand = 0.69 * resistance * (load + wire) * 1e-12 * 1e9
-    ratio = delay / hand
-    print(f"  em12t_inv_1 fall at {index(text, 'index_1')[SLEW]} ns, {load} pF: table {delay * 1e3:.1f} ps, "
-          f"hand {hand * 1e3:.1f} ps (R {resistance / 1e3:.2f} kohm, C {(load + wire) * 1e3:.2f} fF)")
-    return "" if 1 / HAND_FACTOR < ratio < HAND_FACTOR else f"ratio {ratio:.2f} outside {HAND_FACTOR}"
-
-
 def wire_capacitance(netlist):
     """Extracted capacitors in fF, summed per unordered pair of nodes."""
     pairs = {}
@@ -71,14 +54,32 @@ def wire_capacitance(netlist):
     return pairs
 
 
+# The inverter's fall at 10 ps and 60 fF against 0.69 R C. R is the nfet's effective on-resistance,
+# 0.75 Vdd / Idsat, and C the load plus the extracted wire capacitance on Y. Junctions are left out.
+def hand_fall_delay():
+    text = LIBERTY.read_text()
+    delay = table(text, "em12t_inv_1", "cell_fall", "A")[SLEW][LOAD]
+    load = index(text, "index_2")[LOAD]
+    width = re.search(r"Xpull_down .* w=([0-9.]+)", (ROOT / "cells" / "em12t_inv_1.spice").read_text()).group(1)
+    wire = sum(value for pair, value in wire_capacitance(EXTRACTED / "em12t_inv_1.spice").items() if "Y" in pair) * 1e-3
+    resistance = 0.75 * 1.8 / saturation_current(width)
+    hand = 0.69 * resistance * (load + wire) * 1e-12 * 1e9
+    ratio = delay / hand
+    print(f"  em12t_inv_1 fall at {index(text, 'index_1')[SLEW]} ns, {load} pF: table {delay * 1e3:.1f} ps, "
+          f"hand {hand * 1e3:.1f} ps (R {resistance / 1e3:.2f} kohm, C {(load + wire) * 1e3:.2f} fF)")
+    return "" if 1 / HAND_FACTOR < ratio < HAND_FACTOR else f"ratio {ratio:.2f} outside {HAND_FACTOR}"
+
+
 def device_capacitance(netlist, input_level):
     """Each device's gate-to-Y, gate-to-source, gate-to-bulk and Y-to-bulk capacitance in fF at a DC
     operating point of the inverter with its input at input_level, read from ngspice's BSIM4 parameters."""
-    devices, asks = {}, []
+    devices, asks, ports = {}, [], None
     for words in (line.split() for line in netlist.read_text().splitlines()):
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "em12t_inv_1":
+            ports = words[2:]
         if not words or not words[0].upper().startswith("X") or len(words) < 6:
             continue
-        drain, gate, source, bulk, model = words[1:6]
+        drain, _, source, _, model = words[1:6]
         if "Y" not in (drain, source):
             raise ValueError(f"{words[0]} does not touch Y")
         side, other = ("d", "s") if drain == "Y" else ("s", "d")
@@ -90,11 +91,14 @@ def device_capacitance(netlist, input_level):
         devices[kind] = {}
     if sorted(devices) != ["nfet", "pfet"]:
         raise ValueError(f"{netlist}: expected one nfet and one pfet, found {sorted(devices)}")
+    nodes = {"A": "a", "Y": "y", "VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
+    if ports is None or sorted(ports) != sorted(nodes):
+        raise ValueError(f"{netlist}: the subcircuit's ports are {ports}, not {sorted(nodes)}")
     lines = "".join(f"let c{index} = {vector}\necho \"M c{index} $&c{index}\"\n"
                     for index, (kind, name, vector) in enumerate(asks))
     deck = (f"inverter capacitances\n.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
             f".include {netlist}\n.temp 25\nVdd vdd 0 1.8\nVa a 0 {input_level}\n"
-            "Xcell a 0 0 vdd vdd y em12t_inv_1\n.control\nop\n" + lines + "quit 0\n.endc\n.end\n")
+            f"Xcell {' '.join(nodes[port] for port in ports)} em12t_inv_1\n.control\nop\n" + lines + "quit 0\n.endc\n.end\n")
     done = ngspice(deck)
     found = dict(re.findall(r"(?m)^M (c\d+) (\S+)$", done.stdout))
     if done.returncode != 0 or len(found) != len(asks):
