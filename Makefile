@@ -22,6 +22,9 @@ ACCESS := openroad -no_init -no_splash -python scripts/access.py
 KIT_TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK := $(BUILD)/block
 KIT_BLOCK := $(BUILD)/kit_block
+WALLACE_BLOCK := $(BUILD)/wallace_block
+STUDY := $(BUILD)/study
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ACCESS_REPORT := $(BUILD)/doc/access.rst
 LIBERTY := $(BUILD)/lib/em12t__tt_025C_1v80.lib $(BUILD)/lib/em12t__ss_100C_1v60.lib
 
@@ -33,9 +36,19 @@ define route
 	grep '^mult8 flow:' $(4)/$(3)_flow.log
 endef
 
+# Flat extraction of a merged block GDS by Magic, in a folder of its own beside the netlist it writes:
+# $(1) the GDS, $(2) its top cell, $(3) the netlist (doc/study.rst).
+define extract
+	rm -rf $(dir $(3))extract_$(2) && mkdir -p $(dir $(3))extract_$(2)
+	cd $(dir $(3))extract_$(2) && EXTRACT_GDS=$(abspath $(1)) EXTRACT_TOP=$(2) EXTRACT_OUT=$(abspath $(3)) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath flow/extract_block.tcl) > extract.log 2>&1 \
+		|| { tail -20 extract.log; exit 1; }
+	@echo "extracted $(3)"
+endef
+
 export PYTHON_EXE
 
-.PHONY: all tools cells char netlist block kit-block test signoff views check scaling sizing confirm compare clean
+.PHONY: all tools cells char netlist block kit-block wallace-block study test signoff views check scaling sizing confirm compare clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -76,13 +89,14 @@ $(LIBERTY) &: $(ACCESS_REPORT) $(CHAR) benches/char.toml $(CELLS:%=cells/%.v)
 netlist: tools
 	$(MULTGEN) --bits 8 --out $(BLOCK)/mult8/mult8.v
 
-# The netlist placed and routed by OpenROAD on the built cells, and its GDS with the cells' own layouts.
-# The flow reads the LEFs and the tt Liberty.
+# The netlist placed and routed by OpenROAD on the built cells, its GDS with the cells' own layouts and
+# its flat extraction, which the study's short run in ctest reads. The flow reads the LEFs and the tt Liberty.
 block: cells char netlist
 	$(PYTHON_EXE) scripts/tracks.py tech/em12t.toml --out $(BLOCK)/em12t_tracks.tcl
 	$(call route,flow/em12t.tcl,$(BLOCK)/mult8/mult8.v,mult8,$(BLOCK))
 	$(PYTHON_EXE) scripts/block_gds.py --def $(BLOCK)/mult8.def --lef $(KIT_TECH_LEF) $(BUILD)/lef/*.lef \
 		--gds $(BUILD)/gds/*.gds --top mult8 --out $(BLOCK)/mult8.gds
+	$(call extract,$(BLOCK)/mult8.gds,mult8,$(BLOCK)/mult8_extracted.spice)
 
 # The same tree in kit cells on the kit's rows, for doc/block.rst and the study; not part of CI.
 kit-block: tools
@@ -93,6 +107,24 @@ kit-block: tools
 		--out $(KIT_BLOCK)/mult8_kit.gds
 	$(PYTHON_EXE) scripts/mult8_check.py --netlist $(KIT_BLOCK)/netlist/mult8_kit.v --routed $(KIT_BLOCK)/mult8_kit.v \
 		--kit --work $(KIT_BLOCK)/check
+	$(call extract,$(KIT_BLOCK)/mult8_kit.gds,mult8_kit,$(KIT_BLOCK)/mult8_kit_extracted.spice)
+
+# The study's Wallace variant: the same tree with em12t_fa_1 as its tree adders, through the same flow on
+# our rows, with its Icarus check on every pair; not part of CI. It takes the track file make block writes.
+wallace-block: block
+	$(MULTGEN) --bits 8 --tree-adder fa --out $(WALLACE_BLOCK)/netlist/mult8_fa.v
+	$(call route,flow/em12t.tcl,$(WALLACE_BLOCK)/netlist/mult8_fa.v,mult8_fa,$(WALLACE_BLOCK))
+	$(PYTHON_EXE) scripts/block_gds.py --def $(WALLACE_BLOCK)/mult8_fa.def --lef $(KIT_TECH_LEF) $(BUILD)/lef/*.lef \
+		--gds $(BUILD)/gds/*.gds --top mult8_fa --out $(WALLACE_BLOCK)/mult8_fa.gds
+	$(PYTHON_EXE) scripts/mult8_check.py --netlist $(WALLACE_BLOCK)/netlist/mult8_fa.v \
+		--routed $(WALLACE_BLOCK)/mult8_fa.v --work $(WALLACE_BLOCK)/check
+	$(call extract,$(WALLACE_BLOCK)/mult8_fa.gds,mult8_fa,$(WALLACE_BLOCK)/mult8_fa_extracted.spice)
+
+# The study at tt (doc/study.rst): the first short run of every variant sets the period, then the whole
+# sequence, the leakage and the hand energy check; not part of CI. JOBS ngspice runs at once.
+study: block kit-block wallace-block
+	$(PYTHON_EXE) scripts/study.py probe --work $(STUDY) --jobs $(JOBS)
+	$(PYTHON_EXE) scripts/study.py run --work $(STUDY) --jobs $(JOBS)
 
 # The sizing bench's tests extract the built inverter; the characterisation tests read build/lib.
 test: block

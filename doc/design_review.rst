@@ -15,9 +15,10 @@ trial of an 8x8 Dadda tree in our cells and a review of the access count
 that followed it, R18 and R24 from a second simulation of the adders with
 every input on its own driver. R21 and R23 come from the same routing trial
 and joined the table with the routed block, and R27 from the first run of
-the block's flow. The other rows of that trial and review (R22 and R25)
-join the table with the study. A row whose test belongs to a later part of
-the work names that part.
+the block's flow. R22 and R25, the other rows of that trial and review, and
+R28 to R34, from an area probe and a review of the study, the compaction
+and the later blocks, joined the table with the study. A row whose test
+belongs to a later part of the work names that part.
 
 .. list-table::
    :header-rows: 1
@@ -311,6 +312,21 @@ the work names that part.
        every gap with the em12t_fill cells.
      - The mult8_utilisation row and signoff's routed check, whose DRC finds
        no marker on the filled block, in CI.
+   * - R22
+     - A four-stage chain of TG adders settled in 3.1 to 3.8 ns against 0.8
+       to 0.9 ns for mirror adders, and COUT moved to 1.62 V between two
+       zeros. An energy figure from a block whose products settle after the
+       sample point, or glitch through it, would look good and mean nothing.
+     - missing check
+     - Every product of the extracted block's run is sampled at the end of
+       its period and compared with the exact signed product, with kit
+       drivers and loads. A product still wrong there is a mismatch, reported
+       as late with its settling time.
+     - The study's mismatch count for every variant (doc/study.rst);
+       ``tests/test_study_run.py``, 8 pairs of the extracted, routed TG-mult
+       at tt in CI with every product right; ``tests/test_study.py`` case
+       ``sample_point`` (right 0.1 ns before the sample point passes, 0.1 ns
+       after is late). ss comes with the study's later points.
    * - R23
      - OpenROAD snaps the core's corner to the site and row grid counted
        from the die origin, and taps every 14 um add about 4 % to what the
@@ -342,6 +358,18 @@ the work names that part.
        whose comparison with the kit takes its energy column from the sizing
        bench and says so. The study's cell table comes with the study, which
        names the bench behind each figure.
+   * - R25
+     - The TG-mult's longest path was near 7 ns at tt on the trial, and the
+       kit's fa_1 tables are 2.0 to 3.2 times slower at ss_100C_1v60, so a
+       period taken from tt fails every ss product, and a period per variant
+       changes the leakage booked per multiply.
+     - false failure
+     - One period per point for all variants, set as R34 gives it. Dynamic
+       energy and leakage power are reported apart, and late products with
+       their settling time.
+     - At tt, the study's probe and mismatch count (doc/study.rst) and
+       ``tests/test_study.py`` case ``period``. ss comes with the study's
+       later points, on the compacted cells.
    * - R26
      - Every signal pin of em12t_fatg_1, and B and CIN of em12t_fa_1, carry
        met1 in their ports, so counting via1 on met1-only pins would give
@@ -373,3 +401,76 @@ the work names that part.
        cases ``mcon_at_ct2``, ``mcon_5nm_closer`` and ``mcon_shared``, and
        ``router_counts``, which holds the generator's counts to the
        script's.
+   * - R28
+     - em12t_nand2_1 is 4 sites against the kit nand2_1's 3: its gates sit
+       on the 0.46 um site grid and its diffusion ends 0.315 um from the
+       edge. NOR2, BUF, the tie, AOI21 and OAI21 lose a site the same way,
+       and mult8's core is 1.547 times the kit tree's.
+     - area
+     - Gates at 0.43 um, end gates 0.475 um from the edge, breaks at 0.95 um
+       and 0.48 um beside a cut column, and a width stage that minimises the
+       compacted width.
+     - The compaction issue: its width table, signoff's drc and abutment on
+       every compacted cell, and the block's core ratio. The study reports
+       the present ratio (doc/study.rst).
+   * - R29
+     - Many column vectors compact to one layout, so excluding a failed
+       layout by its column vector offers it again, and an empty column
+       added to widen a cell is compacted away. A 3-site BUF has no
+       li1-only route.
+     - blocks
+     - Exclusion by compacted form, a kept 0.46 um spare column for
+       widening, and a width claimed only when every pin of the routed cell
+       keeps 3 access points.
+     - The compaction issue: generator cases for a failed compacted layout
+       and a widened BUF, and the access check on every compacted cell.
+   * - R30
+     - 100 pairs in C chunks, each started from a DC operating point of its
+       own first pair, simulate 100 - C transitions but divide by 100, so
+       energy reads 2 % low at 2 chunks and 8 % at 8 and moves with the core
+       count.
+     - misleading figure
+     - A chunk starts from the operating point of the previous chunk's last
+       pair, the chunk count is a setting (``benches/study.toml``), and
+       energy is divided by the simulated transitions, which the Icarus run
+       of the hand figure counts the same way.
+     - ``tests/test_study.py`` cases ``chunks_agree`` (one sequence of 6
+       pairs in 1 and in 3 chunks, the same transitions and energies within
+       1 %), ``deck_start`` and ``chunk_bounds``.
+   * - R31
+     - The TG-mult's worst path is buf, AND2, four TG adders, eight mirror
+       adders and INV, so its delay exceeds an Elmore estimate of the TG
+       chain alone by 1.46 to 1.63 at tt.
+     - wrong result
+     - The Elmore estimate of the TG chain is compared with that chain's
+       own end node in the same run.
+     - The study's delay cross-check, a later part (signoff/pending
+       ``brief:study:energy_delay``).
+   * - R32
+     - ngspice's time follows the simulated time, so 100 pairs of the three
+       variants at 0.9 V would take about 18 CPU hours, and the study would
+       run again after compaction changes every cell.
+     - costly
+     - The study at tt first, then compaction, then ss and 0.9 V on the
+       compacted cells, with 32 pairs at 0.9 V and the first runs counted.
+     - The tt run times in doc/study.rst; ss and 0.9 V are a later part.
+   * - R33
+     - Compacted P diffusions end 0.135 um from the edge, so hvtp drawn over
+       each diffusion is 0.27 um apart at every abutment and break, under
+       hvtp.2's 0.38.
+     - low
+     - hvtp as a band across the whole cell width over the P row, taps and
+       fillers included.
+     - The hvt flavour, a later part (signoff/pending ``brief:cells:hvt``).
+   * - R34
+     - On a probe at tt 0.9 V the TG-mult settled in 78 ns and the kit tree
+       in 167 ns, so a period of 1.5 times the TG-mult's settling makes
+       about half of the kit's products late.
+     - false failure
+     - The period at each point is the longest settling time of any product
+       bit seen on a first short run of every variant, times 1.5, rounded up
+       to whole ns.
+     - ``make study``'s probe of all three variants and the mismatch count
+       of every variant at tt (doc/study.rst); ``tests/test_study.py`` case
+       ``period`` (4.0 ns gives 6 ns, 4.001 ns gives 7 ns, either order of
+       two probes). 0.9 V is a later part.

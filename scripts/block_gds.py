@@ -8,6 +8,9 @@ import klayout.db as db
 LAYER_MAP = Path("sky130A/libs.tech/klayout/tech/sky130A.map")
 
 
+INSTANCE_NAME_PROPERTY = 61
+
+
 class MergeError(Exception):
     pass
 
@@ -39,6 +42,9 @@ def merge(def_path, lefs, gds_paths, out, top=None):
     config.read_lef_with_def = False
     config.macro_resolution_mode = 2
     config.macro_layouts = [cells]
+    # Each instance keeps its DEF name as GDS property 61, which Magic reads as the instance's name, so an
+    # extracted node reads as instance/pin.
+    config.instance_property_name = INSTANCE_NAME_PROPERTY
     layout = db.Layout()
     layout.read(str(def_path), options)
 

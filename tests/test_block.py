@@ -232,6 +232,39 @@ def merge_missing_file_case(folder):
     return ""
 
 
+# Every placed cell of the merged block carries its DEF name as GDS property 61, which Magic reads as the
+# instance's name, so the study's extracted nodes read instance/pin.
+NAMES_SCRIPT = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+for instance in top.each_inst():
+    name = instance.property(61)
+    if name is not None:
+        print(name)
+"""
+
+
+def merge_instance_names_case(folder):
+    gds = BUILD / "block" / "mult8.gds"
+    if not gds.is_file():
+        return f"{gds} is missing; run make block"
+    done = subprocess.run([PYTHON, "-c", NAMES_SCRIPT, str(gds)], capture_output=True, text=True)
+    if done.returncode != 0:
+        return f"exit {done.returncode}: {done.stderr.strip()[-300:]}"
+    named = done.stdout.split()
+    section = re.search(r"(?ms)^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", ROUTED.read_text())
+    placed = re.findall(r"^\s*-\s+(\S+)\s", section.group(2), re.MULTILINE)
+    if len(placed) != int(section.group(1)):
+        return f"read {len(placed)} of {section.group(1)} components"
+    if sorted(named) != sorted(placed):
+        missing = sorted(set(placed) - set(named))[:3]
+        return f"{len(named)} named instances for {len(placed)} components; unnamed {missing}"
+    return ""
+
+
 def main():
     cases = Cases("Block")
     record = cases.record
@@ -247,6 +280,7 @@ def main():
         record("tracks", tracks_case, folder)
         record("merge_missing_cell", merge_missing_cell_case, folder)
         record("merge_missing_file", merge_missing_file_case, folder)
+        record("merge_instance_names", merge_instance_names_case, folder)
     return cases.summary()
 
 

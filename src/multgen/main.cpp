@@ -15,12 +15,13 @@ struct Options {
     int bits = 0;
     bool kit = false;
     bool counts = false;
+    std::string tree_adder;  // empty: em12t_fatg_1, or the kit's fa_1 with --kit
     std::string out;
 };
 
 [[noreturn]] void usage(const std::string &why) {
     std::cerr << "em12t-multgen: " << why << "\n"
-              << "usage: em12t-multgen --bits N [--kit] [--out FILE] [--counts]\n";
+              << "usage: em12t-multgen --bits N [--kit | --tree-adder fatg|fa] [--out FILE] [--counts]\n";
     std::exit(2);
 }
 
@@ -52,6 +53,8 @@ Options parse(int argc, char **argv) {
             have_bits = true;
         } else if (word == "--kit") {
             options.kit = true;
+        } else if (word == "--tree-adder") {
+            options.tree_adder = next();
         } else if (word == "--counts") {
             options.counts = true;
         } else if (word == "--out") {
@@ -64,6 +67,15 @@ Options parse(int argc, char **argv) {
         usage("--bits is required");
     if (options.bits < 2 || options.bits > 64)
         usage("--bits must lie between 2 and 64, not " + std::to_string(options.bits));
+    if (!options.tree_adder.empty()) {
+        if (options.kit)
+            usage("--tree-adder chooses an em12t adder; the kit tree always has sky130_fd_sc_hd__fa_1");
+        try {
+            em12t_cells(options.tree_adder);
+        } catch (const std::invalid_argument &error) {
+            usage(error.what());
+        }
+    }
     if (options.out.empty() && !options.counts)
         usage("give --out, --counts or both");
     return options;
@@ -75,9 +87,15 @@ int main(int argc, char **argv) {
     Options options = parse(argc, argv);
     try {
         Multiplier multiplier = build(options.bits);
-        CellSet cells = options.kit ? kit_cells() : em12t_cells();
-        std::string module = "mult" + std::to_string(options.bits) + (options.kit ? "_kit" : "");
-        std::string command = "em12t-multgen --bits " + std::to_string(options.bits) + (options.kit ? " --kit" : "");
+        CellSet cells = options.kit                  ? kit_cells()
+                        : options.tree_adder.empty() ? em12t_cells()
+                                                     : em12t_cells(options.tree_adder);
+        // The Wallace variant (em12t_fa_1 in the tree) is named mult8_fa beside the TG-mult mult8.
+        bool wallace = options.tree_adder == "fa";
+        std::string module =
+            "mult" + std::to_string(options.bits) + (options.kit ? "_kit" : "") + (wallace ? "_fa" : "");
+        std::string command = "em12t-multgen --bits " + std::to_string(options.bits) + (options.kit ? " --kit" : "") +
+                              (options.tree_adder.empty() ? "" : " --tree-adder " + options.tree_adder);
 
         if (options.counts)
             std::cout << count_table(multiplier, cells);

@@ -94,6 +94,15 @@ CellSet em12t_cells() {
              "em12t_buf_1", "em12t_tie_1", "em12t_fatg_1", "em12t_fa_1"}};
 }
 
+CellSet em12t_cells(const std::string &tree_adder) {
+    CellSet cells = em12t_cells();
+    if (tree_adder == "fa")
+        cells.names[static_cast<int>(Kind::TreeAdder)] = "em12t_fa_1";
+    else if (tree_adder != "fatg")
+        throw std::invalid_argument("unknown tree adder '" + tree_adder + "': give fatg or fa");
+    return cells;
+}
+
 CellSet kit_cells() {
     return {"sky130_fd_sc_hd",
             {"sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1",

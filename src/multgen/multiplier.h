@@ -34,6 +34,10 @@ struct CellSet {
 CellSet em12t_cells();
 CellSet kit_cells();
 
+// em12t cells with the named tree adder: "fatg" (em12t_fatg_1, the TG-mult) or "fa" (em12t_fa_1, the
+// Wallace variant). Any other name throws std::invalid_argument.
+CellSet em12t_cells(const std::string &tree_adder);
+
 // Dadda's sequence 2, 3, 4, 6, 9, 13 ... below the tallest column, tallest first.
 std::vector<int> dadda_targets(int tallest);
 

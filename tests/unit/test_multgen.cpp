@@ -190,3 +190,29 @@ TEST(Multgen, CountTableMergesTheKitAdders) {
               std::string::npos)
         << ours;
 }
+
+// The Wallace variant keeps every cell of the TG-mult but puts the mirror adder in the tree: 35 tree
+// adders and 14 ripple adders, all em12t_fa_1.
+TEST(Multgen, WallaceCountsPutTheMirrorAdderInTheTree) {
+    Multiplier multiplier = build(8);
+    std::string wallace = count_table(multiplier, em12t_cells("fa"));
+    EXPECT_EQ(wallace.find("em12t_fatg_1"), std::string::npos) << wallace;
+    EXPECT_NE(wallace.find("em12t_fa_1           0           3          12           9          11           14    49"),
+              std::string::npos)
+        << wallace;
+    EXPECT_NE(wallace.find("all cells           80          13          18          12          14           16   153"),
+              std::string::npos)
+        << wallace;
+    EXPECT_EQ(count_table(multiplier, em12t_cells("fatg")), count_table(multiplier, em12t_cells()));
+}
+
+TEST(Multgen, UnknownTreeAdderFails) {
+    EXPECT_THROW(em12t_cells("fa_1"), std::invalid_argument);
+    EXPECT_THROW(em12t_cells(""), std::invalid_argument);
+    try {
+        em12t_cells("tg");
+        FAIL() << "no error";
+    } catch (const std::invalid_argument &error) {
+        EXPECT_STREQ(error.what(), "unknown tree adder 'tg': give fatg or fa");
+    }
+}

@@ -1,0 +1,371 @@
+import array
+import importlib.util
+import os
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from case_runner import Cases, expect_failure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "study.py"
+TOY = ROOT / "tests" / "cases" / "study_toy_block.spice"
+PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
+
+spec = importlib.util.spec_from_file_location("study", SCRIPT)
+study = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(study)
+
+VDD = 1.8
+RAMP = 0.05e-9
+
+
+def raises(function, *arguments, says):
+    try:
+        function(*arguments)
+    except study.StudyError as error:
+        return "" if says in str(error) else f"the error {error} does not say {says!r}"
+    return f"{function.__name__}{arguments!r:.80} was accepted"
+
+
+# THE SAMPLE POINT
+# Sixteen product bits, all low but bit 0, which rises through VDD/2 at the given time. The product 1 is
+# expected at the sample time of 5 ns, after a ramp that starts at 1 ns.
+def one_bit_rising(cross):
+    times = [0.0, cross - 10e-12, cross + 10e-12, 6e-9]
+    times.sort()
+    columns = [[0.0] * 4 for _ in range(16)]
+    columns[0] = [0.0 if when < cross else VDD for when in times]
+    columns[0][1], columns[0][2] = 0.0, VDD
+    return times, columns
+
+
+def sample_point_case():
+    start, sample = 1e-9, 5e-9
+    before = study.judge(*one_bit_rising(sample - 0.1e-9), [(start, sample)], [1], VDD, RAMP)[0]
+    if before["late"] or abs(before["settle_ns"] - (5 - 0.1 - 1 - 0.025)) > 1e-6:
+        return f"0.1 ns before the sample point: {before}"
+    after = study.judge(*one_bit_rising(sample + 0.1e-9), [(start, sample)], [1], VDD, RAMP)[0]
+    if not after["late"] or after["sampled"] != 0:
+        return f"0.1 ns after the sample point: {after}"
+    return ""
+
+
+# The worst settling time of a variant is the greater of two unequal values in either order, whether the
+# two come in one chunk or in two.
+def chunk(settles):
+    return {"q_block": 1e-12, "q_driver": 1e-13, "transitions": len(settles), "simulated_s": 1e-8 * len(settles),
+            "seconds": 1.0,
+            "pairs": [{"index": index, "a": 1, "b": 1, "sampled": 1, "expected": 1, "late": False, "settle_ns": value}
+                      for index, value in enumerate(settles)]}
+
+
+def worst_case():
+    for values in ([2.5, 4.0], [4.0, 2.5]):
+        if study.worst(values) != 4.0:
+            return f"worst of {values} is {study.worst(values)}"
+        together = study.summarise([chunk(values)], 0.0, VDD, 10)["worst_settle_ns"]
+        apart = study.summarise([chunk(values[:1]), chunk(values[1:])], 0.0, VDD, 10)["worst_settle_ns"]
+        if together != 4.0 or apart != 4.0:
+            return f"{values}: {together} in one chunk, {apart} in two"
+    return raises(study.worst, [], says="no settling time")
+
+
+# The period is the longest settling time times the margin, rounded up to whole ns: 4.0 ns gives 6 ns,
+# 4.001 ns gives 7 ns, and the greater of two probes counts in either order.
+def period_case():
+    for settles, margin, want in (([4.0], 1.5, 6.0), ([4.001], 1.5, 7.0), ([3.2], 1.5, 5.0),
+                                  ([3.0, 4.2], 1.5, 7.0), ([4.2, 3.0], 1.5, 7.0)):
+        got = study.period_from(settles, margin)
+        if got != want:
+            return f"{settles} times {margin} gave {got} ns, not {want}"
+    return ""
+
+
+# THE CHUNKS
+def bounds_case():
+    for pairs, chunks, want in ((100, 4, [(1, 25), (26, 50), (51, 75), (76, 100)]), (10, 3, [(1, 3), (4, 6), (7, 10)]),
+                                (5, 1, [(1, 5)]), (3, 3, [(1, 1), (2, 2), (3, 3)])):
+        if study.chunk_bounds(pairs, chunks) != want:
+            return f"{pairs} pairs in {chunks} chunks: {study.chunk_bounds(pairs, chunks)}"
+    return (raises(study.chunk_bounds, 10, 0, says="chunks must be a whole number of at least 1, not 0")
+            or raises(study.chunk_bounds, 3, 4, says="4 chunks are more than the 3 pairs")
+            or raises(study.chunk_bounds, 10, 2.5, says="chunks must be a whole number"))
+
+
+# Every chunk's deck starts from the previous pair's operating point: the first PWL value of each source is
+# that pair's level, and the chunk holds one ramp per pair.
+def deck_start_case():
+    settings = study.load_settings()
+    pairs = study.sequence(7, 4)
+    deck = study.chunk_deck("test", settings, TOY, 8, pairs[2:], 3.0)
+    source = next(line for line in deck.splitlines() if line.startswith("Vsa0 "))
+    first = study.source_level(pairs[2][0] & 0xFF, 0, VDD)
+    if not source.startswith(f"Vsa0 sa0 0 PWL(0 {first:g} "):
+        return f"the chunk starts from {source[:40]!r}, not pair 2's level {first:g}"
+    if source.count("n ") != 4:
+        return f"{source.count('n ')} ramp points for 2 transitions, not 4"
+    return ""
+
+
+# One sequence of 6 pairs of the toy block, in 1 chunk and in 3: the same transitions, and energies within 1%.
+def chunks_agree_case(folder):
+    found = {}
+    for chunks in (1, 3):
+        done = run_short(folder / f"chunks{chunks}", "--netlist", TOY, "--pairs", "6", "--chunks", str(chunks),
+                         "--period", "2", "--jobs", "3")
+        if done.returncode != 0:
+            return f"{chunks} chunks: exit {done.returncode}: {done.stderr.strip()[-300:]}"
+        found[chunks] = figures(done)
+    one, three = found[1], found[3]
+    print(f"  toy block, 6 pairs: 1 chunk {one['energy_fj']} fJ, 3 chunks {three['energy_fj']} fJ")
+    if one["pairs"] != 6 or three["pairs"] != 6:
+        return f"transitions {one['pairs']} and {three['pairs']}, not 6"
+    if abs(one["energy_fj"] - three["energy_fj"]) > 0.01 * one["energy_fj"]:
+        return f"energies {one['energy_fj']} and {three['energy_fj']} fJ differ by more than 1%"
+    return ""
+
+
+# THE READERS
+OUTPUT = "q_block = -1.0e-12\nq_driver = -2.0e-13\nstudy: deck finished\n"
+
+
+def measures_case():
+    if study.read_measures(OUTPUT, ["q_block", "q_driver"]) != {"q_block": -1e-12, "q_driver": -2e-13}:
+        return "the two measures were misread"
+    return (raises(study.read_measures, "q_block = -1.0e-12\nstudy: deck finished\n", ["q_block", "q_driver"],
+                   says="ngspice gave no q_driver")
+            or raises(study.read_measures, OUTPUT.replace("-2.0e-13", "failed"), ["q_block", "q_driver"],
+                      says="q_driver = 'failed', not a number")
+            or raises(study.read_measures, OUTPUT.replace("study: deck finished\n", ""), ["q_block"],
+                      says="did not finish")
+            or raises(study.read_measures, OUTPUT + OUTPUT, ["q_block"], says="q_block twice")
+            or raises(study.read_measures, "Error: unknown subckt: xd a0\n" + OUTPUT, ["q_block"],
+                      says="unknown subckt"))
+
+
+def table(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def products_case(folder):
+    header = "time " + " ".join(f"v(p{bit})" for bit in range(16)) + "\n"
+    row = " ".join(["0"] * 17) + "\n"
+    good = table(folder, "good.txt", header + row + row.replace("0", "1", 1))
+    times, columns = study.read_products(good, 8)
+    if times != [0.0, 1.0] or len(columns) != 16:
+        return f"read {times} and {len(columns)} columns"
+    return (raises(study.read_products, folder / "absent.txt", 8, says="no such output")
+            or raises(study.read_products, table(folder, "garbled.txt", header + row.replace("0", "x", 3)), 8,
+                      says="not a number")
+            or raises(study.read_products, table(folder, "short_row.txt", header + "0 0 0\n" + row), 8, says="3 columns")
+            or raises(study.read_products, table(folder, "header.txt", "time v(p0)\n" + row + row), 8,
+                      says="the header is not")
+            or raises(study.read_products, table(folder, "one.txt", header + row), 8, says="fewer than two"))
+
+
+def numbers_case():
+    for text, want in (("0.19498p", 0.19498e-12), ("1.2f", 1.2e-15), ("3meg", 3e6), ("2e-15", 2e-15), ("4", 4.0)):
+        if abs(study.spice_number(text) - want) > 1e-9 * abs(want):
+            return f"{text} read as {study.spice_number(text)}"
+    return raises(study.spice_number, "1.2.3f", says="not a SPICE number")
+
+
+# A VCD whose variable codes include '#', as Icarus writes them: the settled value of each window is read
+# and the rises between windows counted.
+VCD = """$timescale 1ps $end
+$scope module dut $end
+$var wire 1 # n1 $end
+$var wire 2 ! P [1:0] $end
+$upscope $end
+$enddefinitions $end
+#0
+0#
+b00 !
+#50
+1#
+b10 !
+#100
+b11 !
+0#
+#150
+1#
+#200
+b01 !
+#250
+"""
+
+
+def vcd_case(folder):
+    rises = study.rises_from_vcd(table(folder, "good.vcd", VCD), 5, 50)
+    want = {"n1": 2, "P[0]": 1, "P[1]": 1}
+    if rises != want:
+        return f"rises {rises}, expected {want}"
+    return (raises(study.rises_from_vcd, table(folder, "few.vcd", VCD), 7, 50, says="the run ends at 250, before the 7 windows of 50 end")
+            or raises(study.rises_from_vcd, table(folder, "garbled.vcd", VCD.replace("1#\n", "2#\n", 1)), 5, 50,
+                      says="unexpected token")
+            or raises(study.rises_from_vcd, table(folder, "novar.vcd", "$enddefinitions $end\n#0\n"), 1, 50,
+                      says="no variable"))
+
+
+# A raw file with one node of 10 fF that rises 0 to 1.8 V, falls and rises again between 1 and 4 ns: VDD
+# times 10 fF times 3.6 V is 64.8 fJ. A node of the table that the raw file lacks fails.
+def raw_file(folder, name, values, names=("time", "v(xblock.n1)", "v(p0)")):
+    points = len(values)
+    header = ("Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: real\n"
+              f"No. Variables: {len(names)}\nNo. Points: {points}\nVariables:\n"
+              + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
+    data = array.array("d", [value for row in values for value in row])
+    path = folder / name
+    path.write_bytes(header.encode() + data.tobytes())
+    return path
+
+
+def node_charge_case(folder):
+    rows = [(0.0, 0.0, 0.0), (1e-9, 0.0, 0.0), (2e-9, 1.8, 0.0), (3e-9, 0.0, 0.0), (4e-9, 1.8, 0.0), (5e-9, 0.0, 0.0)]
+    path = raw_file(folder, "good.raw", rows)
+    got = study.node_charge(path, {"n1": 10.0, "P[0]": 3.0, "A[0]": 50.0, "VPWR": 99.0}, VDD, 1e-9, 4e-9) * 1e15
+    if abs(got - 64.8) > 1e-6:
+        return f"node charge {got} fJ, expected 64.8"
+    broken = path.read_bytes()[:-8]
+    (folder / "cut.raw").write_bytes(broken)
+    return (raises(study.node_charge, path, {"n2": 1.0}, VDD, 1e-9, 4e-9, says="no voltage of node n2")
+            or raises(study.node_charge, folder / "cut.raw", {"n1": 1.0}, VDD, 1e-9, 4e-9, says="bytes of values")
+            or raises(study.node_charge, folder / "absent.raw", {"n1": 1.0}, VDD, 1e-9, 4e-9, says="no such raw"))
+
+
+# Device capacitances printed at two operating points: each node gets the mean of the two, summed over
+# its devices; a vector missing from one section or garbled fails.
+def capacitance_case():
+    asks = [("n1", "@m.xblock.x0.mn[cgg]"), ("n1", "@m.xblock.x1.mp[cgg]"), ("n2", "@m.xblock.x0.mn[capbd]")]
+    printed = ("capacitance c0\n@m.xblock.x0.mn[cgg] = 1e-15\n@m.xblock.x1.mp[cgg] = 2e-15\n"
+               "@m.xblock.x0.mn[capbd] = 4e-16\ncapacitance c1\n@m.xblock.x0.mn[cgg] = 3e-15\n"
+               "@m.xblock.x1.mp[cgg] = 2e-15\n@m.xblock.x0.mn[capbd] = 6e-16\n")
+    got = study.capacitance_values(printed, asks, ("c0", "c1"))
+    if abs(got["n1"] - 4.0) > 1e-9 or abs(got["n2"] - 0.5) > 1e-9:
+        return f"read {got}, expected n1 4.0 fF and n2 0.5 fF"
+    return (raises(study.capacitance_values, printed.replace("@m.xblock.x1.mp[cgg] = 2e-15\n@m.xblock.x0.mn[capbd] = 6",
+                                                            "@m.xblock.x0.mn[capbd] = 6"), asks, ("c0", "c1"),
+                   says="no @m.xblock.x1.mp[cgg] at operating point c1")
+            or raises(study.capacitance_values, printed.replace("= 3e-15", "= nan?"), asks, ("c0", "c1"),
+                      says="not a number")
+            or raises(study.capacitance_values, printed, asks, ("c0", "c2"), says="no capacitance section c2"))
+
+
+# The node charge check's bound, just inside and just past a factor of 1.5 either way.
+def bound_case():
+    for ratio, want in ((1.5, True), (1.501, False), (1 / 1.5, True), (1 / 1.501, False), (2.0, False), (0.5, False)):
+        if study.within(ratio) != want:
+            return f"ratio {ratio} read as {'inside' if not want else 'outside'}"
+    return ""
+
+
+# THE BLOCK'S NETLIST
+def block_case(folder):
+    text, devices = study.block_subckt(TOY, 8)
+    if devices != 64 or ".subckt block A[0]" not in text or "P[15] VPWR VGND" not in text:
+        return f"{devices} devices; {text[:200]!r}"
+    missing = table(folder, "no_p15.spice", TOY.read_text().replace("P[15]", "Q15"))
+    loose = table(folder, "vsubs.spice", TOY.read_text() + "C99 P[1] VSUBS 1f\n")
+    subckt = table(folder, "subckt.spice", ".subckt x\n" + TOY.read_text())
+    return (raises(study.block_subckt, missing, 8, says="no node P[15]")
+            or raises(study.block_subckt, loose, 8, says="VSUBS")
+            or raises(study.block_subckt, subckt, 8, says="no .subckt line")
+            or raises(study.block_subckt, folder / "absent.spice", 8, says="no such extracted netlist"))
+
+
+# FAILED RUNS
+# Each must exit 1 with a clear message and leave no short.json, a stale one included.
+def run_short(work, *arguments, settings=None, env=None):
+    command = [PYTHON, str(SCRIPT), "short", "--work", str(work), *map(str, arguments)]
+    if settings is not None:
+        command += ["--settings", str(settings)]
+    Path(work).mkdir(parents=True, exist_ok=True)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
+
+
+def figures(done):
+    found = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name] = float(value)
+    return found
+
+
+def failed_short(folder, name, message, *arguments, settings=None, env=None):
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "short.json").write_text("{}\n")
+    done = run_short(work, *arguments, settings=settings, env=env)
+    problem = expect_failure(done, "pairs", 1, message)
+    if problem:
+        return f"{name}: {problem}"
+    return f"{name}: short.json was left" if (work / "short.json").exists() else ""
+
+
+TOY_RUN = ("--netlist", TOY, "--pairs", "2", "--chunks", "1", "--period", "2")
+
+
+def fake_ngspice(folder, name, script):
+    tools = folder / name
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\n# A stand-in for ngspice in tests/test_study.py.\n" + script)
+    fake.chmod(0o755)
+    return dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ.get('PATH', '')}")
+
+
+def failures_case(folder):
+    settings = tomllib.loads(study.SETTINGS.read_text())
+    unknown = (study.SETTINGS.read_text()
+               .replace(f'driver = "{settings["bench"]["driver"]}"', 'driver = "nokit_inv_1"'))
+    unknown_path = table(folder, "unknown_cell.toml", unknown)
+    header = "time " + " ".join(f"v(p{bit})" for bit in range(16))
+    silent = fake_ngspice(folder, "silent", "exit 0\n")
+    no_measure = fake_ngspice(folder, "no_measure", 'echo "q_block = -1e-12"\necho "study: deck finished"\n')
+    garbled = fake_ngspice(folder, "garbled", f'echo "{header}" > products.txt\necho "0 x" >> products.txt\n'
+                           'echo "q_block = -1e-12"\necho "q_driver = -1e-13"\necho "study: deck finished"\n')
+    return (failed_short(folder, "chunks_zero", "chunks must be a whole number of at least 1, not 0",
+                         *TOY_RUN[:-4], "--chunks", "0", "--period", "2")
+            or failed_short(folder, "unknown_cell", "unknown subckt: xda0 sa0 0 0 vdrv vdrv a0 nokit_inv_1", *TOY_RUN, settings=unknown_path)
+            or failed_short(folder, "silent_ngspice", "did not finish", *TOY_RUN, env=silent)
+            or failed_short(folder, "missing_measure", "ngspice gave no q_driver", *TOY_RUN, env=no_measure)
+            or failed_short(folder, "garbled_output", "products.txt:2: 2 columns, not 17", *TOY_RUN, env=garbled)
+            or failed_short(folder, "missing_netlist", "no such extracted netlist", "--netlist", folder / "absent.spice",
+                            *TOY_RUN[2:]))
+
+
+def main():
+    cases = Cases("Study")
+    record = cases.record
+    with tempfile.TemporaryDirectory(prefix="study_") as temporary:
+        folder = Path(temporary)
+        for name in ("products", "vcd", "raw", "block", "failures", "chunks"):
+            (folder / name).mkdir()
+        record("sample_point", sample_point_case)
+        record("worst_settling", worst_case)
+        record("period", period_case)
+        record("chunk_bounds", bounds_case)
+        record("deck_start", deck_start_case)
+        record("measures", measures_case)
+        record("products", products_case, folder / "products")
+        record("spice_numbers", numbers_case)
+        record("vcd", vcd_case, folder / "vcd")
+        record("node_charge", node_charge_case, folder / "raw")
+        record("capacitance", capacitance_case)
+        record("bound", bound_case)
+        record("block_netlist", block_case, folder / "block")
+        record("failures", failures_case, folder / "failures")
+        record("chunks_agree", chunks_agree_case, folder / "chunks")
+    return cases.summary()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

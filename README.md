@@ -26,8 +26,10 @@ not built yet is listed in `signoff/pending`.
 | `make` | builds the tools and every view under `build/`: plans, LEF and GDS |
 | `make check` | the test command: builds the tools and cells, characterises them, builds the multiplier block, runs the unit tests (ctest) and `signoff run signoff/em12t.toml`, printing each stage's wall time |
 | `make netlist` | writes the multiplier netlist `build/block/mult8/mult8.v` with `em12t-multgen --bits 8` |
-| `make block` | draws and characterises the cells where they are out of date, then places and routes that netlist with OpenROAD (`flow/mult8.tcl`) and writes `build/block/mult8.odb`, `.def`, the routed netlist `mult8.v` and, with KLayout, `mult8.gds` (doc/block.rst) |
-| `make kit-block` | the same tree in sky130_fd_sc_hd cells through the same flow on the kit's rows, with its Icarus check; not part of CI |
+| `make block` | draws and characterises the cells where they are out of date, then places and routes that netlist with OpenROAD (`flow/mult8.tcl`) and writes `build/block/mult8.odb`, `.def`, the routed netlist `mult8.v`, with KLayout `mult8.gds`, and with Magic its flat extraction `mult8_extracted.spice` (doc/block.rst) |
+| `make kit-block` | the same tree in sky130_fd_sc_hd cells through the same flow on the kit's rows, with its Icarus check and its flat extraction; not part of CI |
+| `make wallace-block` | the same tree with `em12t_fa_1` as its tree adders (`em12t-multgen --tree-adder fa`) through the same flow on our rows, with its Icarus check and its flat extraction; not part of CI |
+| `make study JOBS=6` | the study at tt (doc/study.rst): the three blocks extracted and simulated in ngspice, JOBS runs at once; not part of CI |
 | `make char` | draws the cells where they are out of date, extracts them and writes `build/lib/em12t__CORNER.lib` and `build/verilog/CELL.v` (doc/characterisation.rst) |
 | `make views` | copies the built LEF to `lef/`, the access table to `doc/access.rst`, the Liberty to `lib/`, the Verilog to `verilog/` and the multiplier netlist to `block/mult8/` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
 | `make scaling` | the placer's scaling bench on one core (doc/cellgen.rst); not part of CI |
@@ -55,10 +57,10 @@ with `tests/misses`.
 | `src/char/` | `em12t-char`: decks, the ngspice output reader and the Liberty and Verilog writers |
 | `src/multgen/` | `em12t-multgen`: the Baugh-Wooley partial products, the Dadda schedule and the netlist writer |
 | `block/mult8/` | the committed multiplier netlist, made by `make views` |
-| `flow/` | the OpenROAD place and route script and the settings of our rows and the kit's |
-| `scripts/` | GDS streaming, the own rule bench, the sizing bench, the pin access count, the met1 track check, the multiplier's Icarus check, the block's tracks, GDS merge, utilisation count and picture, and the reader of the cells a bench's netlist names |
+| `flow/` | the OpenROAD place and route script, the settings of our rows and the kit's, and the Magic script that extracts a routed block |
+| `scripts/` | GDS streaming, the own rule bench, the sizing bench, the pin access count, the met1 track check, the multiplier's Icarus check, the block's tracks, GDS merge, utilisation count and picture, the reader of the cells a bench's netlist names, and the study's decks, runs and reader (`study.py`) |
 | `rules/` | KLayout rules the kit's decks do not code (licon.9) |
-| `benches/` | the sizing bench's settings and deck head, the characterisation settings and the tie cell's power-up deck |
+| `benches/` | the sizing bench's settings and deck head, the characterisation settings, the tie cell's power-up deck and the study's settings |
 | `lef/` | committed abstracts, made by `make views` |
 | `lib/`, `verilog/` | committed Liberty and Verilog with specify delays, written by `em12t-char` and copied by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
