@@ -184,7 +184,11 @@ Place and route
 ``make block`` places and routes the generated netlist with OpenROAD
 (``flow/mult8.tcl`` with the settings of ``flow/em12t.tcl``) on the cells
 ``make cells`` has just drawn, and ``scripts/block_gds.py`` (KLayout) puts
-the cells' own GDS under the routed DEF, with the kit's layer map. The
+the cells' own GDS under the routed DEF, with the kit's layer map. Each
+placed cell keeps its DEF name as GDS property 61, which Magic reads as the
+instance's name. Magic then extracts the merged GDS flat
+(``flow/extract_block.tcl``, doc/study.rst), so CI's short study run
+(``tests/test_study_run.py``) simulates the routed block. The
 flow runs on two threads with OpenROAD's default seeds. Two runs of it on
 the tree of commit 8682d25 gave the same DEF and routed netlist.
 
@@ -217,8 +221,10 @@ The same flow routes the kit Wallace tree, ``em12t-multgen --bits 8 --kit``,
 on the kit's rows with ``flow/kit.tcl``: sky130_fd_sc_hd cells,
 unithd sites, tapvpwrvgnd_1 as the tap and end cap, the kit's fill cells,
 every track from the technology LEF and a margin of 3 rows (8.16 um).
-``make kit-block`` runs it with the merge and the Icarus check of both of
-its netlists. It is not part of CI.
+``make kit-block`` runs it with the merge, the Icarus check of both of
+its netlists and the extraction. ``make wallace-block`` routes the study's
+Wallace variant, ``em12t-multgen --bits 8 --tree-adder fa``, on our rows
+with ``flow/em12t.tcl`` the same way. Neither is part of CI.
 
 .. image:: mult8.png
    :width: 400

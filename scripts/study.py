@@ -15,7 +15,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = ROOT / "benches" / "study.toml"
-KIT_VERILOG = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 DONE_MARK = "study: deck finished"
 MEASURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)")
 DEVICE_MODEL = re.compile(r"sky130_fd_pr__\w+")
@@ -53,6 +52,17 @@ def load_settings(path=SETTINGS):
         whole_count(settings["sequence"][key], key)
     whole_count(settings["leakage"]["states"], "states")
     return settings
+
+
+def variants_of(settings):
+    variants = settings.get("variant")
+    if not variants:
+        raise StudyError("the settings name no [[variant]]")
+    for variant in variants:
+        for key in ("name", "top", "extracted", "routed", "def", "lef"):
+            if key not in variant:
+                raise StudyError(f"variant {variant.get('name', '?')} has no {key}")
+    return variants
 
 
 def whole_count(value, what):
@@ -313,8 +323,25 @@ def judge(times, columns, windows, expected, vdd, ramp):
             if inside and (last is None or inside[-1] > last):
                 last = inside[-1]
         settle = 0.0 if last is None else max(0.0, last - (start + ramp / 2))
-        judged.append({"sampled": sampled, "expected": want, "late": sampled != want, "settle_ns": settle * 1e9})
+        if sampled != want:
+            settle = late_settling(times, columns, threshold, want, sample, sample + (sample - start))
+            settle = None if settle is None else settle - (start + ramp / 2)
+        judged.append({"sampled": sampled, "expected": want, "late": sampled != want,
+                       "settle_ns": None if settle is None else settle * 1e9})
     return judged
+
+
+def late_settling(times, columns, threshold, want, sample, until):
+    """A late product's settling time: the first time point after the sample time, up to until, at which
+    every bit reads right, or None."""
+    first = bisect.bisect_right(times, sample)
+    for index in range(first, len(times)):
+        if times[index] > until:
+            break
+        value = sum(1 << bit for bit, column in enumerate(columns) if column[index] > threshold)
+        if value == want:
+            return times[index]
+    return None
 
 
 def read_raw(path):
@@ -473,15 +500,15 @@ def summarise(chunks, leakage_w, vdd, period):
     simulated = sum(chunk["simulated_s"] for chunk in chunks)
     charge = sum(chunk["q_block"] for chunk in chunks)
     dynamic = (charge * vdd - leakage_w * simulated) / transitions
-    settles = [pair["settle_ns"] for pair in pairs]
+    settles = [pair["settle_ns"] for pair in pairs if pair["settle_ns"] is not None]
     late = [pair for pair in pairs if pair["late"]]
     return {"pairs": len(pairs), "transitions": transitions, "mismatches": len(late),
             "late": [{key: pair[key] for key in ("index", "a", "b", "sampled", "expected", "settle_ns")}
                      for pair in late],
             "dynamic_fj": dynamic * 1e15, "uw_per_mhz": dynamic * 1e15 * 1e-3,
             "driver_fj": sum(chunk["q_driver"] for chunk in chunks) * vdd / transitions * 1e15,
-            "leakage_nw": leakage_w * 1e9, "worst_settle_ns": worst(settles),
-            "mean_settle_ns": sum(settles) / len(settles), "period_ns": period,
+            "leakage_nw": leakage_w * 1e9, "worst_settle_ns": worst(settles) if settles else None,
+            "mean_settle_ns": sum(settles) / len(settles) if settles else None, "period_ns": period,
             "ngspice_s": sum(chunk["seconds"] for chunk in chunks)}
 
 
@@ -535,7 +562,7 @@ def probe(settings, work, jobs):
     sequence_settings = settings["sequence"]
     pairs = sequence(sequence_settings["seed"], sequence_settings["probe_pairs"])
     variants = [(variant["name"], block_file_for(variant["name"], variant, Path(work) / "probe")[0])
-                for variant in settings["variant"]]
+                for variant in variants_of(settings)]
     period = sequence_settings["probe_period_ns"]
     runs = simulate(variants, settings, pairs, 1, period, Path(work) / "probe", jobs)
     settles, found = [], {}
@@ -551,43 +578,6 @@ def probe(settings, work, jobs):
     result = {"probe_pairs": len(pairs) - 1, "probe_period_ns": period, "period_ns": chosen, "variants": found}
     write_json(Path(work) / "period.json", result)
     return result
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="the study's ngspice runs of the extracted blocks")
-    parser.add_argument("command", choices=["probe", "run", "short"])
-    parser.add_argument("--settings", default=str(SETTINGS))
-    parser.add_argument("--work", required=True)
-    parser.add_argument("--jobs", type=int, default=1)
-    parser.add_argument("--netlist", help="short: the extracted block")
-    parser.add_argument("--pairs", type=int, help="short: transitions")
-    parser.add_argument("--chunks", type=int, help="short: chunks")
-    parser.add_argument("--period", type=float, help="short: the period in ns")
-    parser.add_argument("--nodes", action="store_true", help="short: also the node charge check")
-    parser.add_argument("--routed", help="short, with --nodes: the routed netlist, for the zero-delay figure")
-    parser.add_argument("--top", default="mult8", help="short: the routed netlist's module")
-    args = parser.parse_args(argv)
-    # A failed run leaves no result, so the last run's result goes first.
-    result = {"probe": "period.json", "run": "results.json", "short": "short.json"}[args.command]
-    (Path(args.work) / result).unlink(missing_ok=True)
-    try:
-        settings = load_settings(args.settings)
-        whole_count(args.jobs, "jobs")
-        if args.command == "probe":
-            result = probe(settings, args.work, args.jobs)
-            for name, found in result["variants"].items():
-                print(f"{name}: worst settling {found['worst_settle_ns']:.3f} ns over {result['probe_pairs']} pairs")
-            print(f"period = {result['period_ns']:g}")
-        elif args.command == "short":
-            result = short(settings, args)
-            print_short(result)
-        else:
-            result = full_run(settings, args.work, args.jobs)
-            print_table(result)
-    except StudyError as error:
-        print(f"study: {error}", file=sys.stderr)
-        return 1
-    return 0
 
 
 def short(settings, args):
@@ -616,7 +606,9 @@ def short(settings, args):
               "mismatches": sum(pair["late"] for pair in judged),
               "energy_fj": sum(chunk["q_block"] for chunk in chunks) * vdd / transitions * 1e15,
               "driver_fj": sum(chunk["q_driver"] for chunk in chunks) * vdd / transitions * 1e15,
-              "worst_settle_ns": worst([pair["settle_ns"] for pair in judged]), "period_ns": args.period,
+              "worst_settle_ns": max((pair["settle_ns"] for pair in judged if pair["settle_ns"] is not None),
+                                     default=None),
+              "period_ns": args.period,
               "chunks": len(chunks), "judged": judged}
     if args.nodes:
         result["node_charge_fj"] = sum(chunk["node_charge_j"] for chunk in chunks) / transitions * 1e15
@@ -634,7 +626,8 @@ def print_short(result):
     print(f"pairs = {result['pairs']}")
     print(f"mismatches = {result['mismatches']}")
     print(f"energy_fj = {result['energy_fj']:.2f}")
-    print(f"worst_settle_ns = {result['worst_settle_ns']:.3f}")
+    if result["worst_settle_ns"] is not None:
+        print(f"worst_settle_ns = {result['worst_settle_ns']:.3f}")
     for key in ("node_charge_fj", "node_ratio", "zero_delay_fj"):
         if key in result:
             print(f"{key} = {result[key]:.3f}")
@@ -653,7 +646,7 @@ def full_run(settings, work, jobs):
     (work / "results.json").unlink(missing_ok=True)
     sequence_settings, vdd = settings["sequence"], settings["corner"]["vdd"]
     pairs = sequence(sequence_settings["seed"], sequence_settings["pairs"])
-    blocks = {variant["name"]: block_file_for(variant["name"], variant, work / "run") for variant in settings["variant"]}
+    blocks = {variant["name"]: block_file_for(variant["name"], variant, work / "run") for variant in variants_of(settings)}
     runs = simulate([(name, block) for name, (block, _) in blocks.items()], settings, pairs,
                     sequence_settings["chunks"], period, work / "run", jobs)
     # The leakage decks and the hand checks' operating points run as many at once as jobs.
@@ -974,6 +967,43 @@ def zero_delay_energy(capacitance, routed, rises, vdd, transitions):
         energy += value * switched * vdd ** 2
     return {"energy_fj": energy / transitions, "counted_ff": counted, "left_out_ff": left_out,
             "transitions": transitions}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the study's ngspice runs of the extracted blocks")
+    parser.add_argument("command", choices=["probe", "run", "short"])
+    parser.add_argument("--settings", default=str(SETTINGS))
+    parser.add_argument("--work", required=True)
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--netlist", help="short: the extracted block")
+    parser.add_argument("--pairs", type=int, help="short: transitions")
+    parser.add_argument("--chunks", type=int, help="short: chunks")
+    parser.add_argument("--period", type=float, help="short: the period in ns")
+    parser.add_argument("--nodes", action="store_true", help="short: also the node charge check")
+    parser.add_argument("--routed", help="short, with --nodes: the routed netlist, for the zero-delay figure")
+    parser.add_argument("--top", default="mult8", help="short: the routed netlist's module")
+    args = parser.parse_args(argv)
+    # A failed run leaves no result, so the last run's result goes first.
+    result = {"probe": "period.json", "run": "results.json", "short": "short.json"}[args.command]
+    (Path(args.work) / result).unlink(missing_ok=True)
+    try:
+        settings = load_settings(args.settings)
+        whole_count(args.jobs, "jobs")
+        if args.command == "probe":
+            result = probe(settings, args.work, args.jobs)
+            for name, found in result["variants"].items():
+                print(f"{name}: worst settling {found['worst_settle_ns']:.3f} ns over {result['probe_pairs']} pairs")
+            print(f"period = {result['period_ns']:g}")
+        elif args.command == "short":
+            result = short(settings, args)
+            print_short(result)
+        else:
+            result = full_run(settings, args.work, args.jobs)
+            print_table(result)
+    except StudyError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

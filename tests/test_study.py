@@ -34,7 +34,8 @@ def raises(function, *arguments, says):
 
 # THE SAMPLE POINT
 # Sixteen product bits, all low but bit 0, which rises through VDD/2 at the given time. The product 1 is
-# expected at the sample time of 5 ns, after a ramp that starts at 1 ns.
+# expected at the sample time of 5 ns, after a ramp that starts at 1 ns. A late product settles at the
+# first time point after the sample time at which it reads right, 10 ps after the crossing here.
 def one_bit_rising(cross):
     times = [0.0, cross - 10e-12, cross + 10e-12, 6e-9]
     times.sort()
@@ -50,7 +51,7 @@ def sample_point_case():
     if before["late"] or abs(before["settle_ns"] - (5 - 0.1 - 1 - 0.025)) > 1e-6:
         return f"0.1 ns before the sample point: {before}"
     after = study.judge(*one_bit_rising(sample + 0.1e-9), [(start, sample)], [1], VDD, RAMP)[0]
-    if not after["late"] or after["sampled"] != 0:
+    if not after["late"] or after["sampled"] != 0 or abs(after["settle_ns"] - (5 + 0.1 + 0.01 - 1 - 0.025)) > 1e-6:
         return f"0.1 ns after the sample point: {after}"
     return ""
 
@@ -128,6 +129,22 @@ def chunks_agree_case(folder):
     if abs(one["energy_fj"] - three["energy_fj"]) > 0.01 * one["energy_fj"]:
         return f"energies {one['energy_fj']} and {three['energy_fj']} fJ differ by more than 1%"
     return ""
+
+
+# The settings: a chunk count of 0, a missing key, garbled TOML and no variant each fail.
+def settings_case(folder):
+    text = study.SETTINGS.read_text()
+    if study.load_settings()["sequence"]["chunks"] < 1:
+        return "the committed settings have no chunk"
+    return (raises(study.load_settings, table(folder, "zero.toml", text.replace("\nchunks = ", "\nchunks = 0 #", 1)),
+                   says="chunks must be a whole number of at least 1, not 0")
+            or raises(study.load_settings, table(folder, "no_seed.toml", text.replace("\nseed = ", "\nsown = ", 1)),
+                      says="[sequence] has no seed")
+            or raises(study.load_settings, table(folder, "garbled.toml", text.replace("[bench]", "[bench")),
+                      says="garbled.toml")
+            or raises(study.load_settings, folder / "absent.toml", says="no such settings file")
+            or raises(study.variants_of, {}, says="no [[variant]]")
+            or raises(study.variants_of, {"variant": [{"name": "tg_mult"}]}, says="tg_mult has no top"))
 
 
 # THE READERS
@@ -347,13 +364,14 @@ def main():
     record = cases.record
     with tempfile.TemporaryDirectory(prefix="study_") as temporary:
         folder = Path(temporary)
-        for name in ("products", "vcd", "raw", "block", "failures", "chunks"):
+        for name in ("settings", "products", "vcd", "raw", "block", "failures", "chunks"):
             (folder / name).mkdir()
         record("sample_point", sample_point_case)
         record("worst_settling", worst_case)
         record("period", period_case)
         record("chunk_bounds", bounds_case)
         record("deck_start", deck_start_case)
+        record("settings", settings_case, folder / "settings")
         record("measures", measures_case)
         record("products", products_case, folder / "products")
         record("spice_numbers", numbers_case)
