@@ -130,12 +130,92 @@ outputs, on average. It leaves out glitches and short-circuit current, so
 it sits below the supply energy by their share. ``make study`` gives it for
 every variant over the whole sequence.
 
-@@CHECKS@@
+On commit 238119f, ``python3 tests/test_study_run.py`` ran 8 transitions of
+the extracted TG-mult at an 8 ns period. The supply energy, leakage
+included, was 3397 fJ per transition and the node charge 3197 fJ, a ratio
+of 1.06. The zero-delay hand figure was 2197 fJ, a ratio of 1.55, outside
+1.5. That case stays in the test as a listed miss (``tests/misses``), since
+the ratio measures the glitches and short-circuit current the hand figure
+leaves out. On the first 3 of those pairs, the product bits crossed VDD/2
+upwards 25 times in ngspice where the settled products rose 12 times.
 
 Results at tt
 -------------
 
-@@RESULTS@@
+The figures come from ``make study JOBS=6`` on commit fa7ed2f, run on
+cores 2 to 7 (``taskset``) while a CI run used cores 0 and 1. It took
+1626 s in all, the place and route, merge and extraction of the three
+blocks included. The probe's worst settling times over 8 transitions were
+4.70, 4.68 and 5.23 ns, so the period is 8 ns for all three.
+
+================================= ========= ========= ============
+figure                            TG-mult   Wallace   kit Wallace
+================================= ========= ========= ============
+transitions                       100       100       100
+mismatches                        0         0         0
+dynamic energy per multiply (fJ)  3565      3642      3331
+dynamic energy (uW/MHz)           3.565     3.642     3.331
+drivers' energy (fJ)              173       194       102
+leakage power (nW)                79.2      47.1      2.83
+worst settling time (ns)          5.87      4.78      6.22
+mean settling time (ns)           3.95      3.19      3.60
+core area (um2)                   3521      3801      2276
+cells                             153       153       153
+extracted devices                 1560      1910      1908
+routed wire (um)                  4955      4839      3559
+zero-delay hand figure (fJ)       2225      2367      2019
+dynamic energy over hand figure   1.60      1.54      1.65
+ngspice, 4 chunks (s)             989       1154      1235
+ngspice, probe (s)                215       266       290
+================================= ========= ========= ============
+
+The routed wire is OpenROAD's total after detailed routing, from the flow
+logs of the same run. The leakage decks took 125, 153 and 191 s.
+
+======================= ============== ====================== ============== ============
+ratio                   TG over        the paper's TG-mult    TG over kit    Wallace over
+                        Wallace        over Wallace                          kit
+======================= ============== ====================== ============== ============
+dynamic energy          0.98           0.52 (Table 5)         1.07           1.09
+worst settling time     1.23           2.45 (Table 5)         0.94           0.77
+core area               0.93           0.95 (Table 5)         1.55           1.67
+leakage power           1.68           0.59 (Fig. 6)          28.0           16.6
+======================= ============== ====================== ============== ============
+
+At tt and 1.8 V the TG-mult does not halve the Wallace tree's energy. It
+uses 0.98 times the energy of our Wallace variant and 1.07 times that of
+the kit's. The figures point to these reasons:
+
+- Capacitance. The two em12t blocks differ only in their 35 tree adders.
+  At settled activity the TG-mult switches 0.94 times our Wallace's
+  capacitance (2225 against 2367 fJ): 2118 fF on the nets between cells
+  against 2281 fF, and 1063 fF inside the cells against 1111 fF. On the
+  sizing bench's boundary the TG adder reads 1.028 times em12t_fa_1 (R24),
+  so the cell itself saves nothing.
+- Glitches. The supply energy is 1.60 times the zero-delay figure for the
+  TG-mult, 1.54 for our Wallace and 1.65 for the kit's. At 1.8 V the TG
+  adders filter no more of the spurious activity than the mirror adders on
+  this measure. The paper's filtering rests on transmission gates of a few
+  hundred kilohms at 0.75 V (its Section 7), and the 0.9 V point will show
+  whether it appears at the lower supply.
+- Area and wire. Our cells are wider than the kit's (R28), so the em12t
+  cores are 1.55 and 1.67 times the kit's and their routed wire 1.39 and
+  1.36 times as long. The kit's zero-delay figure is 0.91 times the
+  TG-mult's.
+- Leakage. The kit's cells have pfet_01v8_hvt pull-ups where ours have
+  pfet_01v8 (the hvt flavour is not built yet). We expect that to account
+  for most of the factors of 17 and 28, but the leakage is not broken down
+  by device here, nor is the TG-mult's 1.68 times our Wallace.
+
+The worst settling time of the TG-mult is 1.23 times our Wallace's, far
+from the paper's 2.45 at 0.75 V. Every product of every variant was right
+at the 8 ns sample point. The longest settling time of the whole sequence,
+6.22 ns (kit), is 1.19 times the probe's and leaves the period 1.29 times
+it.
+
+After fa7ed2f, a late product's settling time became the first time point
+after the sample point at which it reads right (commit 238119f). No
+product was late in this run, so no figure above depends on it.
 
 Not built yet
 -------------

@@ -64,8 +64,8 @@ with `tests/misses`.
 | `lef/` | committed abstracts, made by `make views` |
 | `lib/`, `verilog/` | committed Liberty and Verilog with specify delays, written by `em12t-char` and copied by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the template, the cells, characterisation and the design review |
-| `tests/` | unit tests and the multiplier's testbench `mult8_tb.v`; inputs we wrote are in `tests/cases/`, damage scripts of the planted faults in `tests/faults/`, and `tests/misses` lists the cases that fail without failing CI |
+| `doc/` | the template, the cells, characterisation, the multiplier block, the study and the design review |
+| `tests/` | unit tests, the multiplier's testbench `mult8_tb.v` and the study's tests (`test_study.py` on its own code, `test_study_run.py` on 8 pairs of the extracted TG-mult); inputs we wrote are in `tests/cases/`, damage scripts of the planted faults in `tests/faults/`, and `tests/misses` lists the cases that fail without failing CI |
 
 ## Packages
 
