@@ -115,13 +115,14 @@ the same run's node voltages. Each node's capacitance is every extracted
 capacitor on it, counted whole, with the gate capacitance (BSIM4's cgg) of
 every device it drives and the junction capacitance (capbd, capbs) of every
 device it is a drain or source of, at the first pair's operating point. The
-product nets add the load inverters' gates. Each node then contributes VDD
-times its capacitance times every rise of its voltage, partial swings and
-glitches included. The operand nets and the rails are left out, as the
-drivers charge them. CI runs it on 8 transitions of the extracted TG-mult
-at an 8 ns period (``tests/test_study_run.py``), and it must agree with
-the supply energy within a factor of 1.5, so a factor of 2, a swapped
-sign or the wrong supply fails it.
+product nets add the load inverters' gates, and the operand nets the
+junctions of the drivers' outputs. Each node then contributes VDD times its
+capacitance times every rise of its voltage, partial swings and glitches
+included. The block's nodes, without the rails and the operand nets, are
+set against VBLK's energy, and the operand nets against VDRV's. CI runs it on 8
+transitions of the extracted TG-mult at an 8 ns period
+(``tests/test_study_run.py``), and each pair must agree within a factor of
+1.5, so a factor of 2, a swapped sign or the wrong supply fails it.
 
 The zero-delay hand figure counts the same capacitance, times VDD squared,
 once for each rise of a net between settled states in a zero-delay Icarus
@@ -130,14 +131,37 @@ outputs, on average. It leaves out glitches and short-circuit current, so
 it sits below the supply energy by their share. ``make study`` gives it for
 every variant over the whole sequence.
 
-On commit 238119f, ``python3 tests/test_study_run.py`` ran 8 transitions of
-the extracted TG-mult at an 8 ns period. The supply energy, leakage
-included, was 3397 fJ per transition and the node charge 3197 fJ, a ratio
-of 1.06. The zero-delay hand figure was 2197 fJ, a ratio of 1.55, outside
-1.5. That case stays in the test as a listed miss (``tests/misses``), since
-the ratio measures the glitches and short-circuit current the hand figure
-leaves out. On the first 3 of those pairs, the product bits crossed VDD/2
-upwards 25 times in ngspice where the settled products rose 12 times.
+``python3 tests/test_study_run.py`` gave these for the 8 transitions. The
+block rows come from commit 238119f, and the drivers' row from the commit
+that added the drivers' check, whose run gave the same block rows:
+
+================================== =========== ============== =======
+figure per transition              supply (fJ) second (fJ)    ratio
+================================== =========== ============== =======
+block, VBLK, leakage included      3397        3197 (nodes)   1.06
+block, zero-delay hand figure      3397        2197           1.55
+drivers, VDRV                      181         202 (operands) 0.90
+================================== =========== ============== =======
+
+The zero-delay ratio of 1.55 lies outside 1.5. That case stays in the test
+as a listed miss (``tests/misses``), since the ratio measures the glitches
+and short-circuit current the hand figure leaves out. On the first 3 of
+those pairs, the product bits crossed VDD/2 upwards 25 times in ngspice
+where the settled products rose 12 times.
+
+Two more figures are checked on the toy block of ``tests/test_study.py``,
+whose product bits are its operand bits through two inverters, each with
+its own load:
+
+- Leakage. The leakage deck's current at the last pair's DC operating point
+  against the block's mean current over the last 1.5 ns of a 6 ns period
+  of the chunk deck, run with the gear method because the trapezoidal
+  method leaves the supply current ringing from step to step. On the
+  commit that added the case, both read 3.437 nA. The bound is a factor of
+  1.5.
+- Settling. The reader's settling time of each of 3 pairs against
+  ngspice's own measure of the last VDD/2 crossing of every product bit in
+  the same deck, within 1 ps.
 
 Results at tt
 -------------

@@ -371,10 +371,11 @@ def read_raw(path):
     return [name for _, name in names], values, count, points
 
 
-def node_charge(raw, capacitance, vdd, start, stop):
+def node_charge(raw, capacitance, vdd, start, stop, operands=False):
     """VDD times each node's capacitance times every rise of its voltage between start and stop, in J: the
-    charge the supplies put on the switched capacitance, glitches and partial swings included. Rails and
-    operand nets are left out, and every other node of the table must be in the raw file."""
+    charge the supplies put on the switched capacitance, glitches and partial swings included. The block's
+    nodes are counted, rails and operand nets left out, or with operands only the operand nets, which the
+    drivers charge. Every counted node of the table must be in the raw file."""
     names, values, count, points = read_raw(raw)
     columns = {}
     for index, name in enumerate(names):
@@ -386,10 +387,12 @@ def node_charge(raw, capacitance, vdd, start, stop):
         raise StudyError(f"{raw}: fewer than two points between {start} and {stop} s")
     total = 0.0
     for node, value in capacitance.items():
-        if node in ("VPWR", "VGND", "0") or re.fullmatch(r"[AB]\[\d+\]", node):
+        operand = re.fullmatch(r"([AB])\[(\d+)\]", node)
+        if node in ("VPWR", "VGND", "0") or bool(operand) != operands:
             continue
         bus = re.fullmatch(r"P\[(\d+)\]", node)
-        key = f"p{bus[1]}" if bus else f"xblock.{node.lower()}"
+        key = (f"{operand[1].lower()}{operand[2]}" if operand else f"p{bus[1]}" if bus
+               else f"xblock.{node.lower()}")
         if key not in columns:
             raise StudyError(f"{raw}: no voltage of node {node}")
         column = values[columns[key]::count]
@@ -455,8 +458,10 @@ def run_chunk(task):
         for node, value in wire_capacitance(block_file).items():
             capacitance[node] = capacitance.get(node, 0.0) + value
         result["capacitance_ff"] = capacitance
-        result["node_charge_j"] = node_charge(folder / "nodes.raw", capacitance, settings["corner"]["vdd"],
-                                              lead, lead + (len(pairs) - 1) * period * 1e-9)
+        stop = lead + (len(pairs) - 1) * period * 1e-9
+        vdd = settings["corner"]["vdd"]
+        result["node_charge_j"] = node_charge(folder / "nodes.raw", capacitance, vdd, lead, stop)
+        result["operand_charge_j"] = node_charge(folder / "nodes.raw", capacitance, vdd, lead, stop, operands=True)
     return result
 
 
@@ -468,7 +473,7 @@ def simulate(variants, settings, pairs, chunks, period, work, jobs, bits=8, node
     for name, block_file in variants:
         for index, (first, last) in enumerate(chunk_bounds(len(pairs) - 1, chunks)):
             title = f"study {name}, chunk {index + 1} of {chunks}, pairs {first} to {last}, period {period} ns"
-            asks = capacitance_asks(settings, block_file, bits) if nodes else None
+            asks = capacitance_asks(settings, block_file, bits) + driver_asks(settings, bits) if nodes else None
             tasks.append((settings, block_file, bits, pairs[first - 1:last + 1], period,
                           Path(work) / name / f"chunk{index + 1}", title, asks))
             owners.append((name, first))
@@ -483,8 +488,10 @@ def simulate(variants, settings, pairs, chunks, period, work, jobs, bits=8, node
     return runs
 
 
-def leakage(name, settings, block_file, bits, work):
-    states = sequence(settings["leakage"]["seed"], settings["leakage"]["states"] - 1, bits)
+def leakage(name, settings, block_file, bits, work, states=None):
+    """The block's mean leakage power in W over the settings' states, or over the states given."""
+    if states is None:
+        states = sequence(settings["leakage"]["seed"], settings["leakage"]["states"] - 1, bits)
     deck = leakage_deck(f"study {name}, leakage over {len(states)} states", settings, block_file, bits, states)
     output, seconds = run_ngspice(deck, Path(work) / name / "leakage")
     names = [f"leak{index}" for index in range(len(states))]
@@ -613,6 +620,8 @@ def short(settings, args):
     if args.nodes:
         result["node_charge_fj"] = sum(chunk["node_charge_j"] for chunk in chunks) / transitions * 1e15
         result["node_ratio"] = result["energy_fj"] / result["node_charge_fj"]
+        result["operand_charge_fj"] = sum(chunk["operand_charge_j"] for chunk in chunks) / transitions * 1e15
+        result["driver_ratio"] = result["driver_fj"] / result["operand_charge_fj"]
         if args.routed:
             rises = activity(args.routed, args.top, pairs, False, work / "icarus")
             hand = zero_delay_energy(chunks[0]["capacitance_ff"], read_routed(args.routed), rises, vdd, transitions)
@@ -628,7 +637,8 @@ def print_short(result):
     print(f"energy_fj = {result['energy_fj']:.2f}")
     if result["worst_settle_ns"] is not None:
         print(f"worst_settle_ns = {result['worst_settle_ns']:.3f}")
-    for key in ("node_charge_fj", "node_ratio", "zero_delay_fj"):
+    print(f"driver_fj = {result['driver_fj']:.2f}")
+    for key in ("node_charge_fj", "node_ratio", "operand_charge_fj", "driver_ratio", "zero_delay_fj"):
         if key in result:
             print(f"{key} = {result[key]:.3f}")
 
@@ -855,6 +865,26 @@ def capacitance_asks(settings, block_file, bits):
     for words in gates:
         for bit in range(2 * bits):
             asks.append((f"P[{bit}]", f"@m.xl{bit}.{words[0].lower()}.m{words[5]}[cgg]"))
+    return asks
+
+
+def driver_asks(settings, bits):
+    """(operand node, ngspice vector) for the junction of each driver's output device, which VDRV charges
+    with the operand net."""
+    kit = Path(kit_path(settings["bench"]["kit_cells"])).read_text(errors="replace")
+    body = re.search(rf"(?ms)^\.subckt {settings['bench']['driver']} (.*?)^\.ends", kit)
+    if not body:
+        raise StudyError(f"no subcircuit {settings['bench']['driver']} in the kit's cells")
+    asks = []
+    for words in (line.split() for line in body.group(1).splitlines()[1:]):
+        if len(words) > 5 and words[0].upper().startswith("X") and "Y" in (words[1], words[3]):
+            side = "capbd" if words[1] == "Y" else "capbs"
+            for operand in "AB":
+                for bit in range(bits):
+                    asks.append((f"{operand}[{bit}]",
+                                 f"@m.xd{operand.lower()}{bit}.{words[0].lower()}.m{words[5]}[{side}]"))
+    if not asks:
+        raise StudyError(f"{settings['bench']['driver']} has no device on Y")
     return asks
 
 

@@ -1,6 +1,7 @@
 import array
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -76,6 +77,21 @@ def worst_case():
     return raises(study.worst, [], says="no settling time")
 
 
+# A variant's figures from two chunks of 2 and 3 transitions (1 and 2 pC from the block, 0.1 pC each from
+# the drivers, 20 and 30 ns simulated) and 1 uW of leakage: (3 pC x 1.8 V - 1 uW x 50 ns) / 5 = 1070 fJ,
+# 1.07 uW/MHz, and the drivers 0.2 pC x 1.8 V / 5 = 72 fJ.
+def summarise_case():
+    first, second = chunk([1.0, 2.0]), chunk([1.5, 0.5, 3.0])
+    second["q_block"], second["simulated_s"] = 2e-12, 30e-9
+    first["simulated_s"] = 20e-9
+    figures_found = study.summarise([first, second], 1e-6, VDD, 10)
+    for name, want in (("dynamic_fj", 1070.0), ("uw_per_mhz", 1.07), ("driver_fj", 72.0), ("leakage_nw", 1000.0),
+                       ("transitions", 5), ("mean_settle_ns", 1.6), ("worst_settle_ns", 3.0)):
+        if abs(figures_found[name] - want) > 1e-6 * abs(want):
+            return f"{name} {figures_found[name]}, expected {want}"
+    return ""
+
+
 # The period is the longest settling time times the margin, rounded up to whole ns: 4.0 ns gives 6 ns,
 # 4.001 ns gives 7 ns, and the greater of two probes counts in either order.
 def period_case():
@@ -145,6 +161,67 @@ def settings_case(folder):
             or raises(study.load_settings, folder / "absent.toml", says="no such settings file")
             or raises(study.variants_of, {}, says="no [[variant]]")
             or raises(study.variants_of, {"variant": [{"name": "tg_mult"}]}, says="tg_mult has no top"))
+
+
+# SECOND MEASUREMENTS
+# The leakage deck against a transient of the toy block in the study's chunk deck, run with the gear
+# method (the trapezoidal method leaves the supply current ringing from step to step): the block's mean
+# current over the last quarter of a 6 ns period, long after the last pair settled, must match the DC
+# operating point of that pair within a factor of 1.5, so a factor of 2, the wrong supply or a swapped sign
+# fails.
+def leakage_second_case(folder):
+    settings = study.load_settings()
+    pairs = study.sequence(settings["sequence"]["seed"], 2)
+    period = 6.0
+    block = folder / "block.spice"
+    block.write_text(study.block_subckt(TOY, 8)[0])
+    deck = study.chunk_deck("leakage", settings, block.resolve(), 8, pairs, period)
+    stop = settings["bench"]["lead_ns"] + 2 * period
+    deck = deck.replace(".options klu\n", ".options klu method=gear\n")
+    deck = deck.replace("\nrun\n", f"\nrun\nmeas tran i_end avg i(vblk) from={stop - period / 4}n to={stop}n\n")
+    output, _ = study.run_ngspice(deck, folder / "run")
+    end = -study.read_measures(output, ["i_end"])["i_end"] * 1e9
+    power, _ = study.leakage("toy", settings, block.resolve(), 8, folder, states=[pairs[-1]])
+    held = power / VDD * 1e9
+    print(f"  toy block, pair {pairs[-1]}: {end:.4f} nA at the end of the run, {held:.4f} nA at its operating point")
+    if not held > 0 or not study.within(end / held):
+        return f"end current {end:.4f} nA against {held:.4f} nA at the operating point"
+    return ""
+
+
+# The reader's settling time against ngspice's own measure of the last VDD/2 crossing of each product bit
+# in the same deck, for each pair of a toy run: within 1 ps.
+def settling_second_case(folder):
+    settings = study.load_settings()
+    pairs = study.sequence(11, 3)
+    bench = settings["bench"]
+    lead, period = bench["lead_ns"], 2.0
+    block = folder / "block.spice"
+    block.write_text(study.block_subckt(TOY, 8)[0])
+    deck = study.chunk_deck("settling", settings, block.resolve(), 8, pairs, period)
+    measures = []
+    for index in range(1, len(pairs)):
+        start, sample = lead + (index - 1) * period, lead + index * period
+        for bit in range(16):
+            measures.append(f"meas tran t{index}_{bit} when v(p{bit})=0.9 cross=last from={start}n to={sample}n")
+    deck = deck.replace("\nrun\n", "\nrun\n" + "\n".join(measures) + "\n")
+    output, _ = study.run_ngspice(deck, folder / "run")
+    crossed = {}
+    for index, bit, value in re.findall(r"(?m)^t(\d+)_(\d+)\s*=\s*(\S+)", output):
+        crossed.setdefault(int(index), []).append(float(value))
+    times, columns = study.read_products(folder / "run" / "products.txt", 8)
+    windows = [((lead + (index - 1) * period) * 1e-9, (lead + index * period) * 1e-9) for index in range(1, len(pairs))]
+    # The toy block's P is B and A side by side.
+    expected = [(a & 0xFF) | (b & 0xFF) << 8 for a, b in pairs[1:]]
+    judged = study.judge(times, columns, windows, expected, VDD, RAMP)
+    for index, pair in enumerate(judged, start=1):
+        if index not in crossed:
+            return f"ngspice found no crossing in pair {index}"
+        want = (max(crossed[index]) - (lead + (index - 1) * period) * 1e-9 - RAMP / 2) * 1e9
+        if pair["late"] or abs(pair["settle_ns"] - want) > 1e-3:
+            return f"pair {index}: the reader gives {pair}, ngspice {want:.4f} ns"
+    print(f"  toy block, 3 pairs: settling {[round(pair['settle_ns'] or 0, 4) for pair in judged]} ns")
+    return ""
 
 
 # THE READERS
@@ -364,10 +441,11 @@ def main():
     record = cases.record
     with tempfile.TemporaryDirectory(prefix="study_") as temporary:
         folder = Path(temporary)
-        for name in ("settings", "products", "vcd", "raw", "block", "failures", "chunks"):
+        for name in ("settings", "products", "vcd", "raw", "block", "failures", "chunks", "second", "settling"):
             (folder / name).mkdir()
         record("sample_point", sample_point_case)
         record("worst_settling", worst_case)
+        record("summarise", summarise_case)
         record("period", period_case)
         record("chunk_bounds", bounds_case)
         record("deck_start", deck_start_case)
@@ -382,6 +460,8 @@ def main():
         record("block_netlist", block_case, folder / "block")
         record("failures", failures_case, folder / "failures")
         record("chunks_agree", chunks_agree_case, folder / "chunks")
+        record("leakage_second", leakage_second_case, folder / "second")
+        record("settling_second", settling_second_case, folder / "settling")
     return cases.summary()
 
 

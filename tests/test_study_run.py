@@ -17,7 +17,8 @@ FACTOR = 1.5
 
 
 # 8 pairs of the extracted, routed TG-mult that make block writes, at tt: every product right at the end
-# of an 8 ns period, and the block's supply energy within a factor of 1.5 of the node charge on the same run.
+# of an 8 ns period, and the block's and the drivers' supply energy each within a factor of 1.5 of the
+# charge on the nodes they feed, from the same run's node voltages.
 def short_run_case():
     global FOUND
     done = subprocess.run([sys.executable, str(SCRIPT), "short", "--netlist", str(EXTRACTED), "--routed", str(ROUTED),
@@ -32,9 +33,11 @@ def short_run_case():
         return f"{found['pairs']} pairs, not {PAIRS}"
     if float(found["mismatches"]) != 0:
         return f"{found['mismatches']} products wrong at the sample point"
-    ratio = float(found["node_ratio"])
-    if not 1 / FACTOR <= ratio <= FACTOR:
-        return f"supply energy over node charge {ratio:.3f}, outside a factor of {FACTOR}"
+    for name, what in (("node_ratio", "the block's supply energy over its node charge"),
+                       ("driver_ratio", "the drivers' supply energy over the operand nets' charge")):
+        ratio = float(found[name])
+        if not 1 / FACTOR <= ratio <= FACTOR:
+            return f"{what} {ratio:.3f}, outside a factor of {FACTOR}"
     return ""
 
 
