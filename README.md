@@ -78,17 +78,23 @@ with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
 ## CI time
 
 One run of `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty
-HOME, on a clean clone of commit 8682d25, took 811 s:
+HOME, on a clean clone of commit 5a0309f, took 1290 s, while test runs of
+the study's code used two other cores:
 
 | stage | wall time |
 |---|---|
 | packages (apt-get, already installed) | 4 s |
-| tools (cmake build) | 67 s |
-| cells (generation, GDS and the access table) | 82 s |
-| char (signoff extract and em12t-char on ten cells at two corners) | 299 s |
-| block (the multiplier netlist, OpenROAD and the GDS merge) | 70 s |
-| unit tests (ctest, 105 tests) | 165 s |
-| signoff run | 124 s |
+| tools (cmake build) | 83 s |
+| cells (generation, GDS and the access table) | 107 s |
+| char (signoff extract and em12t-char on ten cells at two corners) | 374 s |
+| block (the multiplier netlist, OpenROAD, the GDS merge and Magic's extraction) | 158 s |
+| unit tests (ctest, 113 tests) | 381 s |
+| signoff run | 182 s |
+
+The study's short run of 8 pairs of the extracted TG-mult took 152 s of the
+test stage, and the block's extraction about 50 s of the block stage. On
+commit 8682d25, before the study, the same run took 811 s, with 70 s for
+the block stage and 165 s for the tests.
 
 On commit 97ba4e4, before place and route, the same run took 720 s, with
 0 s for the block stage and 99 s for signoff. On commit 42346ab, before
