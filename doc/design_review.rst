@@ -436,7 +436,7 @@ belongs to a later part of the work names that part.
        of the hand figure counts the same way.
      - ``tests/test_study.py`` cases ``chunks_agree`` (one sequence of 6
        pairs in 1 and in 3 chunks, the same transitions and energies within
-       1 %), ``summarise`` (energy over the transitions of two chunks by hand
+       1 %), ``summarise`` (energy over the transitions of two chunks against a hand
        calculation), ``deck_start`` and ``chunk_bounds``.
    * - R31
      - The TG-mult's worst path is buf, AND2, four TG adders, eight mirror

@@ -33,15 +33,16 @@ route each netlist at 70 % with ``flow/mult8.tcl`` and merge the cells' GDS
 under the routed DEF. Magic then extracts each merged GDS with the kit's
 magicrc and the same commands (``flow/extract_block.tcl``):
 
-- ``extract all`` with Magic's default extract options. On a trial run,
-  turning them off and enabling only capacitance and coupling dropped
-  Magic's adjustments and gave 17.8 fF instead of 0.12 fF on one AND2
-  internal node.
+- ``extract all`` with Magic's default extract options. A trial extraction
+  made before this study, and not repeated here, turned them off and
+  enabled only capacitance and coupling. That dropped Magic's adjustments
+  and gave 17.8 fF instead of 0.12 fF on one AND2 internal node.
 - ``ext2spice hierarchy off`` and ``cthresh 0``, so the netlist is flat and
   keeps every area and coupling capacitance.
-- No resistance. Contact resistance left out moved a five-stage TG chain's
-  delay by 7 % at 1.8 V on a trial run, so settling times here are a little
-  short, and energies are not affected to first order.
+- No resistance. In a trial made before this study, and not repeated
+  here, leaving contact resistance out moved a five-stage TG chain's delay
+  by 7 % at 1.8 V, so settling times here may read a little short. Energy
+  is not affected to first order.
 
 Each merged cell carries its DEF name, so a node of the netlist reads
 ``instance/pin`` and maps back to the routed netlist. The TG-mult has 1560
@@ -58,9 +59,10 @@ writes one ngspice deck per chunk of the sequence. Settings are in
   50 ps ramp. Each product bit is loaded by the input of a
   sky130_fd_sc_hd__inv_1. Drivers and loads have supplies of their own
   (VDRV and VLOAD), and the block has its own VPWR (VBLK).
-- The kit's combined model library at tt, 25 C, 1.8 V. ngspice uses KLU,
-  which factors the block's matrix about ten times faster than Sparse 1.3
-  with the same charges, and a largest time step of 0.1 ns.
+- The kit's combined model library at tt, 25 C, 1.8 V. ngspice uses KLU
+  and a largest time step of 0.1 ns. On a 3-pair run of the TG-mult, KLU
+  took 39 s of analysis against Sparse 1.3's 196 s and gave the same block
+  charge.
 - One random sequence of signed operand pairs (seed 20261220) serves every
   variant. It has 101 pairs. Pair 0 is the state the sequence starts from,
   and each later pair is one transition, held for one period.
@@ -78,7 +80,8 @@ with the exact signed product (R22). A product still wrong there is a
 mismatch and is reported as late, with its settling time. The settling
 time runs from the midpoint of the ideal ramp, so it includes the kit
 driver, to the last VDD/2 crossing of any product bit before the sample
-point.
+point. For a late product it runs to the first time point after the sample
+point, within one more period, at which the product reads right.
 
 The period is the same for all variants (R25, R34). ``study.py probe`` runs
 the first 8 transitions of the sequence on every variant at a period of
@@ -132,8 +135,8 @@ it sits below the supply energy by their share. ``make study`` gives it for
 every variant over the whole sequence.
 
 ``python3 tests/test_study_run.py`` gave these for the 8 transitions. The
-block rows come from commit 238119f, and the drivers' row from the commit
-that added the drivers' check, whose run gave the same block rows:
+block rows come from commit 238119f, and the drivers' row from commit
+e8e20e7, which added the drivers' check and gave the same block rows:
 
 ================================== =========== ============== =======
 figure per transition              supply (fJ) second (fJ)    ratio
@@ -156,9 +159,8 @@ its own load:
 - Leakage. The leakage deck's current at the last pair's DC operating point
   against the block's mean current over the last 1.5 ns of a 6 ns period
   of the chunk deck, run with the gear method because the trapezoidal
-  method leaves the supply current ringing from step to step. On the
-  commit that added the case, both read 3.437 nA. The bound is a factor of
-  1.5.
+  method leaves the supply current ringing from step to step. On commit
+  e8e20e7 both read 3.437 nA. The bound is a factor of 1.5.
 - Settling. The reader's settling time of each of 3 pairs against
   ngspice's own measure of the last VDD/2 crossing of every product bit in
   the same deck, within 1 ps.
