@@ -177,6 +177,17 @@ def source_level(value, bit, vdd):
     return 0.0 if (value >> bit) & 1 else vdd
 
 
+def held_sources(state, bits, vdd, alter=False):
+    """Each operand bit's source at a DC level for one pair, as source lines or as control-section alters."""
+    lines = []
+    for number, operand in enumerate("ab"):
+        for bit in range(bits):
+            level = source_level(state[number] & ((1 << bits) - 1), bit, vdd)
+            lines.append(f"alter vs{operand}{bit} dc = {level:g}" if alter
+                         else f"Vs{operand}{bit} s{operand}{bit} 0 {level:g}")
+    return lines
+
+
 def chunk_deck(title, settings, block_file, bits, pairs, period, asks=None):
     """pairs[0] holds the operating point the chunk starts from; each later pair is one transition. With
     asks, the deck also prints those device capacitances at the starting point and writes every node's
@@ -211,16 +222,9 @@ def chunk_deck(title, settings, block_file, bits, pairs, period, asks=None):
 def leakage_deck(title, settings, block_file, bits, states):
     """Each state held at a DC operating point; the block's supply current of each is printed."""
     vdd = settings["corner"]["vdd"]
-    lines = head(title, settings, block_file, bits)
-    for number, operand in enumerate("ab"):
-        for bit in range(bits):
-            lines.append(f"Vs{operand}{bit} s{operand}{bit} 0 {source_level(states[0][number] & 0xFF, bit, vdd):g}")
-    lines += [".control"]
+    lines = head(title, settings, block_file, bits) + held_sources(states[0], bits, vdd) + [".control"]
     for index, state in enumerate(states):
-        for number, operand in enumerate("ab"):
-            for bit in range(bits):
-                lines.append(f"alter vs{operand}{bit} dc = "
-                             f"{source_level(state[number] & ((1 << bits) - 1), bit, vdd):g}")
+        lines += held_sources(state, bits, vdd, alter=True)
         lines += ["op", f"let leak{index} = -i(vblk)", f"echo \"leak{index} = $&leak{index}\""]
     lines += [f"echo \"{DONE_MARK}\"", "quit 0", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -548,8 +552,7 @@ def core_figures(def_path, lef_patterns):
 
 # COMMANDS
 def block_file_for(name, variant, work, bits=8):
-    text, devices = block_subckt(ROOT / variant["extracted"] if not Path(variant["extracted"]).is_absolute()
-                                 else variant["extracted"], bits)
+    text, devices = block_subckt(ROOT / variant["extracted"], bits)
     path = Path(work) / name / "block.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -919,15 +922,9 @@ def device_capacitance(name, settings, block_file, bits, pairs, work):
     pairs."""
     asks = capacitance_asks(settings, block_file, bits)
     vdd = settings["corner"]["vdd"]
-    lines = head(f"study {name}, device capacitance", settings, block_file, bits)
-    for number, operand in enumerate("ab"):
-        for bit in range(bits):
-            lines.append(f"Vs{operand}{bit} s{operand}{bit} 0 {source_level(pairs[0][number] & 0xFF, bit, vdd):g}")
+    lines = head(f"study {name}, device capacitance", settings, block_file, bits) + held_sources(pairs[0], bits, vdd)
     lines += [".control", "op"] + capacitance_lines(asks, "c0")
-    for number, operand in enumerate("ab"):
-        for bit in range(bits):
-            lines.append(f"alter vs{operand}{bit} dc = {source_level(pairs[1][number] & 0xFF, bit, vdd):g}")
-    lines += ["op"] + capacitance_lines(asks, "c1")
+    lines += held_sources(pairs[1], bits, vdd, alter=True) + ["op"] + capacitance_lines(asks, "c1")
     lines += [f"echo \"{DONE_MARK}\"", "quit 0", ".endc", ".end", ""]
     output, _ = run_ngspice("\n".join(lines), Path(work) / "capacitance")
     read_measures(output, [])
