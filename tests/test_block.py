@@ -46,12 +46,12 @@ def near(found, name, expected, reach):
 
 # UTILISATION
 # Two rows of 10 sites, 0.46 x 4.08 each: 37.536 um2. Two taps (1.8768 each), three inverters (1.38 x
-# 4.08, 5.6304 each) and an AND2 (2.30 x 4.08, 9.384) give 30.0288 um2, 80.000 %. The 2-site filler is
-# CLASS CORE SPACER and does not count; counted, it would give 90.000 %.
+# 4.08, 5.6304 each) and an AND2 (1.84 x 4.08, 7.5072) give 28.152 um2, 75.000 %. The 2-site filler is
+# CLASS CORE SPACER and does not count; counted, it would give 85.000 %.
 def hand_case(folder):
     found = figures(utilisation(CASE))
-    return (near(found, "cell_area_um2", 30.029, 0.001) or near(found, "core_area_um2", 37.536, 0.001)
-            or near(found, "utilisation_pct", 80.000, 0.001))
+    return (near(found, "cell_area_um2", 28.152, 0.001) or near(found, "core_area_um2", 37.536, 0.001)
+            or near(found, "utilisation_pct", 75.000, 0.001))
 
 
 def macro_sizes():

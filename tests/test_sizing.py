@@ -257,7 +257,8 @@ def trial_layout_cases(template):
             sites, netlist = size_cell.draw_trial("em12t_inv_1", ports, devices, Size((0.55, 0.70), (1, 2)), template,
                                                   Path(folder) / "drawn")
             wiring = size_cell.read_wiring(netlist, nets) if sites is not None else []
-            record("trial_layout_two_fingers", sites == 4 and len(wiring) > 0, f"{sites} sites, {len(wiring)} capacitors")
+            # Two pull-up fingers and one pull-down: two gate columns, 1.38 um once compacted.
+            record("trial_layout_two_fingers", sites == 3 and len(wiring) > 0, f"{sites} sites, {len(wiring)} capacitors")
         except BenchError as error:
             record("trial_layout_two_fingers", False, str(error))
         try:

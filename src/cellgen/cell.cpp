@@ -17,9 +17,10 @@ struct Chain {
 
 struct Contact {
     Row row;
-    int half;
+    Coord x;
     std::string net;
     Coord width;
+    bool end;                                     // at a diffusion's end, where licon.5a leaves licon.5c to the tracks
 };
 
 bool isRail(const std::string &net) { return net == "VGND" || net == "VPWR"; }
@@ -82,8 +83,8 @@ Cell startCell(const Template &tech, const Subcircuit &circuit, const Placement 
     return cell;
 }
 
-Router railRouter(const Template &tech, Coord width) {
-    Router router(tech, width);
+Router railRouter(const Template &tech, Coord width, const std::vector<Coord> &lines) {
+    Router router(tech, width, lines);
     router.addFixed("VGND", rail(tech, width, true, tech.liRailWidth));
     router.addFixed("VPWR", rail(tech, width, false, tech.liRailWidth));
     router.addMetal("VGND", rail(tech, width, true, tech.railWidth));
@@ -91,24 +92,31 @@ Router railRouter(const Template &tech, Coord width) {
     return router;
 }
 
-bool keepsLiSpacing(const Router &router, const std::string &stage, std::string &why) {
+bool keepsLiSpacing(const Router &router, const std::string &stage, std::string &why, std::string &net) {
     auto clashes = router.conflicts();
     if (clashes.empty()) return true;
-    why = stage + " li1 of " + clashes.front() + " breaks li.3";
+    why = stage + " li1 of " + clashes.front().first + " and " + clashes.front().second + " breaks li.3";
+    net = clashes.front().first;
     return false;
 }
 
-// One diffusion per chain and the junctions to contact
+// Gate centre to the centre of its diffusion contact, and that centre to the diffusion's end
+Coord contactOffset(const Rules &rules) { return rules.polyWidth / 2 + rules.liconGateSpace + rules.liconSize / 2; }
+Coord diffusionEnd(const Rules &rules) { return rules.liconSize / 2 + rules.liconDiffEnclosure; }
+
+// One diffusion per chain and the junctions to contact. A junction between two gates is contacted
+// halfway between them, on the 5 nm grid.
 std::vector<Contact> drawDiffusion(const Template &tech, const Subcircuit &circuit, const Placement &placement, Cell &cell) {
     const Rules &rules = tech.rules;
     const auto &devices = circuit.devices;
+    const auto &x = placement.columnX;
+    const Coord offset = contactOffset(rules), end = diffusionEnd(rules);
     std::vector<Contact> contacts;
     for (Row row : {Row::N, Row::P}) {
         for (const Chain &chain : chains(circuit, placement, row)) {
             int first = placement.column[chain.devices.front()], last = placement.column[chain.devices.back()];
             Coord chainWidth = devices[chain.devices.front()].width;
-            Coord end = rules.liconSize / 2 + rules.liconDiffEnclosureEnd;
-            Rect diff{tech.siteWidth * first - end, 0, tech.siteWidth * (last + 1) + end, 0};
+            Rect diff{x[first] - offset - end, 0, x[last] + offset + end, 0};
             if (row == Row::N) {
                 diff.y0 = tech.ndiffBottom;
                 diff.y1 = tech.ndiffBottom + chainWidth;
@@ -123,7 +131,10 @@ std::vector<Contact> drawDiffusion(const Template &tech, const Subcircuit &circu
                 std::string net = right >= 0 ? placement.leftNet(devices[right], right) : placement.rightNet(devices[left], left);
                 int here = (left >= 0) + (right >= 0);
                 if (!isRail(net) && !circuit.isPort(net) && appearances(circuit, net) <= here) continue;
-                contacts.push_back({row, 2 * position, net, chainWidth});
+                Coord at = left < 0 ? x[position] - offset
+                         : right < 0 ? x[position - 1] + offset
+                                     : (x[position - 1] + x[position]) / 2 / 5 * 5;
+                contacts.push_back({row, at, net, chainWidth, here == 1});
             }
         }
     }
@@ -135,20 +146,19 @@ bool drawContacts(const Template &tech, const std::vector<Contact> &contacts, Ce
     const Rules &rules = tech.rules;
     const Coord half = rules.liconSize / 2, liHalf = rules.liWidth / 2;
     for (const Contact &contact : contacts) {
-        Coord x = tech.halfColumnX(contact.half);
+        Coord x = contact.x;
+        Coord enclosure = contact.end ? rules.liconDiffEnclosureEnd : rules.liconDiffEnclosure;
         std::vector<int> tracks;
         if (contact.row == Row::N) {
             // N licons sit half a licon below their track so that the li.5 end stays off the next track.
             Coord top = tech.ndiffBottom + contact.width;
             for (int t = tech.firstSignalTrack; t < tech.lowBandTrack; ++t)
-                if (tech.trackY(t) + rules.liconDiffEnclosure <= top &&
-                    tech.trackY(t) - rules.liconSize - rules.liconDiffEnclosure >= tech.ndiffBottom)
+                if (tech.trackY(t) + enclosure <= top && tech.trackY(t) - rules.liconSize - enclosure >= tech.ndiffBottom)
                     tracks.push_back(t);
         } else {
             Coord bottom = tech.pdiffTop - contact.width;
             for (int t = tech.highBandTrack + 1; t <= tech.lastSignalTrack; ++t)
-                if (tech.trackY(t) - rules.liconDiffEnclosure >= bottom &&
-                    tech.trackY(t) + rules.liconSize + rules.liconDiffEnclosure <= tech.pdiffTop)
+                if (tech.trackY(t) - enclosure >= bottom && tech.trackY(t) + rules.liconSize + enclosure <= tech.pdiffTop)
                     tracks.push_back(t);
         }
         if (tracks.empty()) {
@@ -174,7 +184,8 @@ bool drawContacts(const Template &tech, const std::vector<Contact> &contacts, Ce
 }
 
 // Poly, gate contacts and input pin reservations; true when any gate contact is drawn
-// A column whose N and P gates differ is cut: each device gets its own poly and contact.
+// A column whose N and P gates differ is cut: each device gets its own poly and contact. A cut
+// column's li1 pads stand upright, because a neighbour 0.48 um away has its pad on one of their tracks.
 bool drawGates(const Template &tech, const Subcircuit &circuit, const Placement &placement, Cell &cell, Router &router) {
     const Rules &rules = tech.rules;
     const Coord half = rules.liconSize / 2, liHalf = rules.liWidth / 2;
@@ -190,8 +201,7 @@ bool drawGates(const Template &tech, const Subcircuit &circuit, const Placement 
             if (same == polys.end()) polys.push_back({d});
             else same->push_back(d);
         }
-        Coord x = tech.gateX(column);
-        int halfColumn = 2 * column + 1;
+        Coord x = placement.columnX[column];
         for (const std::vector<int> &poly : polys) {
             bool hasN = false, hasP = false;
             for (int d : poly) (devices[d].row == Row::N ? hasN : hasP) = true;
@@ -207,9 +217,11 @@ bool drawGates(const Template &tech, const Subcircuit &circuit, const Placement 
             anyGateContact = true;
 
             Coord padHalf = half + rules.liLiconEnclosureEnd;
-            router.addFixed(gate, {x - padHalf, y - liHalf, x + padHalf, y + liHalf});
+            if (polys.size() == 1) router.addFixed(gate, {x - padHalf, y - liHalf, x + padHalf, y + liHalf});
+            else router.addFixed(gate, {x - liHalf, y - padHalf, x + liHalf, y + padHalf});
             if (polys.size() == 1 && circuit.isPort(gate) && !reserved.count(gate)) {
-                Rect pin = router.edgeRect({halfColumn, tech.lowBandTrack}, {halfColumn, tech.highBandTrack});
+                int line = router.lineAt(x);
+                Rect pin = router.edgeRect({line, tech.lowBandTrack}, {line, tech.highBandTrack});
                 if (router.legal(gate, pin)) {
                     router.addFixed(gate, pin);
                     reserved.insert(gate);
@@ -220,29 +232,66 @@ bool drawGates(const Template &tech, const Subcircuit &circuit, const Placement 
     return anyGateContact;
 }
 
+// Each input's li1 reaches over the band to a met2 track beside its gate, and the mcon landings
+// there are kept clear of other nets' jumpers while the cell is routed, so that a pin boxed in by
+// its neighbours' pads keeps its access (R29).
+void reserveAccess(const Template &tech, const Subcircuit &circuit, const Placement &placement, Router &router) {
+    std::set<std::string> reserved;
+    for (size_t d = 0; d < circuit.devices.size(); ++d) {
+        const std::string &gate = circuit.devices[d].gate;
+        int column = placement.column[d];
+        if (!circuit.isPort(gate) || reserved.count(gate) || isCutColumn(circuit, placement.column, column)) continue;
+        Coord x = placement.columnX[column];
+        int line = router.lineAt(x);
+        if (router.onMetTwo(line)) continue;
+        Coord left = (x - tech.met2Offset) / tech.met2Pitch * tech.met2Pitch + tech.met2Offset;
+        std::vector<Coord> sides = {left, left + tech.met2Pitch};
+        if (x - left > left + tech.met2Pitch - x) std::swap(sides[0], sides[1]);
+        for (Coord side : sides) {
+            int target = router.lineAt(side);
+            if (target < 0) continue;
+            Rect reach = hull(router.edgeRect({line, tech.lowBandTrack}, {line, tech.highBandTrack}),
+                              router.edgeRect({target, tech.lowBandTrack}, {target, tech.highBandTrack}));
+            if (!router.legal(gate, reach)) continue;
+            router.addFixed(gate, reach);
+            for (int t = tech.lowBandTrack; t <= tech.highBandTrack; ++t) router.addKeepout(gate, router.mconLanding({target, t}));
+            reserved.insert(gate);
+            break;
+        }
+    }
+}
+
 // Nets in name order; trunked nets route last in each pass.
 std::optional<std::vector<std::string>> route(const Template &tech, const Placement &placement, int jumperCost, Router &router,
-                                              std::string &why) {
+                                              std::string &why, std::string &net) {
     std::set<std::string> netSet;
     for (const Shape &shape : router.shapes()) netSet.insert(shape.net);
     std::vector<std::string> order(netSet.begin(), netSet.end());
     std::stable_sort(order.begin(), order.end(), [&](const std::string &a, const std::string &b) {
         return placement.trunk.count(a) < placement.trunk.count(b);
     });
-    if (!router.routeNets(order, placement.trunk, jumperCost, tech.routingPasses, why)) return std::nullopt;
+    if (!router.routeNets(order, placement.trunk, jumperCost, tech.routingPasses, why)) {
+        net = router.failedNet();
+        return std::nullopt;
+    }
     for (const std::string &net : order) router.fillGaps(net);
     return order;
 }
 
 // Pin growth, directions and access points
 bool addPins(const Template &tech, const Subcircuit &circuit, const std::vector<std::string> &order, Router &router,
-             Cell &cell, std::string &why) {
+             Cell &cell, std::string &why, std::string &failedNet) {
     std::vector<std::string> signalPins;
     for (const std::string &port : circuit.ports)
         if (!isSupply(port)) signalPins.push_back(port);
-    router.growPins(signalPins, 2);
+    router.clearKeepouts();
+    router.growPins(signalPins, 2 * tech.trackPitch);
     for (const std::string &net : order) router.fillGaps(net);
-    if (!keepsLiSpacing(router, "routed", why)) return false;
+    // Where li1 cannot reach a third met2 track, a landing on the pin lets a via1 reach it (R29).
+    for (const std::string &pin : signalPins)
+        while (static_cast<int>(router.accessPoints(pin).size()) < tech.pinMinPoints && router.addPinLanding(pin)) {
+        }
+    if (!keepsLiSpacing(router, "routed", why, failedNet)) return false;
 
     for (const std::string &port : circuit.ports) {
         Pin pin;
@@ -262,11 +311,13 @@ bool addPins(const Template &tech, const Subcircuit &circuit, const std::vector<
             std::vector<Node> nodes = pin.mcon.empty() ? router.liNodes(port) : pin.mcon;
             if (nodes.empty()) {
                 why = "pin " + port + " is not on the li1 grid";
+                failedNet = port;
                 return false;
             }
             pin.label = nodes[nodes.size() / 2];
             if (static_cast<int>(pin.access.size()) < tech.pinMinPoints) {
                 why = "pin " + port + " has " + std::to_string(pin.access.size()) + " access points";
+                failedNet = port;
                 return false;
             }
         }
@@ -282,6 +333,10 @@ void drawLi(const std::vector<std::string> &order, const Router &router, Cell &c
         for (const Rect &rect : jumper.metal()) add(cell.shapes, "met1", rect, jumper.net);
         add(cell.shapes, "mcon", jumper.viaFrom, jumper.net);
         add(cell.shapes, "mcon", jumper.viaTo, jumper.net);
+    }
+    for (const Jumper &landing : router.landings()) {
+        add(cell.shapes, "met1", landing.bar, landing.net);
+        add(cell.shapes, "mcon", landing.viaFrom, landing.net);
     }
 }
 
@@ -305,7 +360,7 @@ void drawLabels(const Template &tech, const Subcircuit &circuit, Cell &cell) {
     for (const Pin &pin : cell.pins) {
         if (pin.direction == Direction::Input || pin.direction == Direction::Output) {
             const Node &node = pin.label;
-            Coord x = tech.halfColumnX(node.half), y = tech.trackY(node.track);
+            Coord x = cell.gridX.at(node.half), y = tech.trackY(node.track);
             cell.labels.push_back({"li1_label", pin.name, x, y});
             add(cell.shapes, "li1_pin", centred(x, y, rules.mconSize, rules.mconSize), pin.name);
         }
@@ -323,30 +378,41 @@ void drawLabels(const Template &tech, const Subcircuit &circuit, Cell &cell) {
 }  // namespace
 
 std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circuit, const Placement &placement,
-                                  std::string &why) {
+                                  std::string &why, std::string &failedNet) {
     Cell cell = startCell(tech, circuit, placement);
-    Router router = railRouter(tech, cell.width);
-
     std::vector<Contact> contacts = drawDiffusion(tech, circuit, placement, cell);
+    std::vector<Coord> lines;
+    for (const Contact &contact : contacts) lines.push_back(contact.x);
+    for (Coord x : placement.columnX)
+        if (x > 0) lines.push_back(x);
+    Router router = railRouter(tech, cell.width, lines);
+    cell.gridX = router.lines();
+
     if (!drawContacts(tech, contacts, cell, router, why)) return std::nullopt;
     bool anyGateContact = drawGates(tech, circuit, placement, cell, router);
-    if (!keepsLiSpacing(router, "fixed", why)) return std::nullopt;
+    if (!keepsLiSpacing(router, "fixed", why, failedNet)) return std::nullopt;
 
-    // The dearest jumper that routes with full pin access keeps met1 to the fewest joins.
-    const Router fixed = router;
-    const Cell unrouted = cell;
+    // The dearest jumper that routes with full pin access keeps met1 to the fewest joins. Access is
+    // reserved only where the cell routes without full access otherwise.
     std::optional<std::vector<std::string>> order;
-    for (int jumperCost : tech.jumperCosts) {
-        router = fixed;
-        cell = unrouted;
-        std::string failure;
-        order = route(tech, placement, jumperCost, router, failure);
-        if (order && addPins(tech, circuit, *order, router, cell, failure)) {
-            cell.jumperCost = router.jumpers().empty() ? 0 : jumperCost;
-            break;
+    const Cell unrouted = cell;
+    for (bool reserve : {false, true}) {
+        Router fixed = router;
+        if (reserve) reserveAccess(tech, circuit, placement, fixed);
+        for (int jumperCost : tech.jumperCosts) {
+            Router trial = fixed;
+            cell = unrouted;
+            std::string failure;
+            order = route(tech, placement, jumperCost, trial, failure, failedNet);
+            if (order && addPins(tech, circuit, *order, trial, cell, failure, failedNet)) {
+                cell.jumperCost = trial.jumpers().empty() ? 0 : jumperCost;
+                router = trial;
+                break;
+            }
+            why = failure + " (jumper cost " + std::to_string(jumperCost) + (reserve ? ", access reserved)" : ")");
+            order.reset();
         }
-        why = failure + " (jumper cost " + std::to_string(jumperCost) + ")";
-        order.reset();
+        if (order) break;
     }
     if (!order) return std::nullopt;
 
@@ -355,6 +421,12 @@ std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circui
     drawWellsAndImplants(tech, anyGateContact, cell);
     drawLabels(tech, circuit, cell);
     return cell;
+}
+
+std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circuit, const Placement &placement,
+                                  std::string &why) {
+    std::string net;
+    return drawLogicCell(tech, circuit, placement, why, net);
 }
 
 Cell drawTapCell(const Template &tech, const std::string &name) {
@@ -440,11 +512,12 @@ Cell generateCell(const Template &tech, const Subcircuit &schematic) {
 
     PlacementLog log;
     std::optional<Cell> cell;
-    placeUntilAccepted(tech, circuit, [&](const Placement &placement, std::string &why) {
-        cell = drawLogicCell(tech, circuit, placement, why);
+    placeUntilAccepted(tech, circuit, [&](const Placement &placement, std::string &why, std::string &net) {
+        cell = drawLogicCell(tech, circuit, placement, why, net);
         return cell.has_value();
     }, log);
     cell->widened = log.widened;
+    cell->spares = log.spares;
     cell->attempts = log.attempts;
     return *cell;
 }

@@ -34,12 +34,17 @@ struct Cell {
     std::vector<Shape> shapes;
     std::vector<Label> labels;
     std::optional<Placement> placement;
-    int widened = 0;
+    std::vector<Coord> gridX;                     // the router's vertical lines; a pin's node half indexes them
+    int widened = 0;                              // columns past the least width
+    int spares = 0;                               // kept spare columns
     int attempts = 0;                             // placements tried, the drawn one included
     int jumperCost = 0;                           // of the routing drawn; 0 when li1 alone routed it
 };
 
-// Places, routes and draws a logic cell. Returns nothing with why set when routing fails.
+// Routes and draws a placed logic cell. Returns nothing with why set when routing fails, and the net
+// that failed where one can be named.
+std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circuit, const Placement &placement,
+                                  std::string &why, std::string &failedNet);
 std::optional<Cell> drawLogicCell(const Template &tech, const Subcircuit &circuit, const Placement &placement,
                                   std::string &why);
 
@@ -49,8 +54,9 @@ Cell drawTapCell(const Template &tech, const std::string &name);
 // A filler of the given sites: rails, well and implants as every logic cell carries them, nothing else.
 Cell drawFillCell(const Template &tech, const std::string &name, int sites);
 
-// Folds, places and draws a cell. A placement that cannot be routed is replaced at the same width; the
-// cell widens only when no other placement of that width is left. Throws on failure.
+// Folds, places and draws a cell. A placement that cannot be routed is replaced by another compacted
+// form at the same width; a spare column and then a wider column count follow only when none is left.
+// Throws on failure.
 Cell generateCell(const Template &tech, const Subcircuit &schematic);
 
 }  // namespace em12t

@@ -97,10 +97,31 @@ std::optional<Placement> place(const Template &tech, const Subcircuit &circuit, 
 
 namespace {
 
-Placement placeWithRetries(const Template &tech, const Subcircuit &circuit,
-                           const std::function<bool(const Placement &, std::string &)> &accept, PlacementLog &log) {
+// Gaps to try a spare column in: the right edge, the left edge, then each side of the failing net.
+std::vector<int> spareGaps(const Subcircuit &circuit, const Placement &placement, const std::string &net) {
+    const std::vector<int> occupied = occupiedColumns(placement.column);
+    const int last = static_cast<int>(occupied.size());
+    std::vector<int> gaps = {last, 0};
+    auto terminals = netTerminals(circuit, placement);
+    auto found = terminals.find(net);
+    if (found != terminals.end()) {
+        int low = last, high = 0;
+        for (const Terminal &terminal : found->second) {
+            int rank = static_cast<int>(std::lower_bound(occupied.begin(), occupied.end(), placement.column[terminal.device]) -
+                                        occupied.begin());
+            low = std::min(low, rank);
+            high = std::max(high, rank + 1);
+        }
+        for (int gap : {low, high})
+            if (std::find(gaps.begin(), gaps.end(), gap) == gaps.end()) gaps.push_back(gap);
+    }
+    return gaps;
+}
+
+Placement placeWithRetries(const Template &tech, const Subcircuit &circuit, const Acceptance &accept, PlacementLog &log) {
     PlacementRequest request;
     StageReport total;                            // the first run's widths, every run's counts
+    std::vector<std::pair<Placement, std::string>> routedHere;   // placements the track stage took, each with its failing net
     int triesHere = 0;
     std::string why;
 
@@ -110,47 +131,68 @@ Placement placeWithRetries(const Template &tech, const Subcircuit &circuit,
         for (const std::string &failure : log.failures) message << "\n  " << failure;
         throw PlacerError(message.str());
     };
+    // rejection holds the track stage's reason where placed is false.
+    auto tryPlacement = [&](Placement &placement, bool placed, std::string rejection, std::string &net) {
+        ++log.attempts;
+        net.clear();
+        if (placed && accept(placement, rejection, net)) {
+            total.undecided = placement.report.undecided;
+            placement.report = total;
+            log.spares = static_cast<int>(placement.spares.size());
+            return true;
+        }
+        log.failures.push_back(std::to_string(placement.lastColumn) + " columns, " +
+                               (placement.spares.empty() ? "" : std::to_string(placement.spares.size()) + " spare, ") +
+                               std::to_string(placement.sites) + " sites, placement " + std::to_string(log.attempts) +
+                               (placed ? ": " : ": track stage: ") + rejection);
+        return false;
+    };
 
     while (true) {
-        auto placement = placeColumns(tech, circuit, request, why);
-        if (!placement) {
-            if (request.width == 0) fail("width stage: " + why);
-            // Widen only once the width stage is unsat at this width with every exclusion (R16).
-            if (log.widened == tech.maxWiden) fail("widened " + std::to_string(log.widened) + " times");
-            ++log.widened;
-            ++request.width;
-            triesHere = 0;
-            continue;
-        }
-        if (request.width == 0) {
+        std::optional<Placement> placement;
+        if (triesHere < tech.placementsPerWidth) placement = placeColumns(tech, circuit, request, why);
+        if (request.width == 0 && !placement) fail("width stage: " + why);
+        if (placement && request.width == 0) {
             total.eulerBound = placement->report.eulerBound;
             total.leastWidth = placement->report.leastWidth;
             total.provenBelow = placement->report.provenBelow;
             request.width = placement->lastColumn;
         }
 
-        ++log.attempts;
-        ++triesHere;
-        std::string rejection;
-        bool placed = assignTracks(tech, circuit, request, *placement, rejection);
-        total.addCounts(placement->report);
-        if (placed && accept(*placement, rejection)) {
-            total.undecided = placement->report.undecided;
-            placement->report = total;
-            return *placement;
+        if (placement) {
+            ++triesHere;
+            std::string rejection, net;
+            bool placed = assignTracks(tech, circuit, request, *placement, rejection);
+            total.addCounts(placement->report);
+            if (tryPlacement(*placement, placed, rejection, net)) return *placement;
+            if (placed) routedHere.push_back({*placement, net});
+            request.excluded.push_back(placement->column);
+            continue;
         }
-        log.failures.push_back(std::to_string(placement->sites) + " sites, placement " + std::to_string(log.attempts) +
-                               (placed ? ": " : ": track stage: ") + rejection);
-        if (triesHere == tech.placementsPerWidth)
-            fail(std::to_string(triesHere) + " placements tried at " + std::to_string(request.width) + " columns");
-        request.excluded.push_back(placement->column);
+
+        // This width is exhausted: a kept spare column on each routed placement, first at an edge and then
+        // beside the net it failed on, and only then one more column (R16, R29).
+        for (auto &[tried, failedNet] : routedHere)
+            for (int gap : spareGaps(circuit, tried, failedNet)) {
+                Placement wider = tried;
+                wider.spares = {gap};
+                compact(tech, circuit, wider);
+                std::string net;
+                if (tryPlacement(wider, true, "", net)) return wider;
+            }
+        if (log.widened == tech.maxWiden)
+            fail("widened " + std::to_string(log.widened) + " times, " + std::to_string(triesHere) + " placements tried at " +
+                 std::to_string(request.width) + " columns");
+        ++log.widened;
+        ++request.width;
+        triesHere = 0;
+        routedHere.clear();
     }
 }
 
 }  // namespace
 
-Placement placeUntilAccepted(const Template &tech, const Subcircuit &circuit,
-                             const std::function<bool(const Placement &, std::string &)> &accept, PlacementLog &log) {
+Placement placeUntilAccepted(const Template &tech, const Subcircuit &circuit, const Acceptance &accept, PlacementLog &log) {
     try {
         return placeWithRetries(tech, circuit, accept, log);
     } catch (const PlacerError &error) {

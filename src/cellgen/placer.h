@@ -19,7 +19,7 @@ struct PlacerError : std::runtime_error {
 
 struct PlacementRequest {
     int width = 0;                                // last gate column; 0 searches upward from the Euler bound
-    std::vector<std::vector<int>> excluded;       // column vectors already tried, each with its mirror image
+    std::vector<std::vector<int>> excluded;       // the compacted forms of these column vectors, each with its mirror image
     std::map<int, int> fixedColumn;               // device index to gate column
     std::map<int, int> fixedGateTrack;            // device index to band track
     bool objectives = true;                       // false takes the first placement at the least width
@@ -48,7 +48,10 @@ struct Placement {
     std::vector<int> gateTrack;                   // band track of each device's poly contact
     std::map<std::string, int> trunk;             // horizontal track of each net that spans columns
     int lastColumn = 0;
-    int sites = 0;
+    int sites = 0;                                // of the compacted cell
+    Coord width = 0;                              // last gate plus its edge distance, before rounding to sites
+    std::vector<Coord> columnX;                   // compacted gate x of each column, 0 where it is empty
+    std::vector<int> spares;                      // gaps that keep a spare column: 0 the left edge, k after the k-th occupied column
     int crossingDensity = 0;
     int totalSpan = 0;                            // half columns, signal nets
     long long tracksUsed = 0;
@@ -64,6 +67,30 @@ struct Placement {
 };
 
 bool isSupply(const std::string &net);
+
+// COMPACTION
+// A gap between two occupied columns is shared where a row's diffusion runs across it, a break where a
+// row's diffusion ends on both sides, and open where no row has devices on both sides.
+enum class Gap { Shared, Break, Open };
+
+// The layout a column vector stands for: the rank of each device's column among the occupied ones and
+// the kind of each gap. Column vectors that differ in empty columns alone have one form.
+struct CompactedForm {
+    std::vector<int> rank;
+    std::vector<Gap> gaps;                        // gaps[r] lies between ranks r and r + 1
+    bool operator==(const CompactedForm &other) const { return rank == other.rank && gaps == other.gaps; }
+};
+
+CompactedForm compactedForm(const Subcircuit &circuit, const std::vector<int> &column);
+CompactedForm mirroredForm(const CompactedForm &form);
+// Columns of a placement that hold a device, in order
+std::vector<int> occupiedColumns(const std::vector<int> &column);
+// True where the column's N and P devices have different gates, so that each has its own poly
+bool isCutColumn(const Subcircuit &circuit, const std::vector<int> &column, int at);
+
+// Sets each occupied column at the least distance from its left neighbour that the template's gate
+// placement allows, keeps the placement's spare columns and rounds the width up to whole sites.
+void compact(const Template &tech, const Subcircuit &circuit, Placement &placement);
 
 // A device in column c has its left diffusion at half column 2c, its gate at 2c + 1 and its
 // right diffusion at 2c + 2.
@@ -89,7 +116,7 @@ int eulerBound(const Template &tech, const Subcircuit &circuit);
 std::optional<Placement> placeColumns(const Template &tech, const Subcircuit &circuit, const PlacementRequest &request,
                                       std::string &why);
 
-// Every placement at one width, one of each mirror pair, up to limit, objectives left aside.
+// Every column vector at one width, one of each mirror pair, up to limit, objectives left aside.
 // The width stage's rlimit bounds the whole walk.
 std::vector<Placement> enumeratePlacements(const Template &tech, const Subcircuit &circuit, int width, int limit);
 
@@ -109,13 +136,18 @@ int totalSpan(const Subcircuit &circuit, const Placement &placement);
 struct PlacementLog {
     int attempts = 0;                             // placements handed to accept
     int widened = 0;                              // columns added past the least width
+    int spares = 0;                               // spare columns in the accepted placement
     std::vector<std::string> failures;
 };
 
+// Takes a placement, or sets why and the net that failed where it can name one.
+using Acceptance = std::function<bool(const Placement &, std::string &why, std::string &net)>;
+
 // Places until accept takes a placement. A placement that the track stage or accept rejects is
-// excluded with its mirror image and the width stage asked again at the same width; the cell
-// widens only when that width is unsat. Throws PlacerError when a limit of the template is reached.
-Placement placeUntilAccepted(const Template &tech, const Subcircuit &circuit,
-                             const std::function<bool(const Placement &, std::string &)> &accept, PlacementLog &log);
+// excluded by its compacted form with its mirror image and the width stage asked again at the same
+// width. Once that width is unsat or its placements are used up, each rejected placement is tried
+// with a kept spare column, and only then does the cell widen by a column. Throws PlacerError when
+// a limit of the template is reached.
+Placement placeUntilAccepted(const Template &tech, const Subcircuit &circuit, const Acceptance &accept, PlacementLog &log);
 
 }  // namespace em12t

@@ -1,19 +1,38 @@
 #include "router.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <functional>
 #include <numeric>
+#include <optional>
 #include <queue>
 #include <set>
 
 namespace em12t {
 
 Router::Router(const Template &tech, Coord width)
-    : techPointer_(&tech), width_(width), halves_(static_cast<int>(2 * width / tech.siteWidth)) {}
+    : techPointer_(&tech), width_(width), halves_(static_cast<int>(2 * width / tech.siteWidth)) {
+    for (int h = 0; h <= halves_; ++h) lines_.push_back(tech.halfColumnX(h));
+}
+
+Router::Router(const Template &tech, Coord width, const std::vector<Coord> &lines) : techPointer_(&tech), width_(width) {
+    std::set<Coord> unique(lines.begin(), lines.end());
+    for (Coord x = tech.met2Offset; x < width; x += tech.met2Pitch) unique.insert(x);
+    lines_.push_back(0);
+    for (Coord x : unique)
+        if (x > 0 && x < width) lines_.push_back(x);
+    lines_.push_back(width);
+    halves_ = static_cast<int>(lines_.size()) - 1;
+}
+
+bool Router::onMetTwo(int line) const {
+    Coord x = lines_.at(line);
+    return line > 0 && line < halves_ && (x - tech().met2Offset) % tech().met2Pitch == 0;
+}
 
 Rect Router::nodeRect(const Node &node) const {
-    return centred(tech().halfColumnX(node.half), tech().trackY(node.track), tech().rules.liWidth, tech().rules.liWidth);
+    return centred(x(node.half), tech().trackY(node.track), tech().rules.liWidth, tech().rules.liWidth);
 }
 
 Rect Router::edgeRect(const Node &a, const Node &b) const { return hull(nodeRect(a), nodeRect(b)); }
@@ -28,13 +47,22 @@ bool Router::legal(const std::string &net, const Rect &rect) const {
     return true;
 }
 
-std::vector<std::string> Router::conflicts() const {
-    std::vector<std::string> found;
+std::vector<std::pair<std::string, std::string>> Router::conflicts() const {
+    std::vector<std::pair<std::string, std::string>> found;
     for (size_t i = 0; i < shapes_.size(); ++i)
         for (size_t j = i + 1; j < shapes_.size(); ++j)
             if (shapes_[i].net != shapes_[j].net && !spaced(shapes_[i].rect, shapes_[j].rect, tech().rules.liSpace))
-                found.push_back(shapes_[i].net + " and " + shapes_[j].net);
+                found.push_back({shapes_[i].net, shapes_[j].net});
     return found;
+}
+
+void Router::clearKeepouts() {
+    metal_.erase(std::remove_if(metal_.begin(), metal_.end(), [](const Shape &shape) { return shape.layer == "keepout"; }), metal_.end());
+}
+
+int Router::lineAt(Coord at) const {
+    auto found = std::find(lines_.begin(), lines_.end(), at);
+    return found == lines_.end() ? -1 : static_cast<int>(found - lines_.begin());
 }
 
 bool Router::overlapsNet(const std::string &net, const Rect &rect) const {
@@ -123,14 +151,12 @@ bool Router::metalClear(const std::string &net, const Rect &rect) const {
 std::optional<Jumper> Router::jumper(const std::string &net, const Node &a, const Node &b) const {
     const Rules &rules = tech().rules;
     if (a.track != b.track && a.half != b.half) return std::nullopt;
-    if (std::abs(a.half - b.half) + std::abs(a.track - b.track) < 2) return std::nullopt;
+    if (a == b || !spaced(mconCut(a), mconCut(b), rules.mconSpace)) return std::nullopt;
 
     // Landings lie along the track whichever way the bar runs. Laid across it, a landing comes
     // 0.125 um from wires on both neighbouring tracks (m1.2), which a block router cannot see.
     auto via = [&](const Node &node) { return mconCut(node); };
-    auto wire = [&](const Node &node) {
-        return centred(tech().halfColumnX(node.half), tech().trackY(node.track), rules.met1Width, rules.met1Width);
-    };
+    auto wire = [&](const Node &node) { return centred(x(node.half), tech().trackY(node.track), rules.met1Width, rules.met1Width); };
     Jumper result{net, a, b, hull(wire(a), wire(b)), via(a), via(b), mconLanding(a), mconLanding(b)};
     if (!legal(net, nodeRect(a)) || !legal(net, nodeRect(b))) return std::nullopt;
     for (const Rect &rect : result.metal())
@@ -201,6 +227,7 @@ bool Router::routeNets(const std::vector<std::string> &nets, const std::map<std:
                        int passes, std::string &why) {
     Negotiation state;
     state.jumperCost = jumperCost;
+    failedNet_.clear();
     auto ripUp = [&](const std::string &net) {
         wires_.erase(std::remove_if(wires_.begin(), wires_.end(), [&](const Wire &wire) { return wire.net == net; }), wires_.end());
         jumpers_.erase(std::remove_if(jumpers_.begin(), jumpers_.end(), [&](const Jumper &jumper) { return jumper.net == net; }),
@@ -238,6 +265,7 @@ bool Router::routeNets(const std::vector<std::string> &nets, const std::map<std:
             ripUp(net);
             if (!routeNet(net)) {
                 why = "no li1 or met1 path joins net " + net;
+                failedNet_ = net;
                 return false;
             }
         }
@@ -335,7 +363,10 @@ bool Router::joinGroups(const std::string &net, int trunk, const std::vector<Rec
             if (done.count(next)) continue;
             int clashes = liCost(net, edgeRect(node, next));
             if (clashes < 0 || (state.sequential && clashes > 0)) continue;
-            double step = (10 + 10 * history(state.liHistory, next)) * (1 + state.present * clashes);
+            // A step costs 10 a track, and across the lines 10 a half site.
+            double length = next.track != node.track ? 10.0 : 10.0 * static_cast<double>(std::abs(x(next.half) - x(node.half))) /
+                                                                  static_cast<double>(tech().siteWidth / 2);
+            double step = (length + 10 * history(state.liHistory, next)) * (1 + state.present * clashes);
             if (next.track == node.track && trunk > 0 && node.track != trunk) step += 4;
             relax(node, next, distance + step);
         }
@@ -352,7 +383,7 @@ bool Router::joinGroups(const std::string &net, int trunk, const std::vector<Rec
         // A longer bar contains a shorter one, so each direction stops at the first bar that the rails block.
         const int directions[4][2] = {{-1, 0}, {1, 0}, {0, -1}, {0, 1}};
         for (const auto &direction : directions) {
-            for (int length = 2;; ++length) {
+            for (int length = 1;; ++length) {
                 Node next{node.half + direction[0] * length, node.track + direction[1] * length};
                 if (next.half < 1 || next.half >= halves_ || next.track < firstTrack || next.track > lastTrack) break;
                 if (!metalClear(net, hull(nodeRect(node), nodeRect(next)))) break;
@@ -362,7 +393,10 @@ bool Router::joinGroups(const std::string &net, int trunk, const std::vector<Rec
                 int clashes = jumperClashes(*bar) + std::max(0, liCost(net, nodeRect(next)));
                 double metalHistory = 0;
                 for (const Node &covered : barNodes(*bar)) metalHistory += history(state.metalHistory, covered);
-                double step = (10.0 * state.jumperCost + 10 * length + 10 * metalHistory) * (1 + state.present * clashes);
+                double reach = direction[1] != 0 ? 10.0 * length
+                                                 : 10.0 * static_cast<double>(std::abs(x(next.half) - x(node.half))) /
+                                                       static_cast<double>(tech().siteWidth / 2);
+                double step = (10.0 * state.jumperCost + reach + 10 * metalHistory) * (1 + state.present * clashes);
                 if (relax(node, next, distance + step)) jumpedTo.emplace(next, *bar);
             }
         }
@@ -399,6 +433,14 @@ void Router::fillGaps(const std::string &net) {
                     fills.push_back({std::min(a.x1, b.x1), std::max(a.y0, b.y0), std::max(a.x0, b.x0), std::min(a.y1, b.y1)});
                 else if (dy > 0 && dy < space && dx < 0)
                     fills.push_back({std::max(a.x0, b.x0), std::min(a.y1, b.y1), std::min(a.x1, b.x1), std::max(a.y0, b.y0)});
+                else if (dx > 0 && dy > 0 && dx * dx + dy * dy < space * space) {
+                    // A corner gap: one li1-wide patch over both corners, where it keeps li.3 from other nets
+                    Coord growX = std::max<Coord>(1, (tech().rules.liWidth - dx + 1) / 2), growY = std::max<Coord>(1, (tech().rules.liWidth - dy + 1) / 2);
+                    Rect patch{std::min(a.x1, b.x1) - growX, std::min(a.y1, b.y1) - growY, std::max(a.x0, b.x0) + growX,
+                               std::max(a.y0, b.y0) + growY};
+                    patch = {patch.x0 / 5 * 5, patch.y0 / 5 * 5, (patch.x1 + 4) / 5 * 5, (patch.y1 + 4) / 5 * 5};
+                    if (legal(net, patch)) fills.push_back(patch);
+                }
             }
         bool added = false;
         for (const Rect &fill : fills)
@@ -415,13 +457,20 @@ bool Router::covered(const std::string &net, const Rect &rect) const { return co
 // The kit's L1M1 and M1M2 landings, laid along the track
 Rect Router::mconLanding(const Node &node) const {
     const Rules &rules = tech().rules;
-    return centred(tech().halfColumnX(node.half), tech().trackY(node.track), rules.mconSize + 2 * rules.met1MconEnclosureEnd,
+    return centred(x(node.half), tech().trackY(node.track), rules.mconSize + 2 * rules.met1MconEnclosureEnd,
                    rules.mconSize + 2 * rules.met1MconEnclosure);
+}
+
+Rect Router::pinLanding(const Node &node) const {
+    Rect landing = mconLanding(node);
+    const double across = static_cast<double>(landing.height());
+    const Coord along = static_cast<Coord>(std::ceil(tech().rules.met1Area * 1e6 / across / 10.0)) * 10;
+    return centred(x(node.half), tech().trackY(node.track), std::max(landing.width(), along), landing.height());
 }
 
 Rect Router::via1Landing(const Node &node) const {
     const Rules &rules = tech().rules;
-    return centred(tech().halfColumnX(node.half), tech().trackY(node.track), rules.via1Size + 2 * rules.met1Via1EnclosureEnd,
+    return centred(x(node.half), tech().trackY(node.track), rules.via1Size + 2 * rules.met1Via1EnclosureEnd,
                    rules.via1Size + 2 * rules.met1Via1Enclosure);
 }
 
@@ -432,22 +481,51 @@ bool Router::landingClear(const std::string &net, const Rect &landing) const {
 }
 
 Rect Router::mconCut(const Node &node) const {
-    return centred(tech().halfColumnX(node.half), tech().trackY(node.track), tech().rules.mconSize, tech().rules.mconSize);
+    return centred(x(node.half), tech().trackY(node.track), tech().rules.mconSize, tech().rules.mconSize);
 }
 
 // A block router's mcon keeps ct.2 from the jumpers' own, or lies on one.
 bool Router::cutClear(const Node &node) const {
     Rect cut = mconCut(node);
-    for (const Jumper &jumper : jumpers_)
-        for (const Rect &placed : {jumper.viaFrom, jumper.viaTo})
-            if (!(placed == cut) && !spaced(placed, cut, tech().rules.mconSpace)) return false;
+    for (const std::vector<Jumper> *list : {&jumpers_, &landings_})
+        for (const Jumper &jumper : *list)
+            for (const Rect &placed : {jumper.viaFrom, jumper.viaTo})
+                if (!(placed == cut) && !spaced(placed, cut, tech().rules.mconSpace)) return false;
+    return true;
+}
+
+bool Router::addPinLanding(const std::string &net) {
+    size_t best = accessPoints(net).size();
+    std::optional<Node> chosen;
+    for (int h = 1; h < halves_; ++h)
+        for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack; ++t) {
+            Node node{h, t};
+            Rect landing = pinLanding(node);
+            if (!covered(net, mconCut(node)) || !landingClear(net, landing) || !cutClear(node)) continue;
+            if (landing.x0 < tech().rules.met1Space / 2 || landing.x1 > width_ - tech().rules.met1Space / 2) continue;
+            bool notched = false;
+            for (const Shape &shape : metal_)
+                notched = notched || (shape.net == net && !overlaps(shape.rect, landing) && !spaced(shape.rect, landing, tech().rules.met1Space));
+            if (notched) continue;
+            metal_.push_back({"met1", net, landing});
+            size_t count = accessPoints(net).size();
+            metal_.pop_back();
+            if (count > best) {
+                best = count;
+                chosen = node;
+            }
+        }
+    if (!chosen) return false;
+    Rect landing = pinLanding(*chosen), cut = mconCut(*chosen);
+    metal_.push_back({"met1", net, landing});
+    landings_.push_back({net, *chosen, *chosen, landing, cut, cut, landing, landing});
     return true;
 }
 
 std::vector<Node> Router::mconPoints(const std::string &net) const {
     std::vector<Node> points;
-    for (int h = 1; h < halves_; h += 2)
-        for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack; ++t) {
+    for (int h = 1; h < halves_; ++h)
+        for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack && onMetTwo(h); ++t) {
             Node node{h, t};
             if (covered(net, mconCut(node)) && landingClear(net, mconLanding(node)) && cutClear(node)) points.push_back(node);
         }
@@ -462,8 +540,8 @@ std::vector<Node> Router::via1Points(const std::string &net) const {
         if (shape.net == net) metal.push_back(shape.rect);
     std::vector<Node> points;
     if (metal.empty()) return points;
-    for (int h = 1; h < halves_; h += 2)
-        for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack; ++t) {
+    for (int h = 1; h < halves_; ++h)
+        for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack && onMetTwo(h); ++t) {
             Node node{h, t};
             Rect landing = via1Landing(node);
             bool onPin = coveredBy(landing, metal);
@@ -490,7 +568,7 @@ std::vector<Node> Router::accessPoints(const std::string &net) const {
     return points;
 }
 
-void Router::growPins(const std::vector<std::string> &pins, int maxSteps) {
+void Router::growPins(const std::vector<std::string> &pins, Coord maxLength) {
     std::set<std::string> finished;
     for (int round = 0; round < 400 && finished.size() < pins.size(); ++round) {
         // LEAST-SERVED PIN FIRST
@@ -505,37 +583,44 @@ void Router::growPins(const std::vector<std::string> &pins, int maxSteps) {
             }
         }
 
+        // Shortest li1 path from the pin to a met2 crossing it does not yet reach
         auto points = accessPoints(pin);
         std::set<Node> have(points.begin(), points.end());
         std::map<Node, Node> previous;
-        std::map<Node, int> depth;
-        std::queue<Node> queue;
+        std::map<Node, Coord> reach;
+        using Entry = std::pair<Coord, Node>;
+        std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
         for (int h = 1; h < halves_; ++h)
             for (int t = tech().firstSignalTrack; t <= tech().lastSignalTrack; ++t) {
                 Node node{h, t};
                 if (overlapsNet(pin, nodeRect(node)) && legal(pin, nodeRect(node))) {
-                    depth[node] = 0;
-                    queue.push(node);
+                    reach[node] = 0;
+                    queue.push({0, node});
                 }
             }
         bool grown = false;
+        std::set<Node> done;
         while (!queue.empty() && !grown) {
-            Node node = queue.front();
+            auto [distance, node] = queue.top();
             queue.pop();
-            if (depth[node] >= maxSteps) continue;
+            if (done.count(node)) continue;
+            done.insert(node);
+            if (distance > 0 && onMetTwo(node.half) && !have.count(node) && landingClear(pin, mconLanding(node)) && cutClear(node)) {
+                for (Node step = node; previous.count(step); step = previous[step]) addFixed(pin, edgeRect(previous[step], step));
+                fillGaps(pin);
+                grown = true;
+                break;
+            }
             const Node steps[4] = {{node.half, node.track - 1}, {node.half, node.track + 1}, {node.half - 1, node.track}, {node.half + 1, node.track}};
             for (const Node &next : steps) {
                 if (next.half < 1 || next.half >= halves_ || next.track < tech().firstSignalTrack || next.track > tech().lastSignalTrack) continue;
-                if (depth.count(next) || !legal(pin, edgeRect(node, next))) continue;
-                depth[next] = depth[node] + 1;
+                if (done.count(next) || !legal(pin, edgeRect(node, next))) continue;
+                Coord total = distance + (next.track != node.track ? tech().trackPitch : std::abs(x(next.half) - x(node.half)));
+                auto known = reach.find(next);
+                if (total > maxLength || (known != reach.end() && known->second <= total)) continue;
+                reach[next] = total;
                 previous[next] = node;
-                if (next.half % 2 == 1 && !have.count(next) && landingClear(pin, mconLanding(next)) && cutClear(next)) {
-                    for (Node step = next; previous.count(step); step = previous[step]) addFixed(pin, edgeRect(previous[step], step));
-                    fillGaps(pin);
-                    grown = true;
-                    break;
-                }
-                queue.push(next);
+                queue.push({total, next});
             }
         }
         if (!grown) finished.insert(pin);

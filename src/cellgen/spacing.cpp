@@ -1,5 +1,6 @@
 #include "spacing.h"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
@@ -10,6 +11,30 @@ double distance(const Rect &a, const Rect &b) {
     double dy = static_cast<double>(std::max<Coord>(0, gapY(a, b)));
     return std::sqrt(dx * dx + dy * dy);
 }
+
+namespace {
+
+// The box between two shapes of one net, filled by that net's own shapes on their layer: the two are
+// steps of one polygon, not the sides of a notch.
+bool gapCovered(const std::vector<Shape> &shapes, const Shape &a, const Shape &b) {
+    Rect box{std::min(a.rect.x1, b.rect.x1), std::min(a.rect.y1, b.rect.y1), std::max(a.rect.x0, b.rect.x0),
+             std::max(a.rect.y0, b.rect.y0)};
+    if (box.x0 > box.x1) std::swap(box.x0, box.x1);
+    if (box.y0 > box.y1) std::swap(box.y0, box.y1);
+    if (box.empty()) return false;
+    std::vector<Rect> parts;
+    for (const Shape &shape : shapes) {
+        if (shape.layer != a.layer || shape.net != a.net) continue;
+        Rect part{std::max(box.x0, shape.rect.x0), std::max(box.y0, shape.rect.y0), std::min(box.x1, shape.rect.x1),
+                  std::min(box.y1, shape.rect.y1)};
+        if (!part.empty()) parts.push_back(part);
+    }
+    Coord area = 0;
+    for (const Rect &part : mergeRects(parts)) area += part.width() * part.height();
+    return area == box.width() * box.height();
+}
+
+}  // namespace
 
 std::vector<std::string> spacingFaults(const std::vector<Shape> &shapes, const std::map<std::string, Coord> &space) {
     std::vector<std::string> faults;
@@ -28,8 +53,32 @@ std::vector<std::string> spacingFaults(const std::vector<Shape> &shapes, const s
                 continue;
             }
             double gap = distance(a.rect, b.rect);
+            if (gap < static_cast<double>(rule->second) - 0.5 && !a.net.empty() && a.net == b.net &&
+                gapCovered(shapes, a, b))
+                continue;
             if (gap < static_cast<double>(rule->second) - 0.5)
                 faults.push_back("space " + std::to_string(gap / 1000.0).substr(0, 5) + " um: " + where.str());
+        }
+    }
+    return faults;
+}
+
+std::vector<std::string> contactGateFaults(const std::vector<Shape> &shapes, const Rules &rules) {
+    std::vector<Rect> polys;
+    for (const Shape &shape : shapes)
+        if (shape.layer == "poly") polys.push_back(shape.rect);
+    std::vector<std::string> faults;
+    for (const Shape &licon : shapes) {
+        if (licon.layer != "licon") continue;
+        if (std::any_of(polys.begin(), polys.end(), [&](const Rect &poly) { return inside(licon.rect, poly); })) continue;
+        for (const Rect &poly : polys) {
+            double gap = distance(licon.rect, poly);
+            if (gap < static_cast<double>(rules.liconGateSpace) - 0.5) {
+                std::ostringstream where;
+                where << "licon.11 " << gap / 1000.0 << " um: licon " << licon.net << " at (" << um(licon.rect.x0) << ","
+                      << um(licon.rect.y0) << ") and poly at (" << um(poly.x0) << "," << um(poly.y0) << ")";
+                faults.push_back(where.str());
+            }
         }
     }
     return faults;

@@ -1,6 +1,8 @@
 #include "template.h"
 
+#include <algorithm>
 #include <cstdint>
+#include <tuple>
 
 #include <toml++/toml.hpp>
 
@@ -40,6 +42,18 @@ std::string text(const toml::table &table, const std::string &section, const std
 }
 
 }  // namespace
+
+GatePlacement gatePlacementFloor(const Rules &r) {
+    const Coord contact = r.polyWidth / 2 + r.liconGateSpace + r.liconSize;   // gate centre to the far side of its contact
+    const Coord head = r.liconSize / 2 + r.liconPolyEnclosure;
+    GatePlacement floor;
+    floor.shared = std::max(r.polyWidth + 2 * r.liconGateSpace + r.liconSize, head + r.polySpace + r.polyWidth / 2);
+    floor.edge = r.diffSpace / 2 + r.liconDiffEnclosure + contact;
+    floor.diffusionBreak = 2 * (contact + r.liconDiffEnclosure) + r.diffSpace;
+    floor.cut = 2 * head + r.polySpace;
+    floor.spare = 5;
+    return floor;
+}
 
 Template loadTemplate(const std::string &path) {
     toml::table table;
@@ -134,6 +148,7 @@ Template loadTemplate(const std::string &path) {
     r.met1Space = length(table, "rules", "met1_space");
     r.met1MconEnclosure = length(table, "rules", "met1_mcon_enclosure");
     r.met1MconEnclosureEnd = length(table, "rules", "met1_mcon_enclosure_end");
+    r.met1Area = number(table, "rules", "met1_area");
     r.via1Size = length(table, "rules", "via1_size");
     r.met1Via1Enclosure = length(table, "rules", "met1_via1_enclosure");
     r.met1Via1EnclosureEnd = length(table, "rules", "met1_via1_enclosure_end");
@@ -144,6 +159,21 @@ Template loadTemplate(const std::string &path) {
     r.implantWidth = length(table, "rules", "implant_width");
     r.tapWidth = length(table, "rules", "tap_width");
     r.tapArea = number(table, "rules", "tap_area");
+
+    // GATE PLACEMENT
+    GatePlacement &g = t.gates;
+    g.shared = length(table, "gate_placement", "shared");
+    g.edge = length(table, "gate_placement", "edge");
+    g.diffusionBreak = length(table, "gate_placement", "diffusion_break");
+    g.cut = length(table, "gate_placement", "cut");
+    g.spare = length(table, "gate_placement", "spare");
+    const GatePlacement floor = gatePlacementFloor(r);
+    for (const auto &[key, value, least] : {std::tuple{"shared", g.shared, floor.shared}, std::tuple{"edge", g.edge, floor.edge},
+                                            std::tuple{"diffusion_break", g.diffusionBreak, floor.diffusionBreak},
+                                            std::tuple{"cut", g.cut, floor.cut}, std::tuple{"spare", g.spare, floor.spare}})
+        if (value < least || value % 5 != 0)
+            throw TemplateError("template: gate_placement." + std::string(key) + " of " + std::to_string(um(value)).substr(0, 5) +
+                                " um is off the 5 nm grid or under the rules' " + std::to_string(um(least)).substr(0, 5) + " um");
 
     // LAYERS
     auto layers = table["layers"].as_table();

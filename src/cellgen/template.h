@@ -23,10 +23,16 @@ struct Rules {
     Coord liWidth, liSpace, liLiconEnclosureEnd;
     double liArea;
     Coord mconSize, mconSpace, met1Width, met1Space, met1MconEnclosure, met1MconEnclosureEnd;
+    double met1Area;
     Coord via1Size, met1Via1Enclosure, met1Via1EnclosureEnd;
     Coord nwellPdiffEnclosure, nwellNdiffSpace, nwellNtapEnclosure;
     Coord implantDiffEnclosure, implantWidth, tapWidth;
     double tapArea;
+};
+
+// Gate centre to gate centre, or to the cell edge, in a compacted cell
+struct GatePlacement {
+    Coord shared, edge, diffusionBreak, cut, spare;
 };
 
 struct Template {
@@ -42,6 +48,7 @@ struct Template {
     Coord tapPitch;
     unsigned widthRlimit, objectiveRlimit, trackRlimit, solverSeed;
     Rules rules;
+    GatePlacement gates;
     std::map<std::string, std::pair<int, int>> layers;
     std::string nfet, pfet;
     Coord gateLength;
@@ -50,6 +57,9 @@ struct Template {
     Coord halfColumnX(int half) const { return siteWidth / 2 * half; }
     Coord gateX(int column) const { return siteWidth / 2 + siteWidth * column; }
 };
+
+// The least distance the kit's rules allow for each gate placement; a template value under it is refused.
+GatePlacement gatePlacementFloor(const Rules &rules);
 
 // Reads tech/em12t.toml. Throws TemplateError on a missing file, key or unknown kit.
 Template loadTemplate(const std::string &path);

@@ -23,14 +23,15 @@ public:
     WidthStage(StageSolver<z3::solver> &solver, const Subcircuit &circuit, const Template &tech, int width)
         : solver_(solver), context_(solver.context()), devices_(circuit.devices), tech_(tech), width_(width) {}
 
-    void addRules(const PlacementRequest &request);
+    void addRules(const Subcircuit &circuit, const PlacementRequest &request);
     void addObjectives();
 
     bool satisfiable();
     void minimise();
     void breakTies();
     Placement read(const Subcircuit &circuit) const;
-    void exclude(const std::vector<int> &column);
+    void exclude(const Subcircuit &circuit, const std::vector<int> &column);
+    void excludeColumns(const std::vector<int> &column);
     int density() const;
     int span() const;
     const std::string &undecided() const { return undecided_; }
@@ -39,7 +40,7 @@ private:
     void addVariables();
     void addRowRules();
     void addPolyRules();
-    void addRequest(const PlacementRequest &request);
+    void addRequest(const Subcircuit &circuit, const PlacementRequest &request);
     void addSymmetryRules(const PlacementRequest &request);
     bool isTrue(const z3::expr &expression) const { return solver_.isTrue(expression); }
     int column(int device) const;
@@ -48,6 +49,9 @@ private:
     z3::expr leftIs(int device, const std::string &net);
     z3::expr rightIs(int device, const std::string &net);
     z3::expr rowOccupied(Row row, int c);
+    z3::expr sameColumn(int a, int b);
+    z3::expr nextColumn(int a, int b);
+    z3::expr before(int a, int b);
 
     StageSolver<z3::solver> &solver_;
     z3::context &context_;
@@ -144,12 +148,19 @@ void WidthStage::addPolyRules() {
     for (int c = 1; c <= width_; ++c) {
         // A cut column's two contacts fill the band, so both neighbours stay empty (R2)
         solver_.add(z3::implies(cut_[c], !occupied_[c - 1] && !occupied_[c + 1]));
-        // Contacted gates in neighbouring columns alternate between the band tracks (R2)
-        solver_.add(z3::implies(occupied_[c] && occupied_[c + 1], high_[c] != high_[c + 1]));
+        // Contacted gates in neighbouring columns alternate between the band tracks (R2). Compaction
+        // drops the empty columns between two occupied ones, so they alternate too.
+        for (int next = c + 1; next <= width_; ++next) {
+            z3::expr_vector between(context_);
+            for (int k = c + 1; k < next; ++k) between.push_back(!occupied_[k]);
+            z3::expr neighbours = occupied_[c] && occupied_[next];
+            if (!between.empty()) neighbours = neighbours && z3::mk_and(between);
+            solver_.add(z3::implies(neighbours, high_[c] != high_[next]));
+        }
     }
 }
 
-void WidthStage::addRequest(const PlacementRequest &request) {
+void WidthStage::addRequest(const Subcircuit &circuit, const PlacementRequest &request) {
     for (const auto &[device, value] : request.fixedColumn)
         solver_.add(value >= 1 && value <= width_ ? at_.at(device)[value] : context_.bool_val(false));
     for (const auto &[device, track] : request.fixedGateTrack) {
@@ -159,7 +170,7 @@ void WidthStage::addRequest(const PlacementRequest &request) {
             solver_.add(z3::implies(at_[device][c], z3::ite(cut_[c], context_.bool_val(rowHigh == wantHigh),
                                                             wantHigh ? high_[c] : !high_[c])));
     }
-    for (const auto &previous : request.excluded) exclude(previous);
+    for (const auto &previous : request.excluded) exclude(circuit, previous);
 }
 
 // SYMMETRY: only for requests that fix no column, since a fixed column may pick either image
@@ -184,16 +195,43 @@ void WidthStage::addSymmetryRules(const PlacementRequest &request) {
     solver_.add(z3::mk_or(left));
 }
 
-void WidthStage::addRules(const PlacementRequest &request) {
+void WidthStage::addRules(const Subcircuit &circuit, const PlacementRequest &request) {
     addVariables();
     addRowRules();
     addPolyRules();
-    addRequest(request);
+    addRequest(circuit, request);
     addSymmetryRules(request);
 }
 
-// A column vector and its mirror image
-void WidthStage::exclude(const std::vector<int> &column) {
+// Every column vector of one compacted form, and of its mirror image's: the devices keep their order
+// and sharing of columns, and each shared or break gap keeps its kind (R29).
+void WidthStage::exclude(const Subcircuit &circuit, const std::vector<int> &column) {
+    if (column.size() != devices_.size()) return;
+    const CompactedForm form = compactedForm(circuit, column);
+    for (const CompactedForm &image : {form, mirroredForm(form)}) {
+        std::vector<int> order(devices_.size());
+        for (size_t d = 0; d < order.size(); ++d) order[d] = static_cast<int>(d);
+        std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return image.rank[a] < image.rank[b]; });
+
+        z3::expr_vector same(context_);
+        for (size_t i = 0; i + 1 < order.size(); ++i) {
+            int a = order[i], b = order[i + 1];
+            int rankA = image.rank[a], rankB = image.rank[b];
+            if (rankA == rankB) {
+                same.push_back(sameColumn(a, b));
+                continue;
+            }
+            same.push_back(before(a, b));
+            Gap gap = image.gaps[rankA];
+            if (gap == Gap::Shared) same.push_back(nextColumn(a, b));
+            else if (gap == Gap::Break) same.push_back(!nextColumn(a, b));
+        }
+        solver_.add(!z3::mk_and(same));
+    }
+}
+
+// One column vector and its mirror image
+void WidthStage::excludeColumns(const std::vector<int> &column) {
     if (column.size() != devices_.size()) return;
     int last = *std::max_element(column.begin(), column.end());
     for (bool mirrored : {false, true}) {
@@ -204,6 +242,28 @@ void WidthStage::exclude(const std::vector<int> &column) {
         }
         solver_.add(!z3::mk_and(same));
     }
+}
+
+z3::expr WidthStage::sameColumn(int a, int b) {
+    z3::expr_vector any(context_);
+    for (int c = 1; c <= width_; ++c) any.push_back(at_[a][c] && at_[b][c]);
+    return z3::mk_or(any);
+}
+
+z3::expr WidthStage::nextColumn(int a, int b) {
+    z3::expr_vector any(context_);
+    for (int c = 1; c < width_; ++c) any.push_back(at_[a][c] && at_[b][c + 1]);
+    return any.empty() ? context_.bool_val(false) : z3::mk_or(any);
+}
+
+z3::expr WidthStage::before(int a, int b) {
+    z3::expr_vector any(context_);
+    for (int c = 2; c <= width_; ++c) {
+        z3::expr_vector earlier(context_);
+        for (int k = 1; k < c; ++k) earlier.push_back(at_[a][k]);
+        any.push_back(at_[b][c] && z3::mk_or(earlier));
+    }
+    return any.empty() ? context_.bool_val(false) : z3::mk_or(any);
 }
 
 // OBJECTIVES
@@ -356,7 +416,7 @@ Placement WidthStage::read(const Subcircuit &circuit) const {
         placement.gateTrack.push_back(high ? tech_.highBandTrack : tech_.lowBandTrack);
         placement.lastColumn = std::max(placement.lastColumn, c);
     }
-    placement.sites = placement.lastColumn + 2;
+    compact(tech_, circuit, placement);
     placement.crossingDensity = crossingDensity(circuit, placement);
     placement.totalSpan = totalSpan(circuit, placement);
     return placement;
@@ -387,7 +447,7 @@ std::optional<Placement> placeColumns(const Template &tech, const Subcircuit &ci
     for (int width = first; width <= last; ++width) {
         solver.restart();
         WidthStage stage(solver, circuit, tech, width);
-        stage.addRules(request);
+        stage.addRules(circuit, request);
         if (request.objectives) stage.addObjectives();
         if (!stage.satisfiable()) continue;
         const int widthChecks = solver.checks();
@@ -420,10 +480,10 @@ std::vector<Placement> enumeratePlacements(const Template &tech, const Subcircui
     std::vector<Placement> found;
     StageSolver<z3::solver> solver(tech, "enumeration", tech.widthRlimit);
     WidthStage stage(solver, circuit, tech, width);
-    stage.addRules({});
+    stage.addRules(circuit, {});
     while (static_cast<int>(found.size()) < limit && stage.satisfiable()) {
         found.push_back(stage.read(circuit));
-        stage.exclude(found.back().column);
+        stage.excludeColumns(found.back().column);
     }
     return found;
 }

@@ -1,5 +1,6 @@
 #include "writer.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -55,6 +56,13 @@ std::string planJson(const Template &tech, const Cell &cell) {
             devices.push_back({{"index", d}, {"column", placement.column[d]}, {"flipped", static_cast<bool>(placement.flipped[d])},
                                {"gate_track", placement.gateTrack[d]}});
         plan["placement"]["devices"] = devices;
+        ordered_json columns = ordered_json::array();
+        const std::vector<int> occupied = occupiedColumns(placement.column);
+        for (size_t r = 0; r < occupied.size(); ++r)
+            columns.push_back({{"column", occupied[r]}, {"x", placement.columnX.at(occupied[r])},
+                               {"spares_before", std::count(placement.spares.begin(), placement.spares.end(), static_cast<int>(r))}});
+        plan["placement"]["columns"] = columns;
+        plan["placement"]["spares_after"] = std::count(placement.spares.begin(), placement.spares.end(), static_cast<int>(occupied.size()));
         ordered_json trunks = ordered_json::object();
         for (const auto &[net, track] : placement.trunk) trunks[net] = track;
         plan["placement"]["trunks"] = trunks;
@@ -68,13 +76,15 @@ std::string planJson(const Template &tech, const Cell &cell) {
                           {"objective_rlimit_used", report.objectiveRlimit}, {"objective_rlimit", tech.objectiveRlimit},
                           {"objectives_undecided", report.undecided}, {"track_rlimit_used", report.trackRlimit},
                           {"track_rlimit", tech.trackRlimit}, {"seed", tech.solverSeed},
-                          {"attempts", cell.attempts}, {"widened", cell.widened}, {"jumper_cost", cell.jumperCost}};
+                          {"attempts", cell.attempts}, {"widened", cell.widened}, {"spares", cell.spares},
+                          {"compacted_width", placement.width}, {"jumper_cost", cell.jumperCost}};
     }
     ordered_json pins = ordered_json::array();
     for (const Pin &pin : cell.pins) {
         auto points = [&](const std::vector<Node> &nodes) {
             ordered_json list = ordered_json::array();
-            for (const Node &node : nodes) list.push_back({tech.halfColumnX(node.half), tech.trackY(node.track)});
+            for (const Node &node : nodes)
+                list.push_back({cell.gridX.empty() ? tech.halfColumnX(node.half) : cell.gridX.at(node.half), tech.trackY(node.track)});
             return list;
         };
         pins.push_back({{"name", pin.name}, {"direction", directionName(pin.direction)}, {"access", points(pin.access)},

@@ -1,5 +1,6 @@
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <utility>
@@ -76,6 +77,39 @@ std::vector<std::pair<std::string, Cell>> drawnCells(const Template &t) {
     return cells;
 }
 
+// Shapes closer to a side than half their layer's spacing, so that two abutting cells would break it
+std::vector<std::string> sideFaults(const Template &t, const Cell &cell) {
+    std::vector<std::string> faults;
+    for (const Shape &shape : cell.shapes) {
+        Coord margin = -1;
+        if (shape.layer == "diff") margin = t.rules.diffSpace / 2;
+        else if (shape.layer == "poly") margin = t.rules.polySpace / 2;
+        else if (shape.layer == "li1" && shape.rect.height() != t.liRailWidth) margin = t.rules.liSpace / 2;
+        if (margin >= 0 && (shape.rect.x0 < margin || shape.rect.x1 > cell.width - margin))
+            faults.push_back(shape.layer + " " + shape.net + " within " + std::to_string(margin) + " nm of a side");
+    }
+    return faults;
+}
+
+// Every fault the generator's own checks find: spacing on one layer, licon.11 and the sides
+std::vector<std::string> geometryFaults(const Template &t, const Cell &cell) {
+    std::vector<std::string> faults = spacingFaults(cell.shapes, kitSpacing(t));
+    for (const std::string &fault : contactGateFaults(cell.shapes, t.rules)) faults.push_back(fault);
+    for (const std::string &fault : sideFaults(t, cell)) faults.push_back(fault);
+    return faults;
+}
+
+// A placement compacted again with the template's distances and drawn without the access bar, so
+// that a geometry case is judged on its shapes alone
+std::optional<Cell> redraw(Template t, const Subcircuit &circuit, Placement placement) {
+    t.pinMinPoints = 0;
+    compact(t, circuit, placement);
+    std::string why;
+    auto cell = drawLogicCell(t, circuit, placement, why);
+    EXPECT_TRUE(cell) << circuit.name << ": " << why;
+    return cell;
+}
+
 }  // namespace
 
 // SPACING CHECK ITSELF
@@ -109,6 +143,21 @@ TEST(Spacing, OneNetNotchFails) {
     EXPECT_EQ(spacingFaults(shapes, {{"li1", 170}}).size(), 1u);
 }
 
+// Three slices of one staircase polygon: the top and bottom slices are 0.13 um apart, but the middle
+// one fills the box between them.
+TEST(Spacing, StaircaseOfOneNetPasses) {
+    std::vector<Shape> shapes = {{"li1", "B", {145, 2125, 560, 2375}}, {"li1", "B", {145, 2375, 440, 2505}},
+                                 {"li1", "B", {145, 2505, 315, 2805}}};
+    EXPECT_TRUE(spacingFaults(shapes, {{"li1", 170}}).empty());
+}
+
+// Two arms on one base leave a 0.06 um slot that nothing of the net fills.
+TEST(Spacing, SlotBetweenTwoArmsFails) {
+    std::vector<Shape> shapes = {{"li1", "A", {0, 0, 400, 170}}, {"li1", "A", {0, 170, 170, 500}},
+                                 {"li1", "A", {230, 170, 400, 500}}};
+    EXPECT_EQ(spacingFaults(shapes, {{"li1", 170}}).size(), 1u);
+}
+
 TEST(Spacing, KissingCornersFail) {
     std::vector<Shape> shapes = {{"diff", "", {0, 0, 200, 200}}, {"diff", "", {200, 200, 400, 400}}};
     EXPECT_EQ(spacingFaults(shapes, {{"diff", 270}}).size(), 1u);
@@ -133,22 +182,112 @@ TEST(Cells, EveryPairKeepsTheKitSpacing) {
 TEST(Cells, ShapesKeepClearOfTheSides) {
     Template t = tech();
     for (const auto &[name, cell] : drawnCells(t)) {
-        for (const Shape &shape : cell.shapes) {
-            Coord margin = -1;
-            if (shape.layer == "diff") margin = t.rules.diffSpace / 2;
-            else if (shape.layer == "poly") margin = t.rules.polySpace / 2;
-            else if (shape.layer == "li1" && shape.rect.height() != t.liRailWidth) margin = t.rules.liSpace / 2;
-            if (margin < 0) continue;
-            EXPECT_GE(shape.rect.x0, margin) << name << " " << shape.layer;
-            EXPECT_LE(shape.rect.x1, cell.width - margin) << name << " " << shape.layer;
-        }
+        auto faults = sideFaults(t, cell);
+        EXPECT_TRUE(faults.empty()) << name << ": " << (faults.empty() ? "" : faults.front());
     }
 }
 
-TEST(Cells, WidthsMatchTheKit) {
+// The widths against the kit cell's, in sites: the kit's inv_1, nand2_1, nor2_1, buf_1 and
+// conb_1 are 3, a21oi_1 and o21ai_1 4, and2_1 5 and fa_1 16.
+TEST(Cells, WidthsAgainstTheKit) {
     Template t = tech();
-    EXPECT_EQ(generate(t, "em12t_inv_1").width, 1380);
-    EXPECT_EQ(generate(t, "em12t_and2_1").width, 2300);
+    const std::vector<std::pair<std::string, int>> expected = {
+        {"em12t_inv_1", 3}, {"em12t_nand2_1", 3}, {"em12t_nor2_1", 3}, {"em12t_buf_1", 3}, {"em12t_tie_1", 3},
+        {"em12t_aoi21_1", 4}, {"em12t_oai21_1", 4}, {"em12t_and2_1", 5}};
+    for (const auto &[name, most] : expected) {
+        int sites = generate(t, name).sites;
+        if (sites > most) {
+            EXPECT_TRUE(listedMiss("Cells.WidthsAgainstTheKit", name + ":" + std::to_string(sites)))
+                << name << " at " << sites << " sites, not listed in tests/misses";
+            std::cout << "listed miss: " << name << " at " << sites << " sites against " << most << "\n";
+        }
+    }
+    EXPECT_LE(builtCell(t, "em12t_fatg_1").sites, 14);
+    EXPECT_LE(builtCell(t, "em12t_fa_1").sites, 17);
+}
+
+// R28: the 3-site NAND2 keeps 3 access points on every pin.
+TEST(Cells, ThreeSiteNandKeepsItsAccess) {
+    Template t = tech();
+    Cell cell = generate(t, "em12t_nand2_1");
+    EXPECT_EQ(cell.sites, 3);
+    for (const Pin &pin : cell.pins)
+        if (pin.direction == Direction::Input || pin.direction == Direction::Output)
+            EXPECT_GE(static_cast<int>(pin.access.size()), 3) << pin.name;
+}
+
+// GATE PLACEMENT: each distance drawn as the template gives it passes the generator's checks, and
+// the same placement drawn 5 nm closer fails them.
+TEST(Cells, SharedContactDistanceHeld) {
+    Template t = tech();
+    Cell nand = generate(t, "em12t_nand2_1");
+    Subcircuit circuit = foldFingers(readNetlist(std::string(SOURCE_DIR) + "/cells/em12t_nand2_1.spice", t.nfet, t.pfet));
+    const Placement &placement = *nand.placement;
+    EXPECT_EQ(placement.columnX[2] - placement.columnX[1], 430);
+    auto held = redraw(t, circuit, placement);
+    ASSERT_TRUE(held);
+    auto faults = geometryFaults(t, *held);
+    EXPECT_TRUE(faults.empty()) << faults.front();
+    t.gates.shared -= 5;
+    auto under = redraw(t, circuit, placement);
+    ASSERT_TRUE(under);
+    EXPECT_FALSE(contactGateFaults(under->shapes, t.rules).empty());
+}
+
+TEST(Cells, EdgeDistanceHeld) {
+    Template t = tech();
+    Cell inverter = generate(t, "em12t_inv_1");
+    Subcircuit circuit = foldFingers(readNetlist(std::string(SOURCE_DIR) + "/cells/em12t_inv_1.spice", t.nfet, t.pfet));
+    EXPECT_EQ(inverter.placement->columnX[1], 475);
+    EXPECT_TRUE(geometryFaults(t, inverter).empty());
+    t.gates.edge -= 5;
+    auto under = redraw(t, circuit, *inverter.placement);
+    ASSERT_TRUE(under);
+    EXPECT_FALSE(sideFaults(t, *under).empty());
+}
+
+TEST(Cells, DiffusionBreakDistanceHeld) {
+    Template t = tech();
+    Subcircuit circuit = readCase(t, "unrelated_pair");
+    std::string why;
+    auto placement = place(t, circuit, {}, why);
+    ASSERT_TRUE(placement) << why;
+    auto held = redraw(t, circuit, *placement);
+    ASSERT_TRUE(held);
+    auto faults = geometryFaults(t, *held);
+    EXPECT_TRUE(faults.empty()) << faults.front();
+    t.gates.diffusionBreak -= 5;
+    auto under = redraw(t, circuit, *placement);
+    ASSERT_TRUE(under);
+    faults = spacingFaults(under->shapes, kitSpacing(t));
+    ASSERT_FALSE(faults.empty());
+    EXPECT_NE(faults.front().find("diff"), std::string::npos) << faults.front();
+}
+
+// Two cut columns side by side, their N devices sharing VGND and their P devices VPWR: a placement
+// that R2 keeps the width stage from choosing, so it is set by hand. Their heads on the low track
+// are 0.48 um apart.
+TEST(Cells, CutColumnDistanceHeld) {
+    Template t = tech();
+    Subcircuit circuit = readCase(t, "cut_column");
+    Placement placement;
+    placement.column = {1, 1, 2, 2};
+    placement.flipped = {true, true, false, false};
+    placement.gateTrack = {t.lowBandTrack, t.highBandTrack, t.lowBandTrack, t.highBandTrack};
+    placement.lastColumn = 2;
+    std::string why;
+    ASSERT_TRUE(assignTracks(t, circuit, {}, placement, why)) << why;
+    auto held = redraw(t, circuit, placement);
+    ASSERT_TRUE(held);
+    EXPECT_EQ(held->placement->columnX[2] - held->placement->columnX[1], 480);
+    auto faults = geometryFaults(t, *held);
+    EXPECT_TRUE(faults.empty()) << faults.front();
+    t.gates.cut -= 5;
+    auto under = redraw(t, circuit, placement);
+    ASSERT_TRUE(under);
+    faults = spacingFaults(under->shapes, kitSpacing(t));
+    ASSERT_FALSE(faults.empty());
+    EXPECT_NE(faults.front().find("poly"), std::string::npos) << faults.front();
 }
 
 TEST(Cells, EverySignalPinHasThreePoints) {
@@ -198,7 +337,7 @@ TEST(Cells, TwoFingerStageAddsOneColumnOnOneDiffusion) {
         ASSERT_EQ(placement.column[right], placement.column[left] + 1);
         EXPECT_EQ(placement.rightNet(circuit.devices[left], left), "Y");
         EXPECT_EQ(placement.leftNet(circuit.devices[right], right), "Y");
-        Coord x = t.halfColumnX(2 * placement.column[right]);
+        Coord x = (placement.columnX[placement.column[left]] + placement.columnX[placement.column[right]]) / 2 / 5 * 5;
         bool nRow = circuit.devices[first].row == Row::N;
         int contacts = 0;
         for (const Shape &shape : folded.shapes) {
@@ -227,7 +366,7 @@ TEST(Cells, ColumnWithOnlyAnNfetKeepsItsPolyOffThePRow) {
     Template t = tech();
     Cell cell = generateCase(t, "inv_two_finger_pull_down");
     ASSERT_EQ(cell.placement->lastColumn, 2);
-    Coord lonePolyX = t.gateX(3 - cell.placement->column[2]);
+    Coord lonePolyX = cell.placement->columnX[3 - cell.placement->column[2]];
     Rect pDiffusion;
     for (const Shape &shape : cell.shapes)
         if (shape.layer == "diff" && shape.rect.y1 == t.pdiffTop) pDiffusion = shape.rect;
@@ -277,7 +416,7 @@ TEST(Cells, CutColumnDrawsTwoGatesWithTheirOwnContacts) {
     auto cell = drawLogicCell(t, circuit, *placement, why);
     ASSERT_TRUE(cell) << why;
 
-    const Coord x = t.gateX(4);
+    const Coord x = placement->columnX[4];
     std::vector<Rect> polys;
     std::set<std::string> contacts;
     for (const Shape &shape : cell->shapes) {

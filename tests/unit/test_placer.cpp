@@ -38,25 +38,29 @@ TEST(Placer, InverterTakesThreeSites) {
     EXPECT_EQ(placement->sites, 3);
 }
 
-TEST(Placer, AndTakesFiveSites) {
+// Three columns at 0.43 um with the end gates 0.475 um from the edges: 1.81 um, four sites.
+TEST(Placer, AndTakesFourCompactedSites) {
     Template t = tech();
     std::string why;
     auto placement = place(t, read(t, "cells/em12t_and2_1.spice"), {}, why);
     ASSERT_TRUE(placement) << why;
-    EXPECT_EQ(placement->sites, 5);
+    EXPECT_EQ(placement->lastColumn, 3);
+    EXPECT_EQ(placement->width, 1810);
+    EXPECT_EQ(placement->sites, 4);
     EXPECT_EQ(placement->report.eulerBound, 3);
     EXPECT_FALSE(placement->report.provenBelow);
     EXPECT_TRUE(placement->report.undecided.empty()) << placement->report.undecided;
 }
 
-// R1: a diffusion break costs two empty gate columns.
+// R1: a diffusion break costs two empty gate columns, which compaction turns into 0.95 um.
 TEST(Placer, UnrelatedDevicesBreakByTwoColumns) {
     Template t = tech();
     std::string why;
     auto placement = place(t, read(t, "tests/cases/unrelated_pair.spice"), {}, why);
     ASSERT_TRUE(placement) << why;
     EXPECT_EQ(std::abs(placement->column[0] - placement->column[1]), 3);
-    EXPECT_EQ(placement->sites, 6);
+    EXPECT_EQ(std::abs(placement->columnX[placement->column[0]] - placement->columnX[placement->column[1]]), 950);
+    EXPECT_EQ(placement->sites, 5);
 }
 
 TEST(Placer, UnrelatedDevicesOneColumnApartAreRejected) {
@@ -255,7 +259,7 @@ TEST(Placer, RejectedPlacementIsReplacedAtTheSameWidth) {
     Subcircuit circuit = read(t, "tests/cases/mirror_carry.spice");
     PlacementLog log;
     std::vector<std::vector<int>> seen;
-    Placement placement = placeUntilAccepted(t, circuit, [&](const Placement &candidate, std::string &why) {
+    Placement placement = placeUntilAccepted(t, circuit, [&](const Placement &candidate, std::string &why, std::string &) {
         seen.push_back(candidate.column);
         why = "refused once";
         return seen.size() > 1;
@@ -269,29 +273,33 @@ TEST(Placer, RejectedPlacementIsReplacedAtTheSameWidth) {
 }
 
 // With three signal tracks no 6-column placement of the carry half has room for its trunks, so
-// each of the six is tried and rejected by the track stage before the cell widens.
+// each of the six is tried and rejected by the track stage before the cell widens. A spare column
+// cannot help the track stage, so none is tried.
 TEST(Placer, TrackStageRejectionsWidenOnlyWhenTheWidthIsExhausted) {
     Template t = tech();
     t.lastSignalTrack = t.firstSignalTrack + 2;
     t.maxWiden = 1;
     PlacementLog log;
     EXPECT_THROW(placeUntilAccepted(t, read(t, "tests/cases/mirror_carry.spice"),
-                                    [](const Placement &, std::string &) { return true; }, log),
+                                    [](const Placement &, std::string &, std::string &) { return true; }, log),
                  PlacerError);
-    ASSERT_EQ(log.failures.size(), 7u);
-    for (int i = 0; i < 6; ++i) {
-        EXPECT_EQ(log.failures[i].rfind("8 sites", 0), 0u) << log.failures[i];
+    ASSERT_GT(log.failures.size(), 6u);
+    for (size_t i = 0; i < log.failures.size(); ++i) {
+        EXPECT_EQ(log.failures[i].rfind(i < 6 ? "6 columns" : "7 columns", 0), 0u) << log.failures[i];
         EXPECT_NE(log.failures[i].find("track stage"), std::string::npos) << log.failures[i];
     }
-    EXPECT_EQ(log.failures[6].rfind("9 sites", 0), 0u) << log.failures[6];
+    EXPECT_EQ(log.widened, 1);
 }
 
+// Two placements refused at 6 columns, then each with a spare column at the right and at the left
+// edge (accept names no net), and then the limit of no widening.
 TEST(Placer, RetryLimitFailsWithAReason) {
     Template t = tech();
     t.placementsPerWidth = 2;
+    t.maxWiden = 0;
     PlacementLog log;
     try {
-        placeUntilAccepted(t, read(t, "tests/cases/mirror_carry.spice"), [](const Placement &, std::string &why) {
+        placeUntilAccepted(t, read(t, "tests/cases/mirror_carry.spice"), [](const Placement &, std::string &why, std::string &) {
             why = "never routed";
             return false;
         }, log);
@@ -299,7 +307,85 @@ TEST(Placer, RetryLimitFailsWithAReason) {
     } catch (const PlacerError &error) {
         EXPECT_NE(std::string(error.what()).find("2 placements tried at 6 columns"), std::string::npos) << error.what();
     }
-    EXPECT_EQ(log.attempts, 2);
+    EXPECT_EQ(log.attempts, 6);
+}
+
+// COMPACTED FORMS AND SPARE COLUMNS (R29)
+// Two nfets three columns apart and four columns apart are one layout: the same order, a break
+// between them, 0.95 um after compaction.
+TEST(Placer, TwoColumnVectorsCompactToOneLayout) {
+    Template t = tech();
+    Subcircuit circuit = read(t, "tests/cases/unrelated_pair.spice");
+    EXPECT_EQ(compactedForm(circuit, {1, 4}), compactedForm(circuit, {1, 5}));
+    EXPECT_FALSE(compactedForm(circuit, {1, 4}) == compactedForm(circuit, {4, 1}));
+    EXPECT_EQ(compactedForm(circuit, {4, 1}), mirroredForm(compactedForm(circuit, {1, 4})));
+    for (int last : {4, 5}) {
+        Placement placement;
+        placement.column = {1, last};
+        placement.lastColumn = last;
+        compact(t, circuit, placement);
+        EXPECT_EQ(placement.columnX[1], 475);
+        EXPECT_EQ(placement.columnX[last], 1425);
+        EXPECT_EQ(placement.sites, 5);
+    }
+}
+
+// Every placement is refused. At 4 columns the one form is tried, then with its spare columns; at
+// 5 columns the vector {1, 5} is that same form, so the width stage is unsat there and no layout is
+// offered again. Excluding by column vector would have offered it.
+TEST(Placer, FailedCompactedLayoutIsNeverOfferedAgain) {
+    Template t = tech();
+    t.maxWiden = 2;
+    Subcircuit circuit = read(t, "tests/cases/unrelated_pair.spice");
+    std::vector<std::vector<int>> offered;
+    PlacementLog log;
+    EXPECT_THROW(placeUntilAccepted(t, circuit, [&](const Placement &candidate, std::string &why, std::string &) {
+        if (candidate.spares.empty()) offered.push_back(candidate.column);
+        why = "refused";
+        return false;
+    }, log), PlacerError);
+    ASSERT_EQ(offered.size(), 1u);
+    EXPECT_EQ(log.widened, 2);
+    for (size_t i = 0; i < offered.size(); ++i)
+        for (size_t j = 0; j < i; ++j) {
+            EXPECT_FALSE(compactedForm(circuit, offered[i]) == compactedForm(circuit, offered[j]));
+            EXPECT_FALSE(compactedForm(circuit, offered[i]) == mirroredForm(compactedForm(circuit, offered[j])));
+        }
+}
+
+// R29: a 3-site BUF whose routing fails is widened by a spare column that compaction keeps: first at
+// the right edge, then the left, then beside the failing net.
+TEST(Placer, WidenedBufferKeepsItsSpareColumn) {
+    Template t = tech();
+    Subcircuit circuit = foldFingers(read(t, "cells/em12t_buf_1.spice"));
+    std::vector<std::vector<int>> spares;
+    PlacementLog log;
+    Placement placement = placeUntilAccepted(t, circuit, [&](const Placement &candidate, std::string &why, std::string &net) {
+        spares.push_back(candidate.spares);
+        why = "refused for the test";
+        net = "X";
+        return spares.size() == 4;
+    }, log);
+    std::vector<int> occupied = occupiedColumns(placement.column);
+    ASSERT_EQ(occupied.size(), 2u);
+    ASSERT_EQ(spares.size(), 4u);
+    EXPECT_TRUE(spares[0].empty());
+    EXPECT_EQ(spares[1], std::vector<int>{2});
+    EXPECT_EQ(spares[2], std::vector<int>{0});
+    EXPECT_EQ(spares[3], std::vector<int>{1});
+    EXPECT_EQ(log.spares, 1);
+    EXPECT_EQ(placement.columnX[occupied[0]], 475);
+    EXPECT_EQ(placement.columnX[occupied[1]], 475 + 430 + 460);
+    EXPECT_EQ(placement.sites, 4);
+
+    std::string why;
+    auto cell = drawLogicCell(t, circuit, placement, why);
+    ASSERT_TRUE(cell) << why;
+    EXPECT_EQ(cell->width, 4 * t.siteWidth);
+    std::set<Coord> gates;
+    for (const Shape &shape : cell->shapes)
+        if (shape.layer == "poly" && shape.rect.width() == t.rules.polyWidth) gates.insert((shape.rect.x0 + shape.rect.x1) / 2);
+    EXPECT_EQ(gates, (std::set<Coord>{475, 1365}));
 }
 
 // DETERMINISM AND LIMITS

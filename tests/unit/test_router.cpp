@@ -213,3 +213,44 @@ TEST(Routing, CrossingNetsAreNegotiated) {
     EXPECT_FALSE(limited.routeNets({"H", "V"}, {}, 10, 0, why));
     EXPECT_NE(why.find("clash after 0 routing passes"), std::string::npos) << why;
 }
+
+// A pin on a gate line between two met2 tracks (x = 0.905) is reached by landings on its own li1:
+// each joins the via1 landings at 0.69 and 1.15, and stands alone, so it is lengthened to m1.6's
+// 0.083 um2. Landings on neighbouring tracks would break ct.2, so tracks 4 and 6 are taken.
+TEST(Access, PinLandingJoinsTheTracksBesideIt) {
+    Template t = tech();
+    const Coord width = 4 * t.siteWidth;
+    Router router(t, width, {905});
+    router.addMetal("VGND", {0, -t.railWidth / 2, width, t.railWidth / 2});
+    router.addMetal("VPWR", {0, t.rowHeight - t.railWidth / 2, width, t.rowHeight + t.railWidth / 2});
+    int line = router.lineAt(905);
+    ASSERT_GT(line, 0);
+    router.addFixed("B", router.edgeRect({line, 4}, {line, 6}));
+    EXPECT_TRUE(router.accessPoints("B").empty());
+    EXPECT_TRUE(router.addPinLanding("B"));
+    EXPECT_EQ(router.accessPoints("B").size(), 2u);
+    EXPECT_TRUE(router.addPinLanding("B"));
+    EXPECT_FALSE(router.addPinLanding("B"));
+    ASSERT_EQ(router.landings().size(), 2u);
+    EXPECT_EQ(router.landings()[0].from.track, 4);
+    EXPECT_EQ(router.landings()[1].from.track, 6);
+    for (const Jumper &landing : router.landings()) {
+        EXPECT_GE(um(landing.bar.width()) * um(landing.bar.height()), t.rules.met1Area);
+        EXPECT_EQ(landing.bar.height(), t.rules.mconSize + 2 * t.rules.met1MconEnclosure);
+    }
+    auto points = router.accessPoints("B");
+    ASSERT_EQ(points.size(), 4u);
+    for (const Node &point : points) EXPECT_TRUE(router.x(point.half) == 690 || router.x(point.half) == 1150);
+}
+
+// A foreign met1 bar 0.1 um right of the gate line leaves no landing room.
+TEST(Access, ForeignBarBesideThePinLeavesNoLanding) {
+    Template t = tech();
+    const Coord width = 4 * t.siteWidth;
+    Router router(t, width, {905});
+    int line = router.lineAt(905);
+    router.addFixed("B", router.edgeRect({line, 4}, {line, 6}));
+    router.addMetal("Y", {1005, 500, 1145, 3500});
+    EXPECT_FALSE(router.addPinLanding("B"));
+    EXPECT_TRUE(router.landings().empty());
+}

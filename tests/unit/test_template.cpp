@@ -1,5 +1,7 @@
 #include <fstream>
 #include <sstream>
+#include <utility>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -60,4 +62,29 @@ TEST(Template, ImplantEdgeClearsTheBand) {
     Template tech = loadTemplate(techPath());
     Coord licon = tech.trackY(tech.highBandTrack) + tech.rules.liconSize / 2;
     EXPECT_GE(tech.implantEdge - licon, tech.rules.polyLiconPsdmSpace);
+}
+
+// The gate placement distances sit exactly at the sums of their kit rules; 5 nm under each is refused.
+TEST(Template, GatePlacementAtItsRules) {
+    Template tech = loadTemplate(techPath());
+    const GatePlacement floor = gatePlacementFloor(tech.rules);
+    EXPECT_EQ(tech.gates.shared, 430);
+    EXPECT_EQ(tech.gates.edge, 475);
+    EXPECT_EQ(tech.gates.diffusionBreak, 950);
+    EXPECT_EQ(tech.gates.cut, 480);
+    EXPECT_EQ(floor.shared, tech.gates.shared);
+    EXPECT_EQ(floor.edge, tech.gates.edge);
+    EXPECT_EQ(floor.diffusionBreak, tech.gates.diffusionBreak);
+    EXPECT_EQ(floor.cut, tech.gates.cut);
+}
+
+TEST(Template, GatePlacementUnderItsRulesIsRefused) {
+    for (const auto &[from, to] : std::vector<std::pair<std::string, std::string>>{
+             {"shared = 0.43 ", "shared = 0.425 "}, {"edge = 0.475 ", "edge = 0.47 "},
+             {"diffusion_break = 0.95 ", "diffusion_break = 0.945 "}, {"cut = 0.48 ", "cut = 0.475 "},
+             {"spare = 0.46 ", "spare = 0.0 "}, {"shared = 0.43 ", "shared = 0.432 "}}) {
+        std::string path = copyWith(from, to, "gate_placement.toml");
+        EXPECT_THROW(loadTemplate(path), TemplateError) << to;
+    }
+    EXPECT_THROW(loadTemplate(copyWith("cut = 0.48 ", "", "no_cut.toml")), TemplateError);
 }
