@@ -17,8 +17,8 @@ module em12t_and2_1 (
 
     // Delays in ns from the tt_025C_1v80 tables at 0.1220 ns and 0.0088 pF.
     specify
-        (A +=> X) = (0.1839, 0.1594);
-        (B +=> X) = (0.1857, 0.1697);
+        (A +=> X) = (0.1814, 0.1573);
+        (B +=> X) = (0.1820, 0.1667);
     endspecify
 
 endmodule

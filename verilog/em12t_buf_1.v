@@ -16,7 +16,7 @@ module em12t_buf_1 (
 
     // Delays in ns from the tt_025C_1v80 tables at 0.1220 ns and 0.0088 pF.
     specify
-        (A +=> X) = (0.1533, 0.1548);
+        (A +=> X) = (0.1512, 0.1527);
     endspecify
 
 endmodule

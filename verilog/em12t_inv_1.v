@@ -16,7 +16,7 @@ module em12t_inv_1 (
 
     // Delays in ns from the tt_025C_1v80 tables at 0.1220 ns and 0.0088 pF.
     specify
-        (A -=> Y) = (0.1085, 0.0942);
+        (A -=> Y) = (0.1078, 0.0936);
     endspecify
 
 endmodule

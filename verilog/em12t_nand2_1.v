@@ -17,8 +17,8 @@ module em12t_nand2_1 (
 
     // Delays in ns from the tt_025C_1v80 tables at 0.1220 ns and 0.0088 pF.
     specify
-        (A -=> Y) = (0.1193, 0.1065);
-        (B -=> Y) = (0.1259, 0.1043);
+        (A -=> Y) = (0.1180, 0.1052);
+        (B -=> Y) = (0.1255, 0.1040);
     endspecify
 
 endmodule

@@ -17,8 +17,8 @@ module em12t_nor2_1 (
 
     // Delays in ns from the tt_025C_1v80 tables at 0.1220 ns and 0.0088 pF.
     specify
-        (A -=> Y) = (0.1750, 0.1158);
-        (B -=> Y) = (0.1642, 0.1079);
+        (A -=> Y) = (0.1738, 0.1153);
+        (B -=> Y) = (0.1623, 0.1070);
     endspecify
 
 endmodule
