@@ -229,67 +229,83 @@ with ``flow/em12t.tcl`` the same way. Neither is part of CI.
 .. image:: mult8.png
    :width: 400
 
-The picture is the routed mult8 from its GDS, drawn by
+The picture is the routed mult8 of commit 68450cd from its GDS, drawn by
 ``scripts/block_picture.py`` (KLayout) with the kit's layer colours.
 
 Results
 ~~~~~~~
 
-The figures for mult8 are from the block stage of the CI run of commit
-8682d25 on a clean clone, pinned to two cores, and its signoff run. The
-block stage took 70 s there, netlist, flow and GDS merge. The kit Wallace
-tree's figures are from ``make kit-block`` in the same clone after that
-run, which took 33 s on the same two cores with its Icarus check.
+The figures for both blocks are from ``make study JOBS=6`` at commit
+68450cd, on the compacted cells, pinned to six cores (``taskset -c 0-5``)
+while ``make confirm`` ran on the other two; its ``make block`` and
+``make kit-block`` stages place and route each block on two threads. The
+before column is mult8 at commit cce3586, before compaction, from
+``make block JOBS=2`` in a clean clone pinned to two cores; its kit tree
+from ``make kit-block`` in the same clone gave the same figures as the kit
+column below, but 12 s of search and repair.
 
-=========================================== ==================== ====================
-figure                                      mult8 (em12t)        kit Wallace tree
-=========================================== ==================== ====================
-rows x sites                                14 x 134             17 x 107
-core (um)                                   61.64 x 57.12        49.22 x 46.24
-core area (um2)                             3520.9               2275.9
-die (um)                                    78.20 x 73.44        65.78 x 62.56
-cells, 153 instances (um2)                  2353.5               1520.2
-taps: end caps and row taps                 28 and 32            34 and 28
-utilisation, cells and taps over the core   70.04 %              70.20 %
-fillers                                     176                  160
-wire length, met1 (um)                      1646                 1479
-wire length, met2 (um)                      2654                 1937
-wire length, met3 (um)                      643                  98
-wire length, met4 (um)                      10                   44
-wire length, all (um)                       4955                 3559
-vias, li1 to met1                           532                  449
-vias, met1 to met2                          580                  552
-vias, met2 to met3                          161                  31
-vias, met3 to met4                          4                    6
-violations after each routing iteration     403, 304, 326, 37,   21, 24, 10, 0
-                                            6, 4, 1, 1, 0
-DRC markers                                 0                    0
-LVS                                         1560 devices match   not run
-=========================================== ==================== ====================
+=========================================== ==================== ==================== ====================
+figure                                      mult8 (em12t)        kit Wallace tree     mult8 before
+=========================================== ==================== ==================== ====================
+rows x sites                                13 x 126             17 x 107             14 x 134
+core (um)                                   57.96 x 53.04        49.22 x 46.24        61.64 x 57.12
+core area (um2)                             3074.2               2275.9               3520.9
+core over the kit tree's                    1.351                1                    1.547
+die (um)                                    74.52 x 69.36        65.78 x 62.56        78.20 x 73.44
+cells, 153 instances (um2)                  2055.1               1520.2               2353.5
+taps: end caps and row taps                 26 and 30            34 and 28            28 and 32
+utilisation, cells and taps over the core   70.27 %              70.20 %              70.04 %
+fillers                                     153                  160                  176
+wire length, met1 (um)                      895                  1479                 1646
+wire length, met2 (um)                      2344                 1937                 2654
+wire length, met3 (um)                      1158                 98                   643
+wire length, met4 (um)                      99                   44                   10
+wire length, all (um)                       4498                 3559                 4955
+vias, li1 to met1                           221                  449                  532
+vias, met1 to met2                          595                  552                  580
+vias, met2 to met3                          233                  31                   161
+vias, met3 to met4                          6                    6                    4
+violations after each routing iteration     114, 58, 54, 2, 0    21, 24, 10, 0        403, 304, 326, 37,
+                                                                                      6, 4, 1, 1, 0
+detailed routing, search and repair (s)     24                   16                   64
+detailed routing, whole command (s)         71                   48                   125
+DRC markers                                 0                    0                    0
+LVS                                         1560 devices match   not run              1560 devices match
+=========================================== ==================== ==================== ====================
 
-- mult8's DRC and LVS are signoff's routed check, which runs the kit's
-  KLayout deck and Magic's rules on the GDS and compares Magic's extraction
-  with the routed database. Its 1560 devices are what the cell counts give:
+The times are OpenROAD's elapsed times at whole seconds: search and
+repair from its line after detailed routing completes, and the whole
+command from that and the pin access, guide, track assignment and
+preparation lines before it.
+
+- mult8's DRC and LVS are signoff's routed check, run on the tree of
+  commit 68450cd, which runs the kit's KLayout deck and Magic's rules on
+  the GDS and compares Magic's extraction with the routed database. Its 1560 devices are what the cell counts give:
   6 in each AND2, 4 in each NAND2, NOR2, BUF and tie, 6 in each AOI21 and
   OAI21, 2 in each INV, 18 in each TG adder and 28 in each mirror adder. The kit Wallace tree's DRC is the kit's KLayout
   deck (``sky130A_mr.drc`` with ``feol``, ``beol`` and ``offgrid``) run on
-  its own with ``klayout -b`` on its GDS, which found no marker. The same
-  run on mult8's GDS found none either. No LVS was run on the kit block.
+  its own with ``klayout -b`` on its GDS at commit 8682d25, which found no
+  marker; the kit tree's netlist, flow and cells have not changed since.
+  No LVS was run on the kit block.
 - mult8.routed_mismatches is 0 on 65536 pairs in the mult8 bench. The kit
   block's routed netlist gave 0 on 65536 pairs too, with the kit's models.
 - mult8_route.utilisation_pct, from ``scripts/utilisation.py`` on the DEF
-  and the LEF sizes, is 70.043 %. The test ``routed_hand_count`` counts it
-  apart from the script (2466.115 um2 of cells and taps over 3520.877 um2),
-  and the same cells in a core one site wider per row fill 69.524 %.
+  and the LEF sizes, is 70.269 % (ctest ``block_flow`` on the tree of
+  commit 68450cd). The test ``routed_hand_count`` counts it apart from the
+  script (2160.197 um2 of cells and taps over 3074.198 um2), and the same
+  cells in a core one site wider per row fill 69.715 %.
   The script refuses rows that do not fill the box around them, such as
   two rows that start at different x, and the test ``utilisation_failures``
   holds it to that with the upper row of a small DEF one site to the left.
 - own_drc runs its licon.9 deck on the block's GDS as well as on each cell.
 
-Our core is 1.55 times the kit's, as the cell areas are, and our block
-uses 1.39 times the kit's wire. More of our wire is on met3 (643 um against
-98 um). We have not looked into why. Detailed routing needed nine
-iterations on our rows and four on the kit's, and both ended with no
+Our core is now 1.35 times the kit's, down from 1.55 before compaction,
+and our wire 1.26 times the kit's, down from 1.39. Detailed routing starts
+from 114 violations after its first iteration, against 403 before, and
+needs five iterations where it needed nine. More of our wire is on met3
+than before (1158 um against 643 um) and far less on met1 (895 um against
+1646 um): the narrower cells leave fewer free met1 tracks between their
+pins, but we have not looked into it further. Both blocks end with no
 violation.
 
 The flow's failures are tested in ``tests/test_block.py``: a missing LEF,

@@ -40,8 +40,8 @@ clauses:
 * a P and an N device with different gates in one column cut the poly, and
   a cut column's two contacts fill the band, so both neighbouring columns
   stay empty (R2, R14);
-* occupied neighbouring columns put their contacts on different band
-  tracks (R2);
+* occupied columns with only empty columns between them put their contacts
+  on different band tracks, since compaction sets them 0.43 um apart (R2);
 * column 1 is occupied, devices with the same gate, width and diffusion
   nets keep their netlist order, and device 0 stays in the left half, which
   the least column vector of every mirror pair satisfies.
@@ -87,12 +87,38 @@ conjunction for every net, track and gate, and on the mirror adder the stage
 then ran out of an rlimit of 2e8, where with the contacts fixed it needs
 about 6e6.
 
-When the track stage or the router rejects a placement, the placement and
-its mirror image are excluded and the width stage is asked again at the same
-width, up to ``placements_per_width`` times. The cell widens by one column
-only when the width stage is unsat at that width with every exclusion, and
-at most ``max_widen`` times (R16). When a limit is reached the tool fails
-with every rejection listed and writes nothing.
+Compaction
+----------
+
+The columns are an order, not positions. Once a placement is chosen, each
+occupied column is set at the least distance from its left neighbour that
+the gate placement rules of doc/template.rst allow: 0.43 um, 0.48 um beside
+a cut column, and 0.95 um from the last device of a row whose diffusion
+breaks before it. Empty columns are dropped, the end gates sit 0.475 um from
+the edges and the width is rounded up to whole sites. The plan JSON gives
+each occupied column's x, its spare columns and the width before rounding.
+
+Many column vectors compact to one layout, the compacted form: the order of
+the occupied columns, which devices share one, and the kind of each gap
+between neighbours. A gap is shared where a row's diffusion runs across it,
+a break where a row has devices on both sides in two diffusions, and open
+where no row has devices on both sides. The width stage excludes a form
+with clauses over consecutive devices in column order: each pair keeps its
+order or its shared column, and each shared or break gap keeps its kind.
+
+Retries and spare columns
+-------------------------
+
+When the track stage or the router rejects a placement, its compacted form
+and the mirror image's are excluded and the width stage is asked again at
+the same width, up to ``placements_per_width`` times (R16, R29). Once the
+width is unsat with every exclusion or those placements are used up, each
+routed but rejected placement is tried again with one kept spare column of
+0.46 um: at the right edge, at the left edge, then on each side of the net
+the router failed on. The compactor never drops a spare. Only then does the
+cell widen by one column, at most ``max_widen`` times, which in a compacted
+cell only opens new forms. When a limit is reached the tool fails with every
+rejection listed and writes nothing.
 
 The limits live in ``tech/em12t.toml``:
 
@@ -114,10 +140,14 @@ Every stage runs on one thread. No limit is a time limit.
 Router
 ------
 
-The router works on the grid of half columns (x = 0.23 *h*) and the ten
-signal tracks, and holds every li1 shape to li.3 against other nets in the
-square metric. Each net is joined one path at a time by Dijkstra's search
-from its first piece to the nearest other piece.
+The router works on a grid of vertical lines and the ten signal tracks. The
+lines are the compacted gate and contact positions and the met2 tracks
+(x = 0.23 + 0.46 *k*), where access is counted. Every li1 shape is held to
+li.3 against other nets in the square metric, and a gap of one net under
+li.3, corner gaps included, is filled where the patch keeps li.3. Each net
+is joined one path at a time by Dijkstra's search from its first piece to
+the nearest other piece. A step costs 10 a track, and across the lines 10
+per 0.23 um.
 
 A net is routed in li1 alone first, each net kept clear of those before it,
 with a failing net moved to the front and every net routed again, up to
@@ -131,8 +161,8 @@ pass (times 1.5) and a history cost building up on the nodes that keep
 clashing. The cell is routed when a pass ends with no clash, and fails after
 ``routing_passes`` passes.
 
-A jumper is a straight met1 bar along one track or one half column, at least
-two steps long, between two mcons on li1 nodes of its net. The bar is met1's
+A jumper is a straight met1 bar along one track or one line, between two
+mcons on li1 nodes of its net that keep ct.2 from each other. The bar is met1's
 least width (0.14 um) and each landing is 0.29 um along the track by 0.23 um
 across it (m1.4, m1.5), whichever way the bar runs. A landing laid across
 the track would come 0.125 um from a block router's wire on each
@@ -154,10 +184,22 @@ LEF sees the same met1 that the router saw.
 A pin's access points are the track crossings that a block router can reach
 by an mcon on the pin's li1 or by a via1 on its met1 (doc/template.rst), each
 crossing once. Once every net is joined, the router grows the pins in li1,
-least-served pin first, by paths of at most two steps to a crossing that
-neither route reaches yet. The plan JSON lists each pin's mcon points, via1
-points and their union. The pin label sits on an mcon point where the pin
-has one, and otherwise on a grid node of its li1.
+least-served pin first, by the shortest path of at most 0.68 um of new li1
+to a crossing that neither route reaches yet. A pin still under three points
+then takes an mcon with its met1 landing on its own li1, at the node where
+the landing joins the most via1 landings of the met2 tracks beside it, so
+that a pin boxed in by its neighbours' pads is reached by a via1 (R29). The
+plan JSON lists each pin's mcon points, via1 points and their union. The pin
+label sits on an mcon point where the pin has one, and otherwise on a grid
+node of its li1.
+
+A cell whose pins stay under three points at every jumper cost is routed
+once more with its access reserved: each input's li1 reaches over the band
+to the nearer met2 track beside its gate where li.3 allows, and the mcon
+landings there are kept clear of other nets' jumpers while the cell is
+routed. At 0.43 um the output of a two- or three-gate cell crosses the band
+in met1 wherever the rounding to sites leaves no li1 passage at an edge,
+and such a jumper would otherwise take the met2 track an input needs.
 
 Scaling
 -------

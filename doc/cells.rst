@@ -260,60 +260,85 @@ keeps every device at 0.42 um, and the fillers have no devices.
 Results
 -------
 
-``make confirm`` at commit 49ab557 printed these figures for the four
-extracted cells, each beside the extracted kit cell in the same deck, on the
-boundary given under Sizing: every input on its own kit inv_1, and the
-charge of the cell's supply and of every inverter's supply. Delays and
-slews are in ps, capacitances in fF and energies per cycle in fJ. Mean is
-the mean over the side states that toggle the output, of the mean of rise
-and fall, and Worst the longest edge under any of them.
+``make confirm`` at commit 68450cd, on the compacted cells, printed these
+figures for every extracted cell, each beside the extracted kit cell in the
+same deck, on the boundary given under Sizing: every input on its own kit
+inv_1, and the charge of the cell's supply and of every inverter's supply.
+It took 4 min 13 s on two cores. Delays and slews are in ps, capacitances in
+fF and energies per cycle in fJ. Mean is the mean over the side states that
+toggle the output, of the mean of rise and fall, and Worst the longest edge
+under any of them.
 
-============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
-Cell          Input  Output  Rise   Fall   Mean   Kit mean  Ratio  Worst  Kit worst  Ratio
-============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
-em12t_inv_1   A      Y       76.3   76.3   76.3   81.2      0.940  76.3   101.8      0.750
-em12t_and2_1  A      X       170.5  127.3  148.9  165.2     0.901  170.5  169.3      1.007
-em12t_and2_1  B      X       177.9  137.8  157.8  176.0     0.897  177.9  178.1      0.999
-em12t_fa_1    A      SUM     380.1  357.2  368.6  446.6     0.825  513.4  639.0      0.803
-em12t_fa_1    A      COUT    300.7  371.2  336.0  375.9     0.894  383.7  504.6      0.760
-em12t_fa_1    B      SUM     380.4  360.9  370.6  427.1     0.868  505.1  608.5      0.830
-em12t_fa_1    B      COUT    291.7  370.2  330.9  344.3     0.961  372.6  474.7      0.785
-em12t_fa_1    CIN    SUM     362.1  361.5  361.8  417.2     0.867  458.3  575.2      0.797
-em12t_fa_1    CIN    COUT    279.6  335.9  307.8  330.5     0.931  341.7  441.3      0.774
-em12t_fatg_1  A      SUM     466.9  376.3  421.6  446.6     0.944  602.1  639.0      0.942
-em12t_fatg_1  A      COUT    272.0  204.9  238.5  375.9     0.634  411.9  504.6      0.816
-em12t_fatg_1  B      SUM     410.7  317.0  363.9  427.1     0.852  542.9  608.5      0.892
-em12t_fatg_1  B      COUT    373.9  311.4  342.7  344.3     0.995  388.3  474.7      0.818
-em12t_fatg_1  CIN    SUM     220.5  133.5  177.0  417.2     0.424  325.4  575.2      0.566
-em12t_fatg_1  CIN    COUT    102.9  90.7   96.8   330.5     0.293  103.1  441.3      0.234
-============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
+=============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
+Cell           Input  Output  Rise   Fall   Mean   Kit mean  Ratio  Worst  Kit worst  Ratio
+=============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
+em12t_inv_1    A      Y       75.4   75.4   75.4   81.2      0.929  75.4   101.8      0.741
+em12t_and2_1   A      X       168.8  125.6  147.2  165.2     0.891  168.8  169.3      0.997
+em12t_and2_1   B      X       174.2  134.5  154.4  176.0     0.877  174.2  178.1      0.978
+em12t_nand2_1  A      Y       87.3   89.4   88.4   97.3      0.909  89.4   106.1      0.843
+em12t_nand2_1  B      Y       93.6   92.7   93.2   103.1     0.904  93.6   113.7      0.823
+em12t_nor2_1   A      Y       154.6  98.2   126.4  140.6     0.899  154.6  214.4      0.721
+em12t_nor2_1   B      Y       143.4  90.3   116.8  132.9     0.879  143.4  202.7      0.707
+em12t_aoi21_1  A1     Y       161.5  156.0  158.7  162.0     0.980  161.5  223.9      0.721
+em12t_aoi21_1  A2     Y       167.4  156.2  161.8  171.0     0.946  167.4  239.0      0.700
+em12t_aoi21_1  B1     Y       135.0  90.4   112.7  127.7     0.883  153.4  223.3      0.687
+em12t_oai21_1  A1     Y       169.1  156.4  162.8  173.0     0.941  169.1  242.6      0.697
+em12t_oai21_1  A2     Y       159.1  143.1  151.1  166.2     0.909  159.1  233.8      0.680
+em12t_oai21_1  B1     Y       75.6   130.7  103.1  113.7     0.907  150.1  143.8      1.044
+em12t_buf_1    A      X       140.5  121.3  130.9  139.8     0.936  140.5  159.4      0.881
+em12t_fatg_1   A      SUM     463.4  373.3  418.3  446.6     0.937  595.9  639.0      0.933
+em12t_fatg_1   A      COUT    272.7  201.7  237.2  375.9     0.631  410.7  504.6      0.814
+em12t_fatg_1   B      SUM     409.2  316.3  362.7  427.1     0.849  541.7  608.5      0.890
+em12t_fatg_1   B      COUT    373.0  310.7  341.9  344.3     0.993  387.3  474.7      0.816
+em12t_fatg_1   CIN    SUM     218.9  132.6  175.8  417.2     0.421  324.4  575.2      0.564
+em12t_fatg_1   CIN    COUT    99.9   89.8   94.8   330.5     0.287  100.0  441.3      0.227
+em12t_fa_1     A      SUM     391.6  378.5  385.0  446.6     0.862  521.3  639.0      0.816
+em12t_fa_1     A      COUT    288.2  354.2  321.2  375.9     0.854  367.3  504.6      0.728
+em12t_fa_1     B      SUM     396.0  382.6  389.3  427.1     0.911  523.3  608.5      0.860
+em12t_fa_1     B      COUT    285.3  361.6  323.5  344.3     0.940  365.4  474.7      0.770
+em12t_fa_1     CIN    SUM     378.9  381.5  380.2  417.2     0.911  480.0  575.2      0.834
+em12t_fa_1     CIN    COUT    275.6  331.0  303.3  330.5     0.918  337.0  441.3      0.764
+=============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
 
 Every mean delay is under the kit cell's, so every size stays admissible and
-none was changed. Under its one side state the AND2's rise from A is
-1.2 ps over the kit's slower edge, which the rule allows since it holds the
-mean. The TG adder's B to COUT mean is the closest to its bar (0.995).
+no cell was swept again. Under its one side state the AND2's rise from A is
+0.5 ps under the kit's slower edge, and the OAI21's fall from B1 is slowest
+when only one of A1 and A2 is high (150.1 ps against the kit's 143.8 ps);
+the rule holds the mean. The TG adder's B to COUT mean is the closest to
+its bar (0.993).
 
-The output slews (20 % to 80 %), mean and worst over the side states:
+The output slews (20 % to 80 %), mean over the side states:
 
-============  =====  ======  =====  =====  ========  ========  =====  =========
-Cell          Input  Output  Rise   Fall   Kit rise  Kit fall  Worst  Kit worst
-============  =====  ======  =====  =====  ========  ========  =====  =========
-em12t_inv_1   A      Y       90.8   67.0   120.5     52.7      90.8   120.5
-em12t_and2_1  A      X       128.7  81.4   125.5     64.3      128.7  125.5
-em12t_and2_1  B      X       128.7  81.8   125.5     65.3      128.7  125.5
-em12t_fa_1    A      SUM     175.7  109.8  128.4     103.5     178.1  130.7
-em12t_fa_1    A      COUT    178.2  125.0  128.1     116.3     178.9  128.3
-em12t_fa_1    B      SUM     175.9  110.1  128.5     103.2     178.8  130.8
-em12t_fa_1    B      COUT    177.2  122.0  128.8     118.1     177.3  129.5
-em12t_fa_1    CIN    SUM     175.8  110.3  128.2     102.6     178.0  130.6
-em12t_fa_1    CIN    COUT    177.9  125.8  128.7     117.9     178.8  129.5
-em12t_fatg_1  A      SUM     395.8  174.9  128.4     103.5     461.4  130.7
-em12t_fatg_1  A      COUT    465.1  134.7  128.1     116.3     587.2  128.3
-em12t_fatg_1  B      SUM     397.8  172.5  128.5     103.2     470.2  130.8
-em12t_fatg_1  B      COUT    341.7  166.9  128.8     118.1     343.0  129.5
-em12t_fatg_1  CIN    SUM     406.0  134.7  128.2     102.6     462.1  130.6
-em12t_fatg_1  CIN    COUT    349.4  123.9  128.7     117.9     349.5  129.5
-============  =====  ======  =====  =====  ========  ========  =====  =========
+=============  =====  ======  =====  =====  ========  ========
+Cell           Input  Output  Rise   Fall   Kit rise  Kit fall
+=============  =====  ======  =====  =====  ========  ========
+em12t_inv_1    A      Y       90.2   66.4   120.5     52.7
+em12t_and2_1   A      X       126.7  80.0   125.5     64.3
+em12t_and2_1   B      X       126.7  80.3   125.5     65.3
+em12t_nand2_1  A      Y       105.5  86.8   124.3     87.9
+em12t_nand2_1  B      Y       112.5  86.3   132.5     87.7
+em12t_nor2_1   A      Y       186.1  89.2   250.2     57.5
+em12t_nor2_1   B      Y       186.1  81.9   250.2     54.1
+em12t_aoi21_1  A1     Y       188.2  156.9  250.8     96.6
+em12t_aoi21_1  A2     Y       195.9  156.8  267.9     96.5
+em12t_aoi21_1  B1     Y       174.0  84.1   234.4     55.9
+em12t_oai21_1  A1     Y       199.4  151.8  273.4     93.4
+em12t_oai21_1  A2     Y       199.4  138.8  273.4     87.3
+em12t_oai21_1  B1     Y       94.6   133.0  180.5     83.2
+em12t_buf_1    A      X       120.0  77.6   148.8     66.1
+em12t_fatg_1   A      SUM     393.4  174.6  128.4     103.5
+em12t_fatg_1   A      COUT    462.8  135.8  128.1     116.3
+em12t_fatg_1   B      SUM     395.1  172.2  128.5     103.2
+em12t_fatg_1   B      COUT    340.0  168.0  128.8     118.1
+em12t_fatg_1   CIN    SUM     404.2  133.3  128.2     102.6
+em12t_fatg_1   CIN    COUT    343.1  123.7  128.7     117.9
+em12t_fa_1     A      SUM     185.2  117.2  128.4     103.5
+em12t_fa_1     A      COUT    182.9  129.2  128.1     116.3
+em12t_fa_1     B      SUM     185.3  117.5  128.5     103.2
+em12t_fa_1     B      COUT    182.3  126.5  128.8     118.1
+em12t_fa_1     CIN    SUM     185.4  117.6  128.2     102.6
+em12t_fa_1     CIN    COUT    183.5  130.6  128.7     117.9
+=============  =====  ======  =====  =====  ========  ========
 
 The TG adder's outputs are not restored, so they rise two to four times as
 slowly as fa_1's and carry that slew to the next stage.
@@ -321,134 +346,89 @@ slowly as fa_1's and carry that slew to the next stage.
 Input capacitance (mean over the side states) and energy per cycle, mean
 and worst; the rows marked all sum the inputs:
 
-============  =====  ======  =====  =======  ======  ======  =====  ======  ======  =====
-Cell          Input  States  Cin    Kit Cin  Mean    Kit     Ratio  Worst   Kit     Ratio
-============  =====  ======  =====  =======  ======  ======  =====  ======  ======  =====
-em12t_inv_1   A      1       2.92   2.42     55.86   53.30   1.048  55.86   53.30   1.048
-em12t_inv_1   all                            55.86   53.30   1.048  55.86   53.30   1.048
-em12t_and2_1  A      1       2.28   1.63     66.42   64.27   1.033  66.42   64.27   1.033
-em12t_and2_1  B      1       2.68   1.62     70.06   66.04   1.061  70.06   66.04   1.061
-em12t_and2_1  all                            136.48  130.31  1.047  136.48  130.31  1.047
-em12t_fa_1    A      4       8.76   7.37     125.07  120.33  1.039  159.04  151.51  1.050
-em12t_fa_1    B      4       8.51   6.38     124.19  116.19  1.069  156.45  147.76  1.059
-em12t_fa_1    CIN    4       6.71   4.88     118.08  111.12  1.063  146.74  141.51  1.037
-em12t_fa_1    all                            367.34  347.64  1.057  462.24  440.78  1.049
-em12t_fatg_1  A      4       15.09  7.37     147.77  120.33  1.228  152.67  151.51  1.008
-em12t_fatg_1  B      4       7.54   6.38     121.46  116.19  1.045  141.15  147.76  0.955
-em12t_fatg_1  CIN    4       16.80  4.88     88.19   111.12  0.794  107.46  141.51  0.759
-em12t_fatg_1  all                            357.41  347.64  1.028  401.29  440.78  0.910
-============  =====  ======  =====  =======  ======  ======  =====  ======  ======  =====
+=============  =====  ======  =====  =======  ======  ======  =====  ======  ======  =====
+Cell           Input  States  Cin    Kit Cin  Mean    Kit     Ratio  Worst   Kit     Ratio
+=============  =====  ======  =====  =======  ======  ======  =====  ======  ======  =====
+em12t_inv_1    A      1       2.84   2.42     55.25   53.30   1.037  55.25   53.30   1.037
+em12t_inv_1    all                            55.25   53.30   1.037  55.25   53.30   1.037
+em12t_and2_1   A      1       2.46   1.63     65.88   64.27   1.025  65.88   64.27   1.025
+em12t_and2_1   B      1       2.60   1.62     68.50   66.04   1.037  68.50   66.04   1.037
+em12t_and2_1   all                            134.39  130.31  1.031  134.39  130.31  1.031
+em12t_nand2_1  A      1       2.92   2.48     56.55   55.07   1.027  56.55   55.07   1.027
+em12t_nand2_1  B      1       2.86   2.43     58.78   57.25   1.027  58.78   57.25   1.027
+em12t_nand2_1  all                            115.33  112.32  1.027  115.33  112.32  1.027
+em12t_nor2_1   A      1       2.79   2.44     59.14   57.60   1.027  59.14   57.60   1.027
+em12t_nor2_1   B      1       2.78   2.50     55.59   54.95   1.012  55.59   54.95   1.012
+em12t_nor2_1   all                            114.72  112.54  1.019  114.72  112.54  1.019
+em12t_aoi21_1  A1     1       2.89   2.60     61.69   60.00   1.028  61.69   60.00   1.028
+em12t_aoi21_1  A2     1       2.54   2.36     61.88   61.47   1.007  61.88   61.47   1.007
+em12t_aoi21_1  B1     3       2.71   2.57     56.29   56.19   1.002  57.61   58.19   0.990
+em12t_aoi21_1  all                            179.86  177.66  1.012  181.18  179.66  1.008
+em12t_oai21_1  A1     1       2.64   2.36     61.63   61.13   1.008  61.63   61.13   1.008
+em12t_oai21_1  A2     1       2.88   2.72     59.05   59.75   0.988  59.05   59.75   0.988
+em12t_oai21_1  B1     3       2.72   2.21     56.89   54.63   1.041  59.67   56.98   1.047
+em12t_oai21_1  all                            177.57  175.51  1.012  180.35  177.86  1.014
+em12t_buf_1    A      1       2.60   2.23     66.02   64.18   1.029  66.02   64.18   1.029
+em12t_buf_1    all                            66.02   64.18   1.029  66.02   64.18   1.029
+em12t_fatg_1   A      4       15.15  7.37     147.24  120.33  1.224  153.19  151.51  1.011
+em12t_fatg_1   B      4       7.31   6.38     120.74  116.19  1.039  140.54  147.76  0.951
+em12t_fatg_1   CIN    4       16.64  4.88     87.75   111.12  0.790  106.99  141.51  0.756
+em12t_fatg_1   all                            355.73  347.64  1.023  400.71  440.78  0.909
+em12t_fa_1     A      4       8.05   7.37     126.67  120.33  1.053  160.39  151.51  1.059
+em12t_fa_1     B      4       8.41   6.38     127.84  116.19  1.100  161.17  147.76  1.091
+em12t_fa_1     CIN    4       6.77   4.88     121.92  111.12  1.097  152.19  141.51  1.076
+em12t_fa_1     all                            376.44  347.64  1.083  473.76  440.78  1.075
+=============  =====  ======  =====  =======  ======  ======  =====  ======  ======  =====
 
-The mirror adder draws 1.057 times fa_1's mean energy and the TG adder
-1.028 times. The earlier bench, with the still inputs on ideal sources and
-one side state per input, gave 0.574 for the TG adder and 1.048 for the
-mirror adder at commit dd95fe8. The TG adder's pass inputs A and CIN draw
-2.0 and 3.4 times the kit's input charge, since they swing COUT and SUM
-through the gates, and A alone costs 1.228 times fa_1's A. Its worst state
-per input is cheaper than fa_1's, 0.910 times in all. fa_1 draws 141 to
-152 fJ per input when both outputs switch and 80 to 89 fJ when only SUM
-does, while the TG adder's A draws 138 to 153 fJ under every state, so its
-mean is the higher and its worst the lower. The inverter and the AND2 each have one side state,
-so their figures moved only by the still inputs' and the switching
-inverter's own supply charge, which the earlier bench left out. Their ratios
-(1.048 and 1.047) are within 0.5 % of the earlier ones.
+Against the same bench before compaction (commit 49ab557 for the inverter,
+the AND2 and the adders, a2d4053 for the others), every ratio but the
+mirror adder's fell or held: the inverter from 1.048 to 1.037, the AND2
+from 1.047 to 1.031, the NAND2 from 1.036 to 1.027, the buffer from 1.044
+to 1.029, the NOR2 from 1.024 to 1.019 and the TG adder from 1.028 to
+1.023. The AOI21, now with a spare column, rose from 1.006 to 1.012, and
+the OAI21, with its inputs' access reserved in li1, from 1.009 to 1.012.
+The mirror adder rose from 1.057 to 1.083 (367.34 to 376.44 fJ). Its
+extracted wiring is about the same, 16.51 fF before and 16.30 fF after in
+all and 12.61 and 12.78 fF on its signal nets, and the cause of the rise
+was not examined.
+
+The TG adder draws 1.023 times fa_1's mean energy and the mirror adder
+1.083 times. The TG adder's pass inputs A and CIN draw 2.1 and 3.4 times the
+kit's input charge, since they swing COUT and SUM through the gates, and A
+alone costs 1.224 times fa_1's A. Its worst state per input is cheaper than
+fa_1's, 0.909 times in all.
 
 The Liberty's internal energy, when characterisation writes it, is drawn
 from the cell's own supply under an ideal input ramp. That is another
 boundary, on which the TG adder leaves out what its pass inputs deliver,
 so it is never used to compare cells here (design review R24).
 
-``scripts/size_cell.py confirm`` on the extracted NAND2, NOR2, AOI21, OAI21
-and buffer, drawn at the sizes above from the schematics of commit
-a2d4053, gave these delays (ps), on the same boundary:
-
-=============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
-Cell           Input  Output  Rise   Fall   Mean   Kit mean  Ratio  Worst  Kit worst  Ratio
-=============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
-em12t_nand2_1  A      Y       89.2   91.5   90.4   97.3      0.929  91.5   106.1      0.862
-em12t_nand2_1  B      Y       93.7   92.9   93.3   103.1     0.905  93.7   113.7      0.824
-em12t_nor2_1   A      Y       155.5  98.1   126.8  140.6     0.902  155.5  214.4      0.725
-em12t_nor2_1   B      Y       145.7  91.5   118.6  132.9     0.892  145.7  202.7      0.719
-em12t_aoi21_1  A1     Y       160.3  154.3  157.3  162.0     0.971  160.3  223.9      0.716
-em12t_aoi21_1  A2     Y       168.3  157.1  162.7  171.0     0.951  168.3  239.0      0.704
-em12t_aoi21_1  B1     Y       134.5  89.8   112.2  127.7     0.879  152.9  223.3      0.685
-em12t_oai21_1  A1     Y       169.2  156.2  162.7  173.0     0.940  169.2  242.6      0.698
-em12t_oai21_1  A2     Y       159.5  143.4  151.5  166.2     0.912  159.5  233.8      0.682
-em12t_oai21_1  B1     Y       75.8   131.0  103.4  113.7     0.909  150.5  143.8      1.047
-em12t_buf_1    A      X       142.6  123.4  133.0  139.8     0.951  142.6  159.4      0.894
-=============  =====  ======  =====  =====  =====  ========  =====  =====  =========  =====
-
-these output slews (ps):
-
-=============  =====  ======  =====  =====  ========  ========  =====  =========
-Cell           Input  Output  Rise   Fall   Kit rise  Kit fall  Worst  Kit worst
-=============  =====  ======  =====  =====  ========  ========  =====  =========
-em12t_nand2_1  A      Y       106.4  87.8   124.3     87.9      106.4  124.3
-em12t_nand2_1  B      Y       113.3  87.2   132.5     87.7      113.3  132.5
-em12t_nor2_1   A      Y       187.8  89.8   250.2     57.5      187.8  250.2
-em12t_nor2_1   B      Y       187.8  82.8   250.2     54.1      187.8  250.2
-em12t_aoi21_1  A1     Y       188.1  156.9  250.8     96.6      188.1  250.8
-em12t_aoi21_1  A2     Y       196.0  156.8  267.9     96.5      196.0  267.9
-em12t_aoi21_1  B1     Y       173.9  84.0   234.4     55.9      196.0  267.9
-em12t_oai21_1  A1     Y       200.4  152.4  273.4     93.4      200.4  273.4
-em12t_oai21_1  A2     Y       200.4  139.4  273.4     87.3      200.4  273.4
-em12t_oai21_1  B1     Y       94.9   133.5  180.5     83.2      152.4  192.2
-em12t_buf_1    A      X       120.7  78.5   148.8     66.1      120.7  148.8
-=============  =====  ======  =====  =====  ========  ========  =====  =========
-
-and these input capacitances (fF) and energies per cycle (fJ):
-
-=============  =====  ======  ====  =======  ======  ======  =====  ======  ======  =====
-Cell           Input  States  Cin   Kit Cin  Mean    Kit     Ratio  Worst   Kit     Ratio
-=============  =====  ======  ====  =======  ======  ======  =====  ======  ======  =====
-em12t_nand2_1  A      1       3.10  2.48     57.70   55.07   1.048  57.70   55.07   1.048
-em12t_nand2_1  B      1       2.74  2.43     58.62   57.25   1.024  58.62   57.25   1.024
-em12t_nand2_1  all                           116.32  112.32  1.036  116.32  112.32  1.036
-em12t_nor2_1   A      1       2.66  2.44     59.05   57.60   1.025  59.05   57.60   1.025
-em12t_nor2_1   B      1       2.82  2.50     56.24   54.95   1.023  56.24   54.95   1.023
-em12t_nor2_1   all                           115.29  112.54  1.024  115.29  112.54  1.024
-em12t_aoi21_1  A1     1       2.59  2.60     60.62   60.00   1.010  60.62   60.00   1.010
-em12t_aoi21_1  A2     1       2.58  2.36     62.18   61.47   1.012  62.18   61.47   1.012
-em12t_aoi21_1  B1     3       2.62  2.57     55.95   56.19   0.996  57.28   58.19   0.984
-em12t_aoi21_1  all                           178.75  177.66  1.006  180.08  179.66  1.002
-em12t_oai21_1  A1     1       2.56  2.36     61.50   61.13   1.006  61.50   61.13   1.006
-em12t_oai21_1  A2     1       2.73  2.72     58.76   59.75   0.983  58.76   59.75   0.983
-em12t_oai21_1  B1     3       2.65  2.21     56.86   54.63   1.041  59.66   56.98   1.047
-em12t_oai21_1  all                           177.12  175.51  1.009  179.92  177.86  1.012
-em12t_buf_1    A      1       2.60  2.23     66.97   64.18   1.044  66.97   64.18   1.044
-em12t_buf_1    all                           66.97   64.18   1.044  66.97   64.18   1.044
-=============  =====  ======  ====  =======  ======  ======  =====  ======  ======  =====
-
-Every mean delay is under the kit cell's. B1 of the AOI21 and OAI21
-switches Y under three states of A1 and A2, and the OAI21's fall from B1 is
-slowest when only one of A1 and A2 is high (150.5 ps against the kit's
-143.8 ps); the rule holds the mean.
-
-The extra energy is wire capacitance. In the extracted netlists our inputs
-carry 0.71 to 0.91 fF of it against the kit's 0.32 to 0.46 fF, and the
-AND2's inner node 1.26 fF against 0.82 fF. The 4.08 um row puts more poly over field between the
-rows, and the router grows every pin in li1 for the most access points
-(A of the inverter reaches 9 points).
+The extra energy is wire capacitance. Before compaction our inputs carried
+0.71 to 0.91 fF of it against the kit's 0.32 to 0.46 fF. The 4.08 um row
+puts more poly over field between the rows, and the router grows every pin
+in li1 for the most access points.
 
 Area
 ----
 
-``make cells`` printed these widths, and the kit's come from its LEF. The
-kit's cells are 2.72 um high, ours 4.08 um.
+``make cells`` printed these widths on the compacted cells, and the kit's
+come from its LEF. The kit's cells are 2.72 um high, ours 4.08 um. Before
+compaction (commit cce3586) the NAND2, NOR2, buffer and tie took 4 sites,
+the AOI21, OAI21 and AND2 5, the TG adder 15 and the mirror adder 18.
 
 ==============  =====  ==========  ===========  ==============  ==========  ===========
 Cell            Sites  Width (um)  Area (um2)   Kit cell        Width (um)  Area (um2)
 ==============  =====  ==========  ===========  ==============  ==========  ===========
 em12t_inv_1     3      1.38        5.63         inv_1           1.38        3.75
-em12t_and2_1    5      2.30        9.38         and2_1          2.30        6.26
-em12t_nand2_1   4      1.84        7.51         nand2_1         1.38        3.75
-em12t_nor2_1    4      1.84        7.51         nor2_1          1.38        3.75
+em12t_and2_1    4      1.84        7.51         and2_1          2.30        6.26
+em12t_nand2_1   3      1.38        5.63         nand2_1         1.38        3.75
+em12t_nor2_1    3      1.38        5.63         nor2_1          1.38        3.75
 em12t_aoi21_1   5      2.30        9.38         a21oi_1         1.84        5.00
-em12t_oai21_1   5      2.30        9.38         o21ai_1         1.84        5.00
-em12t_buf_1     4      1.84        7.51         buf_1           1.38        3.75
-em12t_tie_1     4      1.84        7.51         conb_1          1.38        3.75
-em12t_fatg_1    15     6.90        28.15        fa_1            7.36        20.02
-em12t_fa_1      18     8.28        33.78        fa_1            7.36        20.02
+em12t_oai21_1   4      1.84        7.51         o21ai_1         1.84        5.00
+em12t_buf_1     3      1.38        5.63         buf_1           1.38        3.75
+em12t_tie_1     3      1.38        5.63         conb_1          1.38        3.75
+em12t_fatg_1    14     6.44        26.28        fa_1            7.36        20.02
+em12t_fa_1      16     7.36        30.03        fa_1            7.36        20.02
 em12t_tap_1     1      0.46        1.88         tapvpwrvgnd_1   0.46        1.25
 em12t_fill_1    1      0.46        1.88         fill_1          0.46        1.25
 em12t_fill_2    2      0.92        3.75         fill_2          0.92        2.50
@@ -456,14 +436,28 @@ em12t_fill_4    4      1.84        7.51         fill_4          1.84        5.00
 em12t_fill_8    8      3.68        15.01        fill_8          3.68        10.01
 ==============  =====  ==========  ===========  ==============  ==========  ===========
 
-The NAND2, NOR2, buffer and tie take 4 sites against the kit's 3, and the
-AOI21 and OAI21 5 against 4. The fillers match the kit's widths.
+Every cell but the AOI21 is as wide as its kit cell or narrower. The widths
+follow from the gate placement distances (doc/template.rst): two gates and
+their edges take 1.38 um, three 1.81 um, and the TG adder's 13 gates with
+no break 6.11 um. The mirror adder's 16 columns hold 14 gate columns and a
+break in both rows, 0.95 um once compacted, and come to 7.06 um, 16 sites.
 
-The TG adder takes 13 gate columns, 15 sites. Design review R1 gave 13
-sites as the lower bound, and R14 found that 11 and 12 columns cannot hold
-it under the break and contact rules; the width stage proves 12 columns
-unsat, so 15 sites is the least on this template. The mirror adder takes 16
-columns, 18 sites, its Euler bound and R1's lower bound.
+The AOI21 stays one site wider than a21oi_1. Its output must cross the
+band between the N and P rows. No li1 runs between two gates 0.43 um apart
+through the band, and a li1 wire beside the end gate's pad at the edge
+needs 0.51 um from that gate's centre to the side, where 4 sites leave
+0.505 um. The output therefore crosses in met1, and on both of its 4-site
+layouts the met1 bar took the met2 track beside an input, which was left
+with 0 or 2 access points at every jumper cost, with its access reserved
+too. The generator then kept a spare column at the right edge, 5 sites
+(design review R29). The OAI21 routes its output at 4 sites with its
+inputs' access reserved. ``Cells.WidthsAgainstTheKit`` lists the AOI21 as
+a miss in ``tests/misses``.
+
+The TG adder still takes 13 gate columns, as R14 found, and the mirror
+adder 16, its Euler bound and R1's lower bound. The width stage counts
+columns, so these are the compacted widths of the least column counts,
+not the least compacted widths.
 
 Tie cell power-up
 -----------------
@@ -486,20 +480,19 @@ Metal 1 in the cells
 --------------------
 
 The router joins a net with a met1 jumper only where li1 alone cannot
-route the cell (doc/cellgen.rst). The inverter and the AND2 need none. The
-TG adder has 17 jumpers, two mcons each: B 3, A 2, CIN 2, COUT 2, a_b 2,
-cin_b 2, h_b 2, SUM 1 and h 1. Its 13 columns hold nine signal nets, most
-of which cross both transmission-gate multiplexers, and li1 keeps one net
-per half column on a track. Since every landing lies along its track
-(design review R19), the first placement at 13 columns left COUT or SUM
-with two access points or fewer at every jumper cost, and the second routed
-at the cheapest (10 li1 steps). The mirror adder has 5: carry_b 2, B 1,
-CIN 1 and p_any 1. Each jumper on a pin's net, with its mcons, is in the
-pin's PORT and the others are OBS, so the block's router sees them. Every
-mcon point of the TG adder's pins but CIN's six lies within ct.2 of a
-jumper's own mcons, so those pins are reached through their jumpers, by
-via1 (SUM has 4 via1 points). The least union over every cell is 4 points
-(doc/access.rst).
+route the cell (doc/cellgen.rst). On the compacted cells of commit 68450cd
+the inverter, the tie and the 5-site AOI21 need none. The NAND2, NOR2,
+OAI21 and buffer each carry their output over the band on one jumper, and
+the AND2 carries X on one. The AND2's B sits between two gates whose pads
+leave it no li1 path to a met2 track, so B takes two pin landings, each an
+mcon under a met1 landing 0.37 um along its track (m1.6), which a via1 on
+either met2 track beside it reaches. The TG adder has 14 jumpers: A, B,
+CIN, ``cin_b`` and ``h_b`` 2 each and COUT, SUM, ``a_b`` and ``h`` 1 each,
+and routes at a jumper cost of 40. The mirror adder has 8: ``carry_b`` 3,
+and B, CIN, COUT, SUM and ``sum_b`` 1 each, at a cost of 10. Each jumper or
+landing on a pin's net, with its mcons, is in the pin's PORT and the others
+are OBS, so the block's router sees them. The least union over every cell
+is 3 points (doc/access.rst).
 
 Checks of the bench
 -------------------

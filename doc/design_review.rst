@@ -410,9 +410,12 @@ belongs to a later part of the work names that part.
      - Gates at 0.43 um, end gates 0.475 um from the edge, breaks at 0.95 um
        and 0.48 um beside a cut column, and a width stage that minimises the
        compacted width.
-     - The compaction issue: its width table, signoff's drc and abutment on
-       every compacted cell, and the block's core ratio. The study reports
-       the present ratio (doc/study.rst).
+     - The width table of doc/cells.rst and ``Cells.WidthsAgainstTheKit``,
+       the distance cases ``Cells.SharedContactDistanceHeld``,
+       ``EdgeDistanceHeld``, ``DiffusionBreakDistanceHeld`` and
+       ``CutColumnDistanceHeld`` with ``Template.GatePlacementUnderItsRulesIsRefused``,
+       signoff's drc and abutment on every compacted cell, and the block's
+       core ratio in doc/block.rst. The width stage still counts columns.
    * - R29
      - Many column vectors compact to one layout, so excluding a failed
        layout by its column vector offers it again, and an empty column
@@ -422,8 +425,10 @@ belongs to a later part of the work names that part.
      - Exclusion by compacted form, a kept 0.46 um spare column for
        widening, and a width claimed only when every pin of the routed cell
        keeps 3 access points.
-     - The compaction issue: generator cases for a failed compacted layout
-       and a widened BUF, and the access check on every compacted cell.
+     - ``Placer.TwoColumnVectorsCompactToOneLayout``,
+       ``FailedCompactedLayoutIsNeverOfferedAgain`` and
+       ``WidenedBufferKeepsItsSpareColumn``, and the access check on every
+       compacted cell. The AOI21 is widened this way (doc/cells.rst).
    * - R30
      - 100 pairs in C chunks, each started from a DC operating point of its
        own first pair, simulate 100 - C transitions but divide by 100, so

@@ -55,25 +55,63 @@ and 11 and end 0.20 from a wire on tracks 1 and 10.
 Columns and contacts
 --------------------
 
-Gates sit in columns at x = 0.23 + 0.46 k, on the met2 tracks, and diffusion
-contacts between them at x = 0.46 k. The first gate is in column 1, so a cell
-of last gate column c is c + 2 sites wide. The inverter takes 3 sites and the
-AND2 5, as do the kit's inv_1 and and2_1.
+The placer orders the gates in columns, and the compactor then sets each
+occupied column at the least distance from its left neighbour that the
+gate placement rules allow. Empty columns are dropped and the width is
+rounded up to whole sites. The distances are in ``[gate_placement]`` of
+``tech/em12t.toml``, and the generator refuses a template whose value lies
+under the sum of its rules.
 
+==========================  =====  ===============================================
+Distance, gate centres      Value  Rules
+==========================  =====  ===============================================
+shared, two gates on one    0.43   half poly.1a (0.075), licon.11 (0.055), licon.1
+diffusion                          (0.17), licon.11, half poly.1a; a head beside
+                                   the next poly needs 0.42 (half the 0.27 head,
+                                   poly.2 0.21, half poly.1a)
+end gate to the cell edge   0.475  half difftap.3 (0.135), licon.5a (0.04),
+                                   licon.1, licon.11, half poly.1a
+across a diffusion break    0.95   twice (half poly.1a, licon.11, licon.1,
+                                   licon.5a) and difftap.3 (0.27)
+beside a cut poly column    0.48   two heads on one track: half heads of 0.27
+                                   (licon.1 with licon.8 0.05 each side) and
+                                   poly.2
+spare column                0.46   one site, added by the generator and never
+                                   dropped by the compactor
+==========================  =====  ===============================================
+
+- A diffusion ends 0.125 past its end contact (licon.5a) and so 0.135 from
+  the cell edge, and two abutting cells' diffusions are 0.27 apart
+  (difftap.3). An end contact therefore keeps licon.5c (0.06) along the
+  gate, so an end contact on a 0.42 um N diffusion holds one licon.
+- A contact between two gates sits halfway between them on the 5 nm grid.
+- The width stage still counts columns. A cut column keeps both neighbouring
+  columns empty (R2), so every neighbour it has after compaction holds a
+  device in one of its rows and is 0.95 away. The 0.48 distance binds only
+  for a placement set by hand, which the generator's geometry cases draw.
 - Poly contacts lie in a band on met1 tracks 4 and 6 (y = 1.53 and 2.21).
-  Neighbouring columns alternate between the two tracks, because 0.27 x 0.33
-  poly heads in neighbouring columns are 0.19 apart on one track and poly.2
-  needs 0.21. The heads are 0.35 apart when staggered.
+  Neighbouring occupied columns alternate between the two tracks, with any
+  empty columns between them, because their 0.27 x 0.33 poly heads 0.43
+  apart on one track would be 0.16 apart and poly.2 needs 0.21. A gate's
+  li1 pad runs along the track (0.33 x 0.17), except in a cut column, whose
+  two pads stand upright so that a neighbour's pad on one of their tracks
+  keeps li.3.
 - One NPC band covers the cell width from y = 1.345 to 2.395, 0.10 around
   every poly licon (licon.13). Abutting bands merge.
 - Diffusion licons sit half a licon below their track in the N row and half
   a licon above it in the P row. The 0.08 li1 end enclosure (li.5) then lies
   on the side away from the signal tracks, so the next track stays free for
   another net.
-- Unrelated diffusions are two empty gate columns apart. With one empty
-  column the facing contacts are 0.46 apart and the diffusions 0.21, under
-  difftap.3 (0.27).
 - Devices that share a diffusion have one width. A row of two widths breaks.
+
+The inverter takes 3 sites (0.95 um of gates and edges), and a two-gate cell
+1.38 um, exactly 3 sites, as the kit's nand2_1 does. At 0.43 um no li1 runs
+between two gates through the band, and none passes an end gate's pad at the
+cell edge: a wire there needs 0.51 um from the end gate's centre to the edge
+with an upright pad and 0.59 um with one along the track, where the edge
+distance is 0.475 um. An output therefore crosses the band in met1 unless
+the rounding to whole sites leaves room at an edge, as the inverter's
+does (doc/cellgen.rst).
 
 Wells, implants and diffusion heights
 -------------------------------------
