@@ -243,6 +243,48 @@ After fa7ed2f, a late product's settling time became the first time point
 after the sample point at which it reads right (commit 238119f). No
 product was late in this run, so no figure above depends on it.
 
+Results on the compacted cells
+------------------------------
+
+``make study JOBS=6`` on commit 68450cd, after the cells were compacted,
+ran on cores 0 to 5 while ``make confirm`` and then a CI run used cores 6
+and 7. It took 2056 s in all, the three blocks included. The probe's worst
+settling times over 8 transitions were 4.39, 5.20 and 5.23 ns, so the
+period stayed 8 ns. The kit tree's netlist, flow and cells did not change,
+and its figures came out as in the table above. The boundaries are those
+of the first run.
+
+================================= ========= ========= ============
+figure                            TG-mult   Wallace   kit Wallace
+================================= ========= ========= ============
+transitions                       100       100       100
+mismatches                        0         0         0
+dynamic energy per multiply (fJ)  3504      3612      3331
+dynamic energy (uW/MHz)           3.504     3.612     3.331
+drivers' energy (fJ)              169       166       102
+leakage power (nW)                42.1      47.1      2.83
+worst settling time (ns)          5.65      5.20      6.22
+mean settling time (ns)           3.84      3.17      3.60
+core area (um2)                   3074      3284      2276
+routed wire (um)                  4498      4365      3559
+zero-delay hand figure (fJ)       2186      2341      2019
+dynamic energy over hand figure   1.60      1.54      1.65
+ngspice, 4 chunks (s)             1409      1930      2059
+================================= ========= ========= ============
+
+Compaction took the TG-mult's energy from 3565 to 3504 fJ (0.983 times)
+and its worst settling time from 5.87 to 5.65 ns, and the Wallace
+variant's energy from 3642 to 3612 fJ. The TG-mult is now 0.97 times our
+Wallace's energy and 1.05 times the kit's, and its core 1.35 times the
+kit's where it was 1.55. Its leakage fell from 79.2 to 42.1 nW while the
+Wallace variant's stayed at 47.1 nW; we have not found which devices carry
+that change. The ngspice times are longer than the first run's because
+the other two cores were busy throughout.
+
+The short run of ``tests/test_study_run.py`` on the same commit gives a
+zero-delay ratio of 1.54 over its 8 transitions, against 1.55 before, and
+``tests/misses`` lists it at that value.
+
 Not built yet
 -------------
 

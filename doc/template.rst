@@ -88,7 +88,8 @@ spare column                0.46   one site, added by the generator and never
 - The width stage still counts columns. A cut column keeps both neighbouring
   columns empty (R2), so every neighbour it has after compaction holds a
   device in one of its rows and is 0.95 away. The 0.48 distance binds only
-  for a placement set by hand, which the generator's geometry cases draw.
+  for a placement the width stage does not offer, which a geometry case of
+  the generator's tests writes out and draws.
 - Poly contacts lie in a band on met1 tracks 4 and 6 (y = 1.53 and 2.21).
   Neighbouring occupied columns alternate between the two tracks, with any
   empty columns between them, because their 0.27 x 0.33 poly heads 0.43

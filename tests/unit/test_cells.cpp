@@ -265,7 +265,7 @@ TEST(Cells, DiffusionBreakDistanceHeld) {
 }
 
 // Two cut columns side by side, their N devices sharing VGND and their P devices VPWR: a placement
-// that R2 keeps the width stage from choosing, so it is set by hand. Their heads on the low track
+// that R2 keeps the width stage from choosing, so the test writes it out. Their heads on the low track
 // are 0.48 um apart.
 TEST(Cells, CutColumnDistanceHeld) {
     Template t = tech();

@@ -77,24 +77,24 @@ with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
 
 ## CI time
 
-One run of `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty
-HOME, on a clean clone of commit 5a0309f, took 1290 s, while test runs of
-the study's code used two other cores:
+One run of `.ci/run` pinned to two cores (`taskset -c 6,7`) with an empty
+HOME, on a clean clone of commit 94c0db9 with the compacted cells, took
+1923 s, while `make study JOBS=6` used the other six cores:
 
 | stage | wall time |
 |---|---|
-| packages (apt-get, already installed) | 4 s |
-| tools (cmake build) | 83 s |
-| cells (generation, GDS and the access table) | 107 s |
-| char (signoff extract and em12t-char on ten cells at two corners) | 374 s |
-| block (the multiplier netlist, OpenROAD, the GDS merge and Magic's extraction) | 158 s |
-| unit tests (ctest, 113 tests) | 381 s |
-| signoff run | 182 s |
+| packages (apt-get, already installed) | 7 s |
+| tools (cmake build) | 133 s |
+| cells (generation, GDS and the access table) | 148 s |
+| char (signoff extract and em12t-char on ten cells at two corners) | 661 s |
+| block (the multiplier netlist, OpenROAD, the GDS merge and Magic's extraction) | 168 s |
+| unit tests (ctest, 127 tests) | 572 s |
+| signoff run | 234 s |
 
-The study's short run of 8 pairs of the extracted TG-mult took 152 s of the
-test stage, and the block's extraction about 50 s of the block stage. On
-commit 8682d25, before the study, the same run took 811 s, with 70 s for
-the block stage and 165 s for the tests.
+The study's short run of 8 pairs of the extracted TG-mult took 230 s of the
+test stage. On commit 5a0309f, before compaction, the same run beside two
+other busy cores took 1290 s (char 374 s, tests 381 s), and on commit
+8682d25, before the study, 811 s.
 
 On commit 97ba4e4, before place and route, the same run took 720 s, with
 0 s for the block stage and 99 s for signoff. On commit 42346ab, before
