@@ -123,10 +123,13 @@ The sweep runs on the schematics, with two estimates standing in for the
 layout:
 
 * junction areas and perimeters from the template, in Magic's convention: a
-  chain end is 0.30 um long (half a gate pitch less half a gate, plus half a
-  licon and its end enclosure), and a junction between two gates is 0.31 um,
-  split evenly between them. Each row is taken as one chain whose ends are
-  the nets of odd terminal count, or the row's supply;
+  chain end is 0.265 um long (the end gate's edge distance less half of
+  difftap.3 and half a gate), and a junction between two gates is 0.28 um
+  (the shared distance less a gate), split evenly between them. Magic's
+  extraction of the compacted cells gives the same lengths. Each row is
+  taken as one chain whose ends are the nets of odd terminal count, or the
+  row's supply. The sweeps below ran before compaction, with 0.30 and
+  0.31 um;
 * the wire capacitance of a trial layout. For each finger pattern the bench
   writes a schematic at 0.55/0.70 um, draws it with ``em12t-cellgen``,
   extracts it with ``signoff extract`` and carries its coupling capacitors

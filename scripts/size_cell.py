@@ -208,11 +208,13 @@ def read_schematic(path, template):
 
 
 # JUNCTIONS
+# Diffusion lengths beside a gate in a compacted cell: a chain end runs from the gate to 0.135 um short of
+# the cell edge, and a strip between two gates is their distance less a gate.
 def geometry(template):
     rules = template["rules"]
-    site = template["template"]["site_width"]
-    end = site / 2 - rules["poly_width"] / 2 + rules["licon_size"] / 2 + rules["licon_diff_enclosure_end"]
-    shared = site - rules["poly_width"]
+    gates = template["gate_placement"]
+    end = gates["edge"] - rules["diff_space"] / 2 - rules["poly_width"] / 2
+    shared = gates["shared"] - rules["poly_width"]
     return {"end": round(end, 4), "shared": round(shared, 4)}
 
 

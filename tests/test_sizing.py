@@ -209,15 +209,17 @@ def plan_cases(template, settings):
                 ({"B": 1, "CIN": 1}, {"SUM": True})]
     record("side_states_full_adder", adder["A"] == expected and len(adder["CIN"]) == 4, str(adder["A"]))
 
-    # Magic's convention for the inverter at 0.49/1.25 um: both terminals are chain ends.
+    # Magic's convention for the inverter at 0.49/1.25 um: both terminals are chain ends, 0.265 um long in a
+    # compacted cell. Magic gave ad=0.14045 pd=1.59 for the extracted inverter's 0.53 um nfet at commit
+    # 68450cd, which is 0.53 x 0.265 and 2 x (0.53 + 0.265).
     _, ports, devices = size_cell.read_schematic(ROOT / "tests" / "cases" / "sizing_inverter.spice", template)
     areas = size_cell.junctions(size_cell.fold(devices, Size((0.49, 1.25), (1, 1))), size_cell.geometry(template))
     record("junctions_of_ends", all(abs(a - b) < 1e-9 for a, b in
-                                    zip(areas["Xpull_down"][0] + areas["Xpull_up"][0], (0.147, 1.58, 0.375, 3.1))))
+                                    zip(areas["Xpull_down"][0] + areas["Xpull_up"][0], (0.12985, 1.51, 0.33125, 3.03))))
     two = size_cell.junctions(size_cell.fold(devices, Size((0.42, 0.42), (2, 1))), size_cell.geometry(template))
-    # Two fingers: Y between them (two shared halves), VGND at both ends.
-    record("junctions_of_two_fingers", abs(two["Xpull_down_f1"][0][0] - 0.42 * 0.155) < 1e-9
-           and abs(two["Xpull_down_f1"][1][0] - 0.42 * 0.30) < 1e-9 and abs(two["Xpull_down_f2"][1][0] - 0.42 * 0.30) < 1e-9)
+    # Two fingers: Y between them (two shared halves of 0.28 um), VGND at both ends.
+    record("junctions_of_two_fingers", abs(two["Xpull_down_f1"][0][0] - 0.42 * 0.14) < 1e-9
+           and abs(two["Xpull_down_f1"][1][0] - 0.42 * 0.265) < 1e-9 and abs(two["Xpull_down_f2"][1][0] - 0.42 * 0.265) < 1e-9)
 
     sweep = settings["sweep"]
     limits = [(0.42, 1.00), (0.42, 1.25)]
