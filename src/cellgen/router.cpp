@@ -37,6 +37,12 @@ Rect Router::nodeRect(const Node &node) const {
 
 Rect Router::edgeRect(const Node &a, const Node &b) const { return hull(nodeRect(a), nodeRect(b)); }
 
+// 10 a track, and across the lines 10 a half site
+double Router::stepCost(const Node &a, const Node &b) const {
+    if (a.track != b.track) return 10.0 * std::abs(a.track - b.track);
+    return 10.0 * static_cast<double>(std::abs(x(b.half) - x(a.half))) / static_cast<double>(tech().siteWidth / 2);
+}
+
 void Router::addFixed(const std::string &net, const Rect &rect) { shapes_.push_back({"li1", net, rect}); }
 
 bool Router::legal(const std::string &net, const Rect &rect) const {
@@ -363,10 +369,7 @@ bool Router::joinGroups(const std::string &net, int trunk, const std::vector<Rec
             if (done.count(next)) continue;
             int clashes = liCost(net, edgeRect(node, next));
             if (clashes < 0 || (state.sequential && clashes > 0)) continue;
-            // A step costs 10 a track, and across the lines 10 a half site.
-            double length = next.track != node.track ? 10.0 : 10.0 * static_cast<double>(std::abs(x(next.half) - x(node.half))) /
-                                                                  static_cast<double>(tech().siteWidth / 2);
-            double step = (length + 10 * history(state.liHistory, next)) * (1 + state.present * clashes);
+            double step = (stepCost(node, next) + 10 * history(state.liHistory, next)) * (1 + state.present * clashes);
             if (next.track == node.track && trunk > 0 && node.track != trunk) step += 4;
             relax(node, next, distance + step);
         }
@@ -393,10 +396,7 @@ bool Router::joinGroups(const std::string &net, int trunk, const std::vector<Rec
                 int clashes = jumperClashes(*bar) + std::max(0, liCost(net, nodeRect(next)));
                 double metalHistory = 0;
                 for (const Node &covered : barNodes(*bar)) metalHistory += history(state.metalHistory, covered);
-                double reach = direction[1] != 0 ? 10.0 * length
-                                                 : 10.0 * static_cast<double>(std::abs(x(next.half) - x(node.half))) /
-                                                       static_cast<double>(tech().siteWidth / 2);
-                double step = (10.0 * state.jumperCost + reach + 10 * metalHistory) * (1 + state.present * clashes);
+                double step = (10.0 * state.jumperCost + stepCost(node, next) + 10 * metalHistory) * (1 + state.present * clashes);
                 if (relax(node, next, distance + step)) jumpedTo.emplace(next, *bar);
             }
         }

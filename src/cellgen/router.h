@@ -43,6 +43,8 @@ public:
     bool onMetTwo(int line) const;
     Rect nodeRect(const Node &node) const;
     Rect edgeRect(const Node &a, const Node &b) const;
+    // Routing cost of a straight step from a to b, on one track or one line
+    double stepCost(const Node &a, const Node &b) const;
 
     void addFixed(const std::string &net, const Rect &rect);
     // Every met1 of the cell, rails included: a landing must keep clear of any that is not its pin's.
