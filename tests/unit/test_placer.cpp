@@ -330,6 +330,32 @@ TEST(Placer, TwoColumnVectorsCompactToOneLayout) {
     }
 }
 
+// An nfet and a pfet in neighbouring columns share no row, so the gap between them is open, and with
+// an empty column between them they are the same layout.
+TEST(Placer, NfetBesidePfetLeavesAnOpenGap) {
+    Template t = tech();
+    Subcircuit circuit = read(t, "tests/cases/unrelated_nfet_pfet.spice");
+    const CompactedForm beside = compactedForm(circuit, {1, 2});
+    EXPECT_EQ(beside.gaps, std::vector<Gap>{Gap::Open});
+    EXPECT_EQ(compactedForm(circuit, {1, 3}), beside);
+    EXPECT_EQ(compactedForm(circuit, {1, 4}), beside);
+}
+
+// A cut column keeps 0.48 um to an uncut neighbour whichever side the neighbour is on. compact takes
+// hand placements as well as the width stage's.
+TEST(Placer, CutColumnKeepsItsDistanceOnEitherSide) {
+    Template t = tech();
+    Subcircuit circuit = read(t, "tests/cases/cut_beside_uncut.spice");
+    for (const std::vector<int> &column : {std::vector<int>{1, 1, 2, 2}, std::vector<int>{2, 2, 1, 1}}) {
+        Placement placement;
+        placement.column = column;
+        placement.lastColumn = 2;
+        compact(t, circuit, placement);
+        EXPECT_EQ(placement.columnX[2] - placement.columnX[1], t.gates.cut) << "cut column at " << column[0];
+        EXPECT_EQ(t.gates.cut, 480);
+    }
+}
+
 // Every placement is refused. At 4 columns the one form is tried, then with its spare columns; at
 // 5 columns the vector {1, 5} is that same form, so the width stage is unsat there and no layout is
 // offered again. Excluding by column vector would have offered it.

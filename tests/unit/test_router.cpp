@@ -254,3 +254,24 @@ TEST(Access, ForeignBarBesideThePinLeavesNoLanding) {
     EXPECT_FALSE(router.addPinLanding("B"));
     EXPECT_TRUE(router.landings().empty());
 }
+
+// A pin landing is 0.37 um long, so on a line at x = 0.255 its left end lies 0.07 um from the side,
+// half of m1.2 across the abutment, and is taken; on a line at 0.25 it is refused. The landing joins
+// the via1 landing of the met2 track at 0.23.
+TEST(Access, PinLandingHalfASpaceFromTheSideIsTaken) {
+    Template t = tech();
+    const Coord width = 4 * t.siteWidth;
+    for (Coord lineX : {255, 250}) {
+        Router router(t, width, {lineX});
+        int line = router.lineAt(lineX);
+        ASSERT_GT(line, 0);
+        router.addFixed("A", router.nodeRect({line, 5}));
+        EXPECT_TRUE(router.accessPoints("A").empty());
+        const bool taken = router.addPinLanding("A");
+        EXPECT_EQ(taken, lineX == 255) << "line at " << lineX;
+        if (!taken) continue;
+        ASSERT_EQ(router.landings().size(), 1u);
+        EXPECT_EQ(router.landings()[0].bar.x0, t.rules.met1Space / 2);
+        EXPECT_EQ(router.accessPoints("A").size(), 1u);
+    }
+}

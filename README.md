@@ -30,6 +30,7 @@ not built yet is listed in `signoff/pending`.
 | `make kit-block` | the same tree in sky130_fd_sc_hd cells through the same flow on the kit's rows, with its Icarus check and its flat extraction; not part of CI |
 | `make wallace-block` | the same tree with `em12t_fa_1` as its tree adders (`em12t-multgen --tree-adder fa`) through the same flow on our rows, with its Icarus check and its flat extraction; not part of CI |
 | `make study JOBS=6` | the study at tt (doc/study.rst): the three blocks extracted and simulated in ngspice, JOBS runs at once; not part of CI |
+| `scripts/study.py leakage --work DIR --jobs N` | the study's checked leakage of every variant, or of one extracted block with `--netlist`, at ngspice's default gmin and at 1e-15 S; not part of CI |
 | `make char` | draws the cells where they are out of date, extracts them and writes `build/lib/em12t__CORNER.lib` and `build/verilog/CELL.v` (doc/characterisation.rst) |
 | `make views` | copies the built LEF to `lef/`, the access table to `doc/access.rst`, the Liberty to `lib/`, the Verilog to `verilog/` and the multiplier netlist to `block/mult8/` after a change; CI never runs it, and signoff's `rebuilt` check compares the committed copies with a fresh build |
 | `make scaling` | the placer's scaling bench on one core (doc/cellgen.rst); not part of CI |
@@ -58,14 +59,14 @@ with `tests/misses`.
 | `src/multgen/` | `em12t-multgen`: the Baugh-Wooley partial products, the Dadda schedule and the netlist writer |
 | `block/mult8/` | the committed multiplier netlist, made by `make views` |
 | `flow/` | the OpenROAD place and route script, the settings of our rows and the kit's, and the Magic script that extracts a routed block |
-| `scripts/` | GDS streaming, the own rule bench, the sizing bench, the pin access count, the met1 track check, the multiplier's Icarus check, the block's tracks, GDS merge, utilisation count and picture, the reader of the cells a bench's netlist names, and the study's decks, runs and reader (`study.py`) |
+| `scripts/` | GDS streaming, the own rule bench, the sizing bench, the pin access count, the met1 track check, the multiplier's Icarus check, the block's tracks, GDS merge, utilisation count and picture, the reader of the cells a bench's netlist names, and the study: its commands (`study.py`), settings and sequence, decks, runs, reader, figures, hand checks and leakage solves (`study_*.py`, one file each) |
 | `rules/` | KLayout rules the kit's decks do not code (licon.9) |
 | `benches/` | the sizing bench's settings and deck head, the characterisation settings, the tie cell's power-up deck and the study's settings |
 | `lef/` | committed abstracts, made by `make views` |
 | `lib/`, `verilog/` | committed Liberty and Verilog with specify delays, written by `em12t-char` and copied by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the template, the cells, characterisation, the multiplier block, the study and the design review |
-| `tests/` | unit tests, the multiplier's testbench `mult8_tb.v` and the study's tests (`test_study.py` on its own code, `test_study_run.py` on 8 pairs of the extracted TG-mult); inputs we wrote are in `tests/cases/`, damage scripts of the planted faults in `tests/faults/`, and `tests/misses` lists the cases that fail without failing CI |
+| `tests/` | unit tests, the multiplier's testbench `mult8_tb.v` and the study's tests (`test_study.py` on its own code, `test_study_run.py` on 8 pairs of the extracted TG-mult); inputs we wrote are in `tests/cases/`, damage scripts of the planted faults in `tests/faults/`, mutants of a review draw with `tests/mutants/run.sh`, which applies one to a copy of the tree and runs its cases (not part of CI), and `tests/misses` lists the cases that fail without failing CI |
 
 ## Packages
 
