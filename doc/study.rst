@@ -104,11 +104,59 @@ uW/MHz                       the same figure, 1 fJ per multiply being 0.001 uW/M
 drivers' energy              VDRV's charge over the same periods times VDD, over the transitions, the
                              drivers' leakage included
 leakage power                VBLK's current times VDD at a DC operating point, the mean over 16
-                             fixed-seed operand pairs (seed 20261221), drivers and loads apart
+                             fixed-seed operand pairs (seed 20261221), drivers and loads apart, at
+                             ngspice's default gmin of 1e-12 S across each junction, each state
+                             solved twice (below)
+leakage at low gmin          the same at a gmin of 1e-15 S
+gmin share                   the leakage power less the leakage at low gmin: the current ngspice's
+                             own junction conductance carries, not the devices
 settling time                the worst and the mean over the 100 transitions, as defined above
 core area, cells             the box of the rows of the routed DEF, and the cells but taps and fillers
 ngspice run time             the wall time of the variant's 4 chunk runs, added up, each on one core
 ============================ ==========================================================================
+
+Leakage solves
+~~~~~~~~~~~~~~
+
+``study.py`` writes one leakage deck per variant, gmin and solve, and runs
+them ``JOBS`` at once. Each deck holds the 16 states in turn and takes the
+block's supply current at each DC operating point.
+
+- The first solve uses KLU and the check solve Sparse 1.3, at the same
+  Newton tolerances. A state whose two currents differ by more than 1 % of
+  the smaller fails the run, and so does a state that either solve leaves
+  without a current. The error names the state and no result is written.
+- ngspice's last resort for an operating point, a transient from the
+  supplies (``optran``), is turned off. It ends with no Newton test, and on
+  a trial at a gmin of 1e-15 S it printed 93 uA for a state of the TG-mult
+  whose current is 23 nA. An operating point that Newton, gmin stepping and
+  source stepping all miss is therefore an error of the run, never a figure.
+- At the default gmin the tolerances are reltol 1e-6, vntol 1 nV and abstol
+  1e-15 A, so Newton's last step at a node is under 1.8 uV at VDD and 1 nV
+  at ground. The widest devices of the three blocks conduct 0.30 mS
+  (pfet_01v8, W 1.06 um), 0.24 mS (the kit's pfet_01v8_hvt, W 1.00 um) and
+  0.73 mS (nfet_01v8, W 0.66 um) with 1 mV across the channel, so a node's
+  error can carry at most 0.54 nA through a pull-up and 0.7 pA through a
+  pull-down. That is 2.7 % of the TG-mult's least state current (19.8 nA),
+  2.4 % of the Wallace variant's (22.7 nA) and 30 % of the kit's (1.46 nA,
+  0.43 nA through its pull-up). The kit's block found no operating point at
+  state 0 with reltol 1e-7 and vntol 10 nV, so its bound cannot be brought
+  lower this way, and its figure rests on the agreement of the two solves
+  as well.
+- At a gmin of 1e-15 S the kit's block found no operating point with reltol
+  1e-6 on a trial of state 10, with either solver, so that point takes
+  reltol 1e-5 and vntol 0.1 uV. Its bound is ten times looser, 5.4 nA
+  through a pull-up, so the figures at low gmin rest on the two solves'
+  agreement, which the results below give.
+
+On commit fa7ed2f the deck took every state with KLU at ngspice's default
+tolerances (reltol 1e-3, vntol 1 uV) and no check. State 10, (92, -33),
+read 638.85 nW where the checked solves give 45.06 nW, and the TG-mult's
+mean read 79.20 nW instead of 42.09 nW. At that state Newton stopped with
+the internal node ``and_a0_b1/a_63_47#`` of the AND2 that forms a0·b1 at
+1.79834 V instead of 1.80000 V. The 1.7 mV error lies inside reltol times
+1.8 V, so the test passed, while the AND2's on pull-up (pfet_01v8, W
+0.73 um) drove 330 nA into a node that nothing drains.
 
 Checks on the energy figure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -161,6 +209,11 @@ its own load:
   of the chunk deck, run with the gear method because the trapezoidal
   method leaves the supply current ringing from step to step. On commit
   e8e20e7 both read 3.437 nA. The bound is a factor of 1.5.
+- gmin share. The toy block's leakage at a gmin of 1e-15 S against the
+  default 1e-12 S. Each of its 32 inverters has exactly one junction with
+  VDD across it whatever its input, so by hand the difference is 32 times
+  the gmin difference times VDD squared, 103.58 pW. The leakage solves give
+  103.57 pW (commit 10ee9a9), and the bound is a factor of 1.5.
 - Settling. The reader's settling time of each of 3 pairs against
   ngspice's own measure of the last VDD/2 crossing of every product bit in
   the same deck, within 1 ps.
@@ -182,7 +235,7 @@ mismatches                        0         0         0
 dynamic energy per multiply (fJ)  3565      3642      3331
 dynamic energy (uW/MHz)           3.565     3.642     3.331
 drivers' energy (fJ)              173       194       102
-leakage power (nW)                79.2      47.1      2.83
+leakage power (nW)                42.1      47.1      2.83
 worst settling time (ns)          5.87      4.78      6.22
 mean settling time (ns)           3.95      3.19      3.60
 core area (um2)                   3521      3801      2276
@@ -198,6 +251,13 @@ ngspice, probe (s)                215       266       290
 The routed wire is OpenROAD's total after detailed routing, from the flow
 logs of the same run. The leakage decks took 125, 153 and 191 s.
 
+The TG-mult's leakage in the table is the checked solves' figure on the
+same extraction of commit fa7ed2f (``study.py leakage --netlist`` at commit
+10ee9a9). The run itself read 79.2 nW, a mis-solve of one state described
+under Leakage solves. Its dynamic energy takes leakage power times the
+sequence off the supply charge, so the corrected leakage adds 0.3 fJ to the
+TG-mult's 3565 fJ, which the table does not include.
+
 ======================= ============== ====================== ============== ============
 ratio                   TG over        the paper's TG-mult    TG over kit    Wallace over
                         Wallace        over Wallace                          kit
@@ -205,7 +265,7 @@ ratio                   TG over        the paper's TG-mult    TG over kit    Wal
 dynamic energy          0.98           0.52 (Table 5)         1.07           1.09
 worst settling time     1.23           2.45 (Table 5)         0.94           0.77
 core area               0.93           0.95 (Table 5)         1.55           1.67
-leakage power           1.68           0.59 (Fig. 6)          28.0           16.6
+leakage power           0.89           0.59 (Fig. 6)          14.9           16.6
 ======================= ============== ====================== ============== ============
 
 At tt and 1.8 V the TG-mult does not halve the Wallace tree's energy. It
@@ -230,8 +290,11 @@ the kit's. The figures point to these reasons:
   TG-mult's.
 - Leakage. The kit's cells have pfet_01v8_hvt pull-ups where ours have
   pfet_01v8 (the hvt flavour is not built yet). We expect that to account
-  for most of the factors of 17 and 28, but the leakage is not broken down
-  by device here, nor is the TG-mult's 1.68 times our Wallace.
+  for most of the factors of 15 and 17. The leakage is not broken down by
+  device here. The TG-mult leaks 0.89 times our Wallace, against the
+  paper's 0.59. Three quarters of the kit's 2.83 nW is ngspice's own gmin
+  across the junctions (below), so the factors against the kit mostly
+  measure that conductance.
 
 The worst settling time of the TG-mult is 1.23 times our Wallace's, far
 from the paper's 2.45 at 0.75 V. Every product of every variant was right
@@ -276,14 +339,48 @@ Compaction took the TG-mult's energy from 3565 to 3504 fJ (0.983 times)
 and its worst settling time from 5.87 to 5.65 ns, and the Wallace
 variant's energy from 3642 to 3612 fJ. The TG-mult is now 0.97 times our
 Wallace's energy and 1.05 times the kit's, and its core 1.35 times the
-kit's where it was 1.55. Its leakage fell from 79.2 to 42.1 nW while the
-Wallace variant's stayed at 47.1 nW; we have not found which devices carry
-that change. The ngspice times are longer than the first run's because
+kit's where it was 1.55. The ngspice times are longer than the first run's because
 the other two cores were busy throughout.
 
 The short run of ``tests/test_study_run.py`` on the same commit gives a
 zero-delay ratio of 1.54 over its 8 transitions, against 1.55 before, and
 ``tests/misses`` lists it at that value.
+
+Checked leakage
+---------------
+
+``python3 scripts/study.py leakage --work build/leakage --jobs 6`` on
+commit 10ee9a9 solved the 16 states of the three blocks that ``make
+block``, ``make wallace-block`` and ``make kit-block`` built there, at both
+gmins and with both solvers, on cores 0 to 5. The same command with
+``--netlist`` and ``--jobs 2`` on cores 6 and 7 solved the TG-mult of commit
+fa7ed2f, built in a worktree of that commit.
+
+================================== ========== ========= ========= ============
+figure                             TG-mult    TG-mult   Wallace   kit Wallace
+                                   fa7ed2f
+================================== ========== ========= ========= ============
+leakage power (nW)                 42.09      42.09     47.08     2.83
+leakage at low gmin (nW)           39.24      39.24     44.95     0.71
+gmin share (nW)                    2.85       2.85      2.14      2.13
+gmin share of the leakage          6.8 %      6.8 %     4.5 %     75.1 %
+least state (nW)                   35.70      35.70     40.81     2.62
+largest gap between two solves     0.002 %    0.002 %   0.02 %    0.73 %
+ngspice, 4 decks (s)               808        927       789       901
+================================== ========== ========= ========= ============
+
+- The TG-mult's 16 states read the same on both commits to within
+  0.001 nW, so compaction did not change its leakage. The 79.2 nW of the
+  first run came from the mis-solve alone.
+- The Wallace variant's 47.1 nW and the kit's 2.83 nW stand. The TG-mult
+  leaks 0.89 times our Wallace and 14.9 times the kit's block.
+- ngspice's gmin carries 2.1 to 2.8 nW of each block's leakage, three
+  quarters of the kit's figure. Without it the TG-mult leaks 56 times the kit's block and our
+  Wallace 64 times, and these are the ratios that the hvt flavour's
+  leakage must be set against.
+- The largest gap between the two solves, 0.73 %, is the kit's at low
+  gmin, where the tolerances are looser. At the default gmin the kit's
+  solves agreed within 0.19 % on a trial with the same tolerances.
 
 Not built yet
 -------------
