@@ -211,7 +211,7 @@ its own load:
   e8e20e7 both read 3.437 nA. The bound is a factor of 1.5.
 - gmin share. The toy block's leakage at a gmin of 1e-15 S against the
   default 1e-12 S. Each of its 32 inverters has exactly one junction with
-  VDD across it whatever its input, so by hand the difference is 32 times
+  VDD across it whatever its input, so the difference should be 32 times
   the gmin difference times VDD squared, 103.58 pW. The leakage solves give
   103.57 pW (commit 10ee9a9), and the bound is a factor of 1.5.
 - Settling. The reader's settling time of each of 3 pairs against

@@ -63,7 +63,8 @@ def head(title, settings, block_file, bits, options="klu"):
              f".include {kit_path(bench['kit_cells'])}",
              f".include {block_file}",
              f".temp {corner['temp']}",
-             # KLU factors the block's matrix about ten times faster than Sparse 1.3, with the same charges.
+             # KLU unless the caller asks otherwise: it factors the block's matrix about ten times faster
+             # than Sparse 1.3, with the same charges.
              f".options {options}",
              f"Vblk vblk 0 {vdd}", f"Vdrv vdrv 0 {vdd}", f"Vload vload 0 {vdd}"]
     nodes = ([f"a{bit}" for bit in range(bits)] + [f"b{bit}" for bit in range(bits)]

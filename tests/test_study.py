@@ -275,12 +275,12 @@ def gmin_share_case(folder):
     hand = 32 * (leakage["gmin"] - leakage["low_gmin"]) * VDD ** 2
     share = leak["gmin_share_w"]
     print(f"  toy block: {leak['default_gmin_w'] * 1e9:.4f} nW, {leak['low_gmin_w'] * 1e9:.4f} nW at low gmin, "
-          f"share {share * 1e12:.2f} pW against {hand * 1e12:.2f} pW by hand")
+          f"share {share * 1e12:.2f} pW against {hand * 1e12:.2f} pW from the junction count")
     for entry in leak["states"]:
         if not entry["low_gmin_nw"] < entry["default_gmin_nw"]:
             return f"state {entry}: no lower at low gmin"
     if not within(share / hand):
-        return f"gmin share {share * 1e12:.2f} pW against {hand * 1e12:.2f} pW by hand"
+        return f"gmin share {share * 1e12:.2f} pW against {hand * 1e12:.2f} pW from the junction count"
     return ""
 
 

@@ -6,7 +6,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 name=${1:?usage: tests/mutants/run.sh NAME}
 [ -f "$root/tests/mutants/$name.patch" ] || { echo "no mutant $name" >&2; exit 2; }
 
-copy=$(mktemp -d "/tmp/mutant_${name}_XXXXXX")
+copy=$(mktemp -d -t "mutant_${name}_XXXXXX")
 rsync -a --exclude build --exclude .git "$root/" "$copy/"
 cd "$copy"
 patch -p1 --quiet < "tests/mutants/$name.patch"

@@ -79,21 +79,27 @@ with the `klayout` module in `$PYTHON_EXE`, and the kit under `$PDK_ROOT`.
 ## CI time
 
 One run of `.ci/run` pinned to two cores (`taskset -c 6,7`) with an empty
-HOME, on a clean clone of commit 94c0db9 with the compacted cells, took
-1923 s, while `make study JOBS=6` used the other six cores:
+HOME, on a clean clone of commit 1cfa930, took 878 s. A reduced run of the
+study (2 pairs, 2 leakage states) used five of the other cores for the
+first 8 minutes.
 
 | stage | wall time |
 |---|---|
-| packages (apt-get, already installed) | 7 s |
-| tools (cmake build) | 133 s |
-| cells (generation, GDS and the access table) | 148 s |
-| char (signoff extract and em12t-char on ten cells at two corners) | 661 s |
-| block (the multiplier netlist, OpenROAD, the GDS merge and Magic's extraction) | 168 s |
-| unit tests (ctest, 127 tests) | 572 s |
-| signoff run | 234 s |
+| packages (apt-get, already installed) | 3 s |
+| tools (cmake build) | 77 s |
+| cells (generation, GDS and the access table) | 68 s |
+| char (signoff extract and em12t-char on ten cells at two corners) | 263 s |
+| block (the multiplier netlist, OpenROAD, the GDS merge and Magic's extraction) | 72 s |
+| unit tests (ctest, 130 tests) | 253 s |
+| signoff run | 142 s |
 
-The study's short run of 8 pairs of the extracted TG-mult took 230 s of the
-test stage. On commit 5a0309f, before compaction, the same run beside two
+The study's short run took 139 s of the test stage and the study's own code
+tests 80 s. On commit 94c0db9, with the compacted cells, the same run took
+1923 s while `make study JOBS=6` used the other six cores (tools 133 s,
+cells 148 s, char 661 s, block 168 s, tests 572 s, signoff 234 s).
+
+On commit 94c0db9 the study's short run of 8 pairs of the extracted TG-mult
+took 230 s of the test stage. On commit 5a0309f, before compaction, the same run beside two
 other busy cores took 1290 s (char 374 s, tests 381 s), and on commit
 8682d25, before the study, 811 s.
 
