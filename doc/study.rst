@@ -128,9 +128,10 @@ block's supply current at each DC operating point.
   without a current. The error names the state and no result is written.
 - ngspice's last resort for an operating point, a transient from the
   supplies (``optran``), is turned off. It ends with no Newton test, and on
-  a trial at a gmin of 1e-15 S it printed 93 uA for a state of the TG-mult
-  whose current is 23 nA. An operating point that Newton, gmin stepping and
-  source stepping all miss is therefore an error of the run, never a figure.
+  a trial at a gmin of 1e-15 S it printed 93 uA for state 0 of the
+  TG-mult, whose checked current there is 19.9 nA. An operating point that
+  Newton, gmin stepping and source stepping all miss is therefore an error
+  of the run, never a figure.
 - At the default gmin the tolerances are reltol 1e-6, vntol 1 nV and abstol
   1e-15 A, so Newton's last step at a node is under 1.8 uV at VDD and 1 nV
   at ground. The widest devices of the three blocks conduct 0.30 mS
