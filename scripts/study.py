@@ -4,12 +4,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from study_decks import block_subckt
 from study_figures import core_figures, period_from, summarise, worst
 from study_hand import activity, hand_energy, within, zero_delay_energy
 from study_leakage import run_leakage
 from study_reader import read_routed
-from study_runs import block_file_for, simulate, write_json
+from study_runs import block_file_for, simulate, write_block, write_json
 from study_settings import ROOT, SETTINGS, StudyError, load_settings, sequence, variants_of, whole_count
 
 # One fixed-seed sequence of signed pairs is cut into a fixed number of chunks; each chunk is one
@@ -55,11 +54,8 @@ def short(settings, args):
     if not args.period > 0:
         raise StudyError(f"the period must be positive, not {args.period}")
     pairs = sequence(settings["sequence"]["seed"], args.pairs)
-    text, devices = block_subckt(args.netlist, 8)
-    block = work / "block.spice"
-    work.mkdir(parents=True, exist_ok=True)
-    block.write_text(text)
-    runs = simulate([("short", block.resolve())], settings, pairs, args.chunks, args.period, work, args.jobs,
+    block, devices = write_block(args.netlist, work)
+    runs = simulate([("short", block)], settings, pairs, args.chunks, args.period, work, args.jobs,
                     nodes=args.nodes)
     chunks = runs["short"]
     vdd = settings["corner"]["vdd"]
@@ -152,11 +148,8 @@ def leakage_only(settings, args):
     """The checked leakage of one extracted block, or of every variant."""
     work = Path(args.work)
     if args.netlist:
-        text, _ = block_subckt(args.netlist, 8)
-        block = work / "block" / "block.spice"
-        block.parent.mkdir(parents=True, exist_ok=True)
-        block.write_text(text)
-        blocks = [(Path(args.netlist).stem, block.resolve())]
+        name = Path(args.netlist).stem
+        blocks = [(name, write_block(args.netlist, work / name)[0])]
     else:
         blocks = [(variant["name"], block_file_for(variant["name"], variant, work)[0])
                   for variant in variants_of(settings)]

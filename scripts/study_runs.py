@@ -94,12 +94,17 @@ def simulate(variants, settings, pairs, chunks, period, work, jobs, bits=8, node
 
 
 # FILES
-def block_file_for(name, variant, work, bits=8):
-    text, devices = block_subckt(ROOT / variant["extracted"], bits)
-    path = Path(work) / name / "block.spice"
+def write_block(extracted, folder, bits=8):
+    """The extracted netlist as the decks' block subcircuit, in folder/block.spice."""
+    text, devices = block_subckt(extracted, bits)
+    path = Path(folder) / "block.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path.resolve(), devices
+
+
+def block_file_for(name, variant, work, bits=8):
+    return write_block(ROOT / variant["extracted"], Path(work) / name, bits)
 
 
 def write_json(path, data):

@@ -346,13 +346,13 @@ TEST(Placer, NfetBesidePfetLeavesAnOpenGap) {
 TEST(Placer, CutColumnKeepsItsDistanceOnEitherSide) {
     Template t = tech();
     Subcircuit circuit = read(t, "tests/cases/cut_beside_uncut.spice");
+    EXPECT_EQ(t.gates.cut, 480);
     for (const std::vector<int> &column : {std::vector<int>{1, 1, 2, 2}, std::vector<int>{2, 2, 1, 1}}) {
         Placement placement;
         placement.column = column;
         placement.lastColumn = 2;
         compact(t, circuit, placement);
         EXPECT_EQ(placement.columnX[2] - placement.columnX[1], t.gates.cut) << "cut column at " << column[0];
-        EXPECT_EQ(t.gates.cut, 480);
     }
 }
 
