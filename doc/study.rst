@@ -45,7 +45,13 @@ magicrc and the same commands (``flow/extract_block.tcl``):
   is not affected to first order.
 
 Each merged cell carries its DEF name, so a node of the netlist reads
-``instance/pin`` and maps back to the routed netlist. The TG-mult has 1560
+``instance/pin`` and maps back to the routed netlist. From one extraction
+of the same routed block to the next, Magic writes the same capacitors in
+another order, with other names and either node first, and that alone
+moved the short run's supply energy by 0.02 %. ``study.py`` therefore
+writes the block's capacitors sorted by their nodes, so that one routed
+block gives one deck. Every figure below was taken before that change,
+with Magic's order. The TG-mult has 1560
 devices, the Wallace variant 1910 and the kit Wallace 1908.
 
 Bench

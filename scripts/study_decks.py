@@ -29,6 +29,8 @@ def block_subckt(extracted, bits, name="block"):
             nodes.update(words[1:words.index(models[0])])
             devices += 1
         elif head == "C":
+            if len(words) < 4:
+                raise StudyError(f"{extracted}: capacitor {words[0]} has no value")
             nodes.update(words[1:3])
         elif words[0].startswith("."):
             raise StudyError(f"{extracted}: a flat netlist holds no {words[0]} line")
@@ -43,7 +45,13 @@ def block_subckt(extracted, bits, name="block"):
     loose = sorted(node for node in nodes if node in ("VSUBS", "VPB", "VNB"))
     if loose:
         raise StudyError(f"{extracted}: the supply node {loose[0]} is not VPWR or VGND")
-    body = "\n".join(line for line in lines if line.strip() and not line.startswith("*"))
+    # Magic writes the same capacitors in another order, with other names and either node first, from one
+    # extraction to the next, and ngspice's figures move with that order. They are written sorted.
+    device_lines = [line for line in lines if line.strip() and not line.startswith("*") and line[0] not in "Cc"]
+    capacitors = sorted((*sorted(words[1:3]), " ".join(words[3:])) for words in (line.split() for line in lines)
+                        if words and words[0][0] in "Cc")
+    body = "\n".join(device_lines + [f"C{index} {first} {second} {value}"
+                                     for index, (first, second, value) in enumerate(capacitors)])
     return (f"* {extracted.name} as a subcircuit, written by scripts/study.py\n"
             f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"), devices
 

@@ -454,12 +454,22 @@ def block_case(folder):
     text, devices = block_subckt(TOY, 8)
     if devices != 64 or ".subckt block A[0]" not in text or "P[15] VPWR VGND" not in text:
         return f"{devices} devices; {text[:200]!r}"
+    # Magic's capacitors in reverse order, renamed and with their nodes swapped give the same subcircuit.
+    lines = TOY.read_text().splitlines()
+    capacitors = [line.split() for line in reversed(lines) if line.startswith("C")]
+    shuffled = [line for line in lines if not line.startswith("C")] + [
+        f"Cx{number} {words[2]} {words[1]} {words[3]}" for number, words in enumerate(capacitors)]
+    again = block_subckt(table(folder, "shuffled.spice", "\n".join(shuffled) + "\n"), 8)[0]
+    if again.splitlines()[1:] != text.splitlines()[1:]:
+        return "the same capacitors in another order, with other names and nodes swapped, gave another subcircuit"
     missing = table(folder, "no_p15.spice", TOY.read_text().replace("P[15]", "Q15"))
     loose = table(folder, "vsubs.spice", TOY.read_text() + "C99 P[1] VSUBS 1f\n")
     subckt = table(folder, "subckt.spice", ".subckt x\n" + TOY.read_text())
     return (raises(block_subckt, missing, 8, says="no node P[15]")
             or raises(block_subckt, loose, 8, says="VSUBS")
             or raises(block_subckt, subckt, 8, says="no .subckt line")
+            or raises(block_subckt, table(folder, "no_value.spice", TOY.read_text() + "C99 P[1] VGND\n"), 8,
+                      says="capacitor C99 has no value")
             or raises(block_subckt, folder / "absent.spice", 8, says="no such extracted netlist"))
 
 
