@@ -88,23 +88,25 @@ out taps, fillers and routing.
 ============= ===== ================ ======================== ===== ================
 em12t cell    count area (um2)       kit cell                 count area (um2)
 ============= ===== ================ ======================== ===== ================
-and2_1           56 525.5            and2_1                      56 350.3
-nand2_1          15 112.6            nand2_1                     15 56.3
-nor2_1            7 52.6             nor2_1                       7 26.3
+and2_1           56 420.4            and2_1                      56 350.3
+nand2_1          15 84.5             nand2_1                     15 56.3
+nor2_1            7 39.4             nor2_1                       7 26.3
 aoi21_1           6 56.3             a21oi_1                      6 30.0
-oai21_1           1 9.4              o21ai_1                      1 5.0
+oai21_1           1 7.5              o21ai_1                      1 5.0
 inv_1             2 11.3             inv_1                        2 7.5
-buf_1            16 120.1            buf_1                       16 60.1
-tie_1             1 7.5              conb_1                       1 3.8
-fatg_1           35 985.3            fa_1                        49 980.9
-fa_1             14 473.0
-all             153 2353.5           all                        153 1520.2
+buf_1            16 90.1             buf_1                       16 60.1
+tie_1             1 5.6              conb_1                       1 3.8
+fatg_1           35 919.6            fa_1                        49 980.9
+fa_1             14 420.4
+all             153 2055.1           all                        153 1520.2
 ============= ===== ================ ======================== ===== ================
 
-Our cells take 1.55 times the kit's area in this block. Our rows are 1.5
-times as high as the kit's, and most of our cells are as wide as the kit's
-or wider. em12t_fatg_1 is narrower than the kit's
-fa_1 (6.90 um against 7.36 um), and em12t_fa_1 wider (8.28 um).
+Our cells take 1.35 times the kit's area in this block. Our rows are 1.5
+times as high as the kit's, and most of our cells are as wide as the kit's.
+em12t_and2_1 is narrower than and2_1 (1.84 um against 2.30 um) and
+em12t_fatg_1 narrower than fa_1 (6.44 um against 7.36 um), em12t_fa_1 is as
+wide as fa_1, and em12t_aoi21_1 is wider than a21oi_1 (2.30 um against
+1.84 um).
 
 For N = 16 the same program gives 561 cells: 240 AND2, 31 NAND2, 15 NOR2,
 14 AOI21, 1 OAI21, 2 INV, 32 BUF, 1 tie, 195 TG adders in six stages

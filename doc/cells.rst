@@ -470,8 +470,10 @@ from 0 V to the supply in 1 us with 10 fF on HI and LO, and from the moment
 VPWR passes 1.0 V the deck takes the largest gap of HI below VPWR and of LO
 above VGND, as shares of VPWR. The spec rows ``tie_hi_gap`` and
 ``tie_lo_gap`` in ``signoff/em12t.toml`` hold both to 10 % at tt and ss. In
-the signoff run of commit a2d4053, HI's gap was 2.15 % at tt and 0.33 %
-at ss, and LO's at most 0.009 %.
+the signoff run of ``.ci/run`` on a clean clone of commit ab9cad7, HI's gap
+was 4.76 % at tt and 0.37 % at ss, and LO's 0.0097 % at tt and 0.0021 % at
+ss. HI turns on close to VPWR = 1.0 V, so the gap is steep in threshold,
+and under mismatch at tt it exceeds 10 % on some samples.
 
 ``tests/test_tie_powerup.py`` (ctest ``tie_powerup_bench``) runs the deck
 on stand-ins: dividers at 0.85 and 0.15 of VPWR must read 15.0 % on both

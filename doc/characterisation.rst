@@ -8,6 +8,10 @@ Verilog model with specify delays. It simulates the netlist that
 that signoff's logic and arcs checks simulate, with the kit's combined
 models.
 
+Timing is claimed at tt_025C_1v80 and ss_100C_1v60 only, and no supply or
+temperature range is claimed. At 1.6 V the slow cells are slower at lower
+temperature, so the ss_100C_1v60 Liberty does not bound them there.
+
 One ngspice process serves one cell at one corner. Its deck loads the
 models once and runs every table point from a ``.control`` block, changing
 the input source and the loads with ``alter``. Processes run as many at once
@@ -28,7 +32,8 @@ Method
   (0.5 fF to 155 fF), close to the kit's fa_1 grid. The input is a straight
   ramp of 0 % to 100 % in slew / 0.6. Delays are timed at 50 %, slews from
   20 % to 80 %, each from the last crossing in its window, so a glitch
-  before the final edge is not timed.
+  before the final edge is not timed. While one output is timed, every
+  other output carries the same load.
 * Each edge is a transient of its own that starts from the operating point
   before it. A run of the rising and the falling edge in one transient
   left SUM of the TG adder at 1.34 V of 1.6 V, 10 ns after the rising edge at
@@ -47,7 +52,11 @@ Method
   the greatest over the side states, for the rising and the falling edge;
   ``capacitance`` is the greater of the two. The TG adder's A and CIN drive
   the outputs through the gates, so theirs grows with the load, which NLDM
-  cannot hold.
+  cannot hold. The TG adder's tables hold for an ideal source on the pin.
+  A cell that drives A, B or CIN also charges the outputs through the
+  gates, so STA of a path through these inputs is not bounded by the
+  Liberty. With a buffer driving the input it is optimistic at the larger
+  loads.
 * Leakage is the supply current at each input state from an operating
   point. ``cell_leakage_power`` is the worst state.
 * The Verilog model is the functional model of ``cells/CELL.v`` with a
@@ -165,23 +174,27 @@ no arc and characterises in one operating point), the same stage took
 Beside the kit
 --------------
 
-``make compare`` characterises the kit's inv_1, and2_1 and fa_1 from their
-extracted layouts with the same program and settings at tt, and
+The comparison below is of the cells before compaction, except for the
+area column, which is from the committed LEF. ``make compare``
+characterises the kit's inv_1, and2_1 and fa_1 from their extracted
+layouts with the same program and settings at tt, and
 ``scripts/compare_cells.py`` reads both libraries at one point: an input
 slew of 53 ps and a load of 8.8 fF. Delay is the worst timing group's mean
 of rise and fall, slew the worst of its rise and fall, capacitance the
 largest input pin's, and leakage the mean over the input states.
 
-``make compare`` at commit dae45fc printed these figures. Area is in um2,
-input capacitance (Cin) in fF and leakage in nW:
+``make compare`` at commit dae45fc printed the capacitance, leakage, delay
+and slew figures. Area is the cell's width in ``lef/`` and in the kit's
+LEF times the row height (4.08 um and 2.72 um), in um2. Input capacitance
+(Cin) is in fF and leakage in nW:
 
 ============  ========  =====  =====  =====  =====  ====  =====  =======  ======  =====
 Cell          Kit cell  Area   Kit    Ratio  Cin    Kit   Ratio  Leakage  Kit     Ratio
 ============  ========  =====  =====  =====  =====  ====  =====  =======  ======  =====
 em12t_inv_1   inv_1     5.63   3.75   1.500  2.92   2.42  1.206  0.260    0.0047  55.3
-em12t_and2_1  and2_1    9.38   6.26   1.500  2.68   1.63  1.647  0.361    0.0127  28.5
-em12t_fatg_1  fa_1      28.15  20.02  1.406  15.37  7.59  2.025  0.085    0.037   2.29
-em12t_fa_1    fa_1      33.78  20.02  1.688  8.97   7.59  1.182  0.274    0.037   7.42
+em12t_and2_1  and2_1    7.51   6.26   1.200  2.68   1.63  1.647  0.361    0.0127  28.5
+em12t_fatg_1  fa_1      26.28  20.02  1.313  15.37  7.59  2.025  0.085    0.037   2.29
+em12t_fa_1    fa_1      30.03  20.02  1.500  8.97   7.59  1.182  0.274    0.037   7.42
 ============  ========  =====  =====  =====  =====  ====  =====  =======  ======  =====
 
 and these delays and slews in ps, with the energy per cycle in fJ:
@@ -201,9 +214,10 @@ driver's charge counted, from ``make confirm`` at commit 49ab557
 (doc/cells.rst). The Liberty's internal energy counts the cell's own supply
 only and is not used to compare cells (design review R24).
 
-Our cells are 1.5 times the kit's height, so every one of them is larger.
-Leakage is the kit's hvt pull-up against our pfet_01v8: 28 to 55 times for
-the inverter and the AND2, 7.4 times for the mirror adder and 2.3 times for
-the TG adder. Every cell is faster than its kit cell at this
-point. The TG adder's outputs are not restored, which gives it 3.4 times
-fa_1's slew, and its pass inputs twice fa_1's input capacitance.
+Our cells are 1.5 times the kit's height, so every one of them is larger,
+by 1.2 to 1.5 times. The kit's pull-ups are hvt where ours are pfet_01v8,
+and before compaction our leakage was 28 to 55 times the kit's for the
+inverter and the AND2, 7.4 times for the mirror adder and 2.3 times for
+the TG adder. Every cell was then faster than its kit cell at this point.
+The TG adder's outputs are not restored, which gave it 3.4 times fa_1's
+slew, and its pass inputs twice fa_1's input capacitance.

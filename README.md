@@ -8,7 +8,10 @@ schematic, a netlist written apart from the layout: `em12t-cellgen` (C++17 with 
 the devices, KLayout streams the layout to GDS, `em12t-char` (C++17) writes
 the Liberty at tt_025C_1v80 and ss_100C_1v60 and the Verilog with specify
 delays from the extracted cells, and the sign-off command `signoff` judges
-the result. `em12t-multgen` (C++17) writes mult8, the multiplier's
+the result. Timing is claimed at tt_025C_1v80 and ss_100C_1v60 only, and no
+supply or temperature range is claimed. At 1.6 V the slow cells are slower
+at lower temperature, so the ss_100C_1v60 Liberty does not bound them there.
+`em12t-multgen` (C++17) writes mult8, the multiplier's
 structural netlist, which Icarus Verilog checks over every operand pair, and
 OpenROAD places and routes it on our rows at 70 % (doc/block.rst).
 
