@@ -102,11 +102,8 @@ all             153 2055.1           all                        153 1520.2
 ============= ===== ================ ======================== ===== ================
 
 Our cells take 1.35 times the kit's area in this block. Our rows are 1.5
-times as high as the kit's, and most of our cells are as wide as the kit's.
-em12t_and2_1 is narrower than and2_1 (1.84 um against 2.30 um) and
-em12t_fatg_1 narrower than fa_1 (6.44 um against 7.36 um), em12t_fa_1 is as
-wide as fa_1, and em12t_aoi21_1 is wider than a21oi_1 (2.30 um against
-1.84 um).
+times as high as the kit's, and every cell but the AOI21 is as wide as its
+kit cell or narrower (doc/cells.rst).
 
 For N = 16 the same program gives 561 cells: 240 AND2, 31 NAND2, 15 NOR2,
 14 AOI21, 1 OAI21, 2 INV, 32 BUF, 1 tie, 195 TG adders in six stages

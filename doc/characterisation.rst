@@ -174,8 +174,7 @@ no arc and characterises in one operating point), the same stage took
 Beside the kit
 --------------
 
-The comparison below is of the cells before compaction, except for the
-area column, which is from the committed LEF. ``make compare``
+The comparison below is of the cells before compaction. ``make compare``
 characterises the kit's inv_1, and2_1 and fa_1 from their extracted
 layouts with the same program and settings at tt, and
 ``scripts/compare_cells.py`` reads both libraries at one point: an input
@@ -183,19 +182,17 @@ slew of 53 ps and a load of 8.8 fF. Delay is the worst timing group's mean
 of rise and fall, slew the worst of its rise and fall, capacitance the
 largest input pin's, and leakage the mean over the input states.
 
-``make compare`` at commit dae45fc printed the capacitance, leakage, delay
-and slew figures. Area is the cell's width in ``lef/`` and in the kit's
-LEF times the row height (4.08 um and 2.72 um), in um2. Input capacitance
-(Cin) is in fF and leakage in nW:
+``make compare`` at commit dae45fc printed these figures. Input
+capacitance (Cin) is in fF and leakage in nW:
 
-============  ========  =====  =====  =====  =====  ====  =====  =======  ======  =====
-Cell          Kit cell  Area   Kit    Ratio  Cin    Kit   Ratio  Leakage  Kit     Ratio
-============  ========  =====  =====  =====  =====  ====  =====  =======  ======  =====
-em12t_inv_1   inv_1     5.63   3.75   1.500  2.92   2.42  1.206  0.260    0.0047  55.3
-em12t_and2_1  and2_1    7.51   6.26   1.200  2.68   1.63  1.647  0.361    0.0127  28.5
-em12t_fatg_1  fa_1      26.28  20.02  1.313  15.37  7.59  2.025  0.085    0.037   2.29
-em12t_fa_1    fa_1      30.03  20.02  1.500  8.97   7.59  1.182  0.274    0.037   7.42
-============  ========  =====  =====  =====  =====  ====  =====  =======  ======  =====
+============  ========  =====  ====  =====  =======  ======  =====
+Cell          Kit cell  Cin    Kit   Ratio  Leakage  Kit     Ratio
+============  ========  =====  ====  =====  =======  ======  =====
+em12t_inv_1   inv_1     2.92   2.42  1.206  0.260    0.0047  55.3
+em12t_and2_1  and2_1    2.68   1.63  1.647  0.361    0.0127  28.5
+em12t_fatg_1  fa_1      15.37  7.59  2.025  0.085    0.037   2.29
+em12t_fa_1    fa_1      8.97   7.59  1.182  0.274    0.037   7.42
+============  ========  =====  ====  =====  =======  ======  =====
 
 and these delays and slews in ps, with the energy per cycle in fJ:
 
@@ -209,15 +206,14 @@ em12t_fa_1    431.9  539.5  0.801  160.8  118.6  1.356  367.34  347.64  1.057
 ============  =====  =====  =====  =====  =====  =====  ======  ======  =====
 
 The energy column is not from the Liberty. It is the sizing bench's energy
-per cycle summed over the inputs, every input on its own kit inv_1 and every
-driver's charge counted, from ``make confirm`` at commit 49ab557
-(doc/cells.rst). The Liberty's internal energy counts the cell's own supply
+per cycle summed over the inputs, from ``make confirm`` at commit 49ab557
+(doc/cells.rst): the charge from the cell's own supply and from every
+input's kit inv_1 on its own 1.8 V supply, with every output on 10 fF. The Liberty's internal energy counts the cell's own supply
 only and is not used to compare cells (design review R24).
 
-Our cells are 1.5 times the kit's height, so every one of them is larger,
-by 1.2 to 1.5 times. The kit's pull-ups are hvt where ours are pfet_01v8,
-and before compaction our leakage was 28 to 55 times the kit's for the
-inverter and the AND2, 7.4 times for the mirror adder and 2.3 times for
-the TG adder. Every cell was then faster than its kit cell at this point.
+The areas of the committed cells beside the kit's are in doc/cells.rst.
+The kit's pull-ups are hvt where ours are pfet_01v8, and before compaction
+our leakage was 28 to 55 times the kit's for the inverter and the AND2, 7.4
+times for the mirror adder and 2.3 times for the TG adder. Every cell was then faster than its kit cell at this point.
 The TG adder's outputs are not restored, which gave it 3.4 times fa_1's
 slew, and its pass inputs twice fa_1's input capacitance.
